@@ -1,0 +1,69 @@
+from pathlib import Path
+
+import jinja2
+
+from akaread import BUILD, TEMPLATES, kit, sizes
+
+CELLS = ("csa_slice",)
+BENCHES = ("delay",)
+
+
+class RenderError(RuntimeError):
+    pass
+
+
+def environment():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+
+
+def render(template, **values):
+    try:
+        return environment().get_template(template).render(**values)
+    except jinja2.UndefinedError as error:
+        raise RenderError(f"{template}: {error.message}") from None
+
+
+def bench_values(device, column_path=sizes.ROOT / "specs" / "column.toml"):
+    column = sizes.load_toml(column_path)
+    timing = column.pop("timing", None)
+    if timing is None:
+        raise RenderError(f"{column_path} has no [timing] table")
+    return {"device": device, "column": column, "timing": timing, "load_ff": timing["load_ff"]}
+
+
+def render_cell(cell="csa_slice", sizes_path=sizes.HAND_SIZES):
+    device = sizes.load_sizes(sizes_path)
+    source = Path(sizes_path)
+    source = source.relative_to(sizes.ROOT) if source.is_absolute() and source.is_relative_to(sizes.ROOT) else source
+    return render(f"cells/{cell}.spice.j2", device=device, sizes_source=str(source))
+
+
+def render_bench(bench, device, standalone=False, corner=None, cell_netlist=None):
+    values = bench_values(device)
+    values["standalone"] = standalone
+    if standalone:
+        if corner is None or cell_netlist is None:
+            raise RenderError("a standalone bench needs a corner and the cell netlist")
+        values["header"] = kit.corner_header(corner)
+        values["cell_netlist"] = str(cell_netlist)
+    return render(f"benches/{bench}.sp.j2", **values)
+
+
+def write_all(out=BUILD, sizes_path=sizes.HAND_SIZES):
+    device = sizes.load_sizes(sizes_path)
+    written = []
+    for cell in CELLS:
+        path = Path(out) / "cells" / f"{cell}.spice"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(render_cell(cell, sizes_path))
+        written.append(path)
+    for bench in BENCHES:
+        path = Path(out) / "benches" / f"{bench}.sp"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(render_bench(bench, device))
+        written.append(path)
+    return written

@@ -1,0 +1,159 @@
+Design review
+=============
+
+The read-path plan was reviewed before design work by three reviews that had only the requirements and the plan, and once more by a second review of the plan. Each finding below was a failing case that its review could show. The table keeps what was changed and which test or run covers it. "Not built yet" means the covering test does not exist yet, and the part is listed in ``signoff/pending``.
+
+Ordinary operation
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - O1
+     - One buffered output with a fixed precharge level never crosses 50% for one cell state, and one buffer loads one latch node.
+     - high
+     - Two matched buffers, ``OUT`` and ``OUTB``, both low while ``PRE`` is high. LRS is timed on ``OUT`` and HRS on ``OUTB``.
+     - ``delay`` bench, which prints both states; ``tests/test_delay.py``
+   * - O2
+     - Switching the clamp gates with ``EN`` draws about 92 fC from the ``VCLAMP`` line at the start of a read, and all-1 reads fail.
+     - high
+     - The clamp gate stays on ``VCLAMP``. The read switch is the source switch of ``MP_CELL`` (see N1). ``VCLAMP`` decoupling belongs to the reference block.
+     - ``pattern`` bench with eight slices and the reference block, not built yet
+   * - O3
+     - The Pelgrom bug (sigma times W·L) moves the total offset by less than a factor of 2, so a test on the total misses it.
+     - high
+     - The prediction test holds the area law at 0.25 and 16 um2 against a two-device Monte Carlo.
+     - area-law test and its fault, not built yet
+   * - O4
+     - A patch of generated sizing output stops applying, and a halved reference copy moves the trip outside a narrow search.
+     - medium
+     - The fault patches one line of the sizing rule. The offset search runs from 0 to 3·I_REF and prints the range edge.
+     - offset bench and its fault, not built yet
+   * - O5
+     - Magic writes ``rppd`` without EXTBlock, so the kit's LVS sees no resistor; without ``bar 0`` CntB.h1 fails.
+     - medium
+     - ``bar 0`` and EXTBlock over every resistor body, with an own layout check. The slice has no resistor, so this applies to the reference block.
+     - LVS and DRC of the reference block, not built yet
+
+Limits, errors and mode changes
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - At -40 C the bandgap diodes conduct only above about 1.4 uA per branch, so a start-up that lets go too early falls back to zero current.
+     - high
+     - Release on a copied branch current between the zero-state current and the operating current at every corner.
+     - power-up bench of the reference block, not built yet
+   * - L2
+     - The cell-side gate line slews from a collapsed level for about 1 ns, so ``SAE`` must wait 2.6 ns and energy passes the limit at ``ff_m40``.
+     - high
+     - ``gcell`` is tied to ``VPREF`` while ``EN`` is low, with ``MP_CELL`` switched off at its source, so a read starts from the reference level and only the difference settles.
+     - ``delay`` bench (1 ns from ``EN`` to ``PRE`` falling); ``energy`` bench not built yet
+   * - L3
+     - The bandgap taps halve the amplifier input, so its offset moves the clamp centre by 24 mV.
+     - medium
+     - Input pair sized for a 3-sigma offset under 2.3 mV, and the replica source regulated to 0.2 V.
+     - ``clamp`` bench with the reference block, not built yet
+   * - L4
+     - A DC current source in place of the cell drives the bitline to -0.55 V while ``EN`` is low.
+     - medium
+     - The offset bench keeps the access device and its ``WL`` pulse and steps a current source in place of the ``rppd`` only.
+     - ``offset`` bench, not built yet
+   * - L5
+     - ``EN`` falling while ``WL`` is high discharges the bitline by 200 mV inside any kickback window.
+     - medium
+     - ``kick_mv`` is the difference between a run with ``SAE`` pulsed and one with ``SAE`` held low. ``EN`` falls 1 ns after ``SAE``.
+     - ``kickback`` bench, not built yet
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B1
+     - A per-slice reference diode pulled to 0 V between reads recharges on every read, for 0.31 pJ at ``ff_m40``.
+     - high
+     - The reference diode is always on. Since the second review (R2) it is split into one finger per slice, each always on, and the slice keeps only its ``EN``-gated copy.
+     - ``energy`` bench, not built yet
+   * - B2
+     - At ``ss_125`` the clamp error passes 40 mV while the switch criterion tests the follower spread alone.
+     - medium
+     - The clamp criterion is the sum of centre shift, spread, 3-sigma mismatch and loop offset.
+     - ``clamp`` bench and an engine test, not built yet
+   * - B3
+     - With the real copy area and all mismatch terms, mean plus 3 sigma reaches 3.9 uA.
+     - medium
+     - Real copy area, all four terms, stage and latch referred by 1/k, target sigma 0.9 uA.
+     - offset prediction test, not built yet
+   * - B4
+     - About 1440 transients of offset Monte Carlo and array start-up cannot be shown to end within 60 minutes on 2 cores.
+     - medium
+     - Prediction tests read the clean run's Monte Carlo, and every step's time on 2 cores is recorded.
+     - ``doc/ci_budget.md``
+   * - B5
+     - With 200 fF on the bitline, access reaches 3.1 ns at a 1 ns sensing delay.
+     - low
+     - Sensing at ``ss_125`` held at 0.7 ns or less. The schematic gives 0.32 ns.
+     - ``access`` bench, not built yet
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Tying ``gcell`` to ``VPREF`` while ``PRE`` is high puts every ``MP_CELL`` in parallel with the reference diode during a read, so the reference depends on the neighbours' data.
+     - high
+     - No tie during a read. The tie is on only while ``EN`` is low, when ``MP_CELL`` is switched off at its source and carries no current.
+     - ``delay`` bench (``VPREF`` is 0.639 V in an LRS read and 0.638 V in an HRS read at ``tt_27``); offset bench with seven neighbours in each state not built yet
+   * - R2
+     - The reference diode in the reference block and its copy in the slice cannot be common-centroid, and the supply drop between blocks shifts the copy by 1.6 uA.
+     - high
+     - ``MP_REF`` is split into one finger per slice, drawn in the mirror row beside ``MP_REF_COPY`` and joined on ``VPREF``. The supply drop along the slices goes into the offset budget.
+     - ABBA interleaving and the budget term, not built yet
+
+Findings from design work
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - N1
+     - The tie of R1 needs ``MP_CELL`` to carry no current while ``EN`` is low, so we first put the NMOS read switch inside the diode loop, between the drain of ``MP_CELL`` and ``gcell``. Its source sits near 0.64 V, its gate-source voltage is 0.56 V with the threshold raised by body effect, and it dropped 0.5 V at ``tt_27``. ``MP_CELL`` went into triode and an HRS read gave LRS. Outside the loop, as planned, ``MP_CELL`` would conduct through the tie.
+     - high
+     - The read switch is a PMOS in the source of ``MP_CELL``, gated by the local inverse of ``EN``. Each mirror leg has a source switch in the same proportion, so the drops match.
+     - ``delay`` bench, both states at three corners

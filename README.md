@@ -1,0 +1,47 @@
+# Akaread
+
+Akaread sizes, draws and signs off the read path of a resistive memory column on IHP SG13G2. The read path has two blocks: a current-mirror current sense amplifier slice (`csa_slice`), one per bitline, and a sub-1 V bandgap reference that feeds the slices. Only the slice exists so far, with hand sizes (`specs/csa_slice.hand.toml`); the device tables, the sizing engine and the reference block follow.
+
+## Set-up and use
+
+On a fresh machine these two commands do all the set-up:
+
+```
+make          # venv, netlists and benches, layout, then signoff run signoff/readpath.toml
+make test     # the project's own tests
+```
+
+`make` creates `.venv` from `requirements.txt`, renders the slice netlist and benches into `build/`, draws the layout with Magic into `build/gds/`, and runs the sign-off. Single steps are `make render`, `make layout` and `make signoff`. One bench on the schematic at one corner, with our own ngspice runner:
+
+```
+.venv/bin/python -m akaread sim delay --corner ss_125
+```
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| Python 3.11 or newer | the `akaread` package; jinja2, numpy and pytest from PyPI |
+| ngspice 45 | batch simulation, one thread and one folder per run |
+| Magic 8.3 | layout, from Tcl that `akaread.layout` writes |
+| KLayout 0.30 | the kit's DRC and LVS decks, through `signoff` |
+| `signoff` | the project's sign-off command, installed on the machine |
+| IHP SG13G2 under `$PDK_ROOT` | models, Magic technology and device generators, DRC and LVS decks |
+
+`signoff run signoff/readpath.toml` runs the kit's DRC and LVS, extracts the layout, runs the benches on the extracted netlist at every corner of the locked table and holds each figure against the specification. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
+
+The requirements name spicelib for running simulations. We use a thin runner of our own (`akaread.ngspice`) instead, because every run needs the kit's `.spiceinit` copied beside the deck and `PDK=ihp-sg13g2` in its environment, and the runner is a few lines. spicelib is therefore not installed. scipy is not installed either until a module imports it.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `akaread/` | the package |
+| `templates/` | Jinja2 templates of the cells and benches |
+| `specs/` | design point, hand sizes and the bench column |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest; `tests/cases/` holds inputs that we wrote, `tests/fixtures/` files from elsewhere |
+| `doc/` | design notes, the design review table and the CI time budget |
+| `build/` | everything generated, never committed |
+
+`$PDK` is set to another kit on these machines, so our ngspice runs set `PDK=ihp-sg13g2` themselves.

@@ -1,0 +1,71 @@
+# Sense amplifier slice
+
+`csa_slice` is the current-mirror current sense amplifier of one bitline. The cell current is taken by a diode-connected PMOS (`MP_CELL`), the reference current by a per-slice finger of the shared reference diode (`MP_REF`), and both are copied at half size into the two sides of an integrating differential stage. A cross-coupled latch strobed by `SAE` regenerates the difference, and two matched buffers drive `OUT` and `OUTB`. The sizes are a first hand calculation in `specs/csa_slice.hand.toml`. The sizing engine will replace them.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| `BL` | inout | bitline, held near 0.2 V by the clamp during a read |
+| `VPREF` | inout | gate line of the reference diode, one finger in every slice |
+| `VCLAMP` | input | clamp gate bias, static |
+| `EN` | input | read enable |
+| `PRE` | input | equalise and reset of the differential stage, outputs low |
+| `SAE` | input | sense enable, latch strobe |
+| `OUT` | output | rises for a cell in its low-resistance state |
+| `OUTB` | output | rises for a cell in its high-resistance state |
+| `VDD`, `VSS` | supply | 1.2 V, 0 V |
+
+## Operation
+
+While `EN` is low, the source switch of `MP_CELL` (`MP_READ`, the read switch) is open and `MP_TIE` ties the cell-side gate line (`gcell`) to `VPREF`. `MP_CELL` carries no current in this state, so the tie costs the reference nothing. `PRE` is high and holds the two integrating nodes `X` and `Y` at `VSS`, so both outputs are low.
+
+A read starts when `WL` and `EN` rise together. The read switch closes, `MP_TIE` opens and the cell current flows from `VDD` through `MP_READ`, `MP_CELL` and the clamp `MN_CLAMP` into the bitline. Because `gcell` starts from the reference level, only the difference between cell and reference current has to settle. The copy `MP_CELL_COPY` feeds `X` and `MP_REF_COPY` feeds `Y`, each through its own `EN`-gated source switch. When `PRE` falls, the two copied currents charge the matched nodes `X` and `Y`, and their difference integrates into a voltage difference. `SAE` then turns on both tails of the latch, which regenerates. `X` rises for an LRS cell and `Y` for an HRS cell, and exactly one output rises on every read. `EN` falls about 1 ns after `SAE`, which is after the output has crossed at `ss_125`.
+
+Every mirror leg has a PMOS switch in its source, sized in proportion to its mirror device, so the four legs see the same drop. `MP_REF` has one as well, with its gate tied to `VSS`. We moved the read switch to the source of `MP_CELL` after the planned NMOS switch between `MP_CELL` and the clamp failed (see the design review table, finding N1).
+
+## Bench column
+
+The delay bench reads an `sg13_lv_nmos` access device (W = 4 um, L = 0.13 um) in series with an `rppd` of width 0.5 um. The lengths in `specs/column.toml` were set by hand and checked with a DC operating point at `tt_27` with 0.2 V across the cell.
+
+| Cell | rppd length (um) | Current at 0.2 V |
+|---|---|---|
+| LRS | 9.13 | 40.0 uA |
+| HRS | 32.1 | 12.0 uA |
+| Reference stand-in | 14.87 | 26.0 uA |
+| Clamp replica stand-in | 17.7 | 21.9 uA |
+
+The access device drops 224 ohm at 40 uA, which is 4.5% of the LRS cell resistance. The column carries eight cells (cell 0 LRS, cell 1 HRS, the rest alternating and unselected) and 20 fF of wire. Until the reference block exists, the bench makes `I_REF` and the replica current from an `rppd` at 0.2 V through a current-controlled source, so both follow the resistor corner as the bandgap's outputs will. `VCLAMP` comes from a diode-connected replica of `MN_CLAMP` with its source held at 0.2 V.
+
+## Hand sizes
+
+- `MP_CELL` and `MP_REF`: W/L = 8/0.5 in four fingers. The kit notes give 0.607 V of source-gate voltage at 40 uA (`tt_27`) and 0.659 V at the slow and cold crossing, which leaves about 0.34 V for the clamp and the read switch above 0.2 V of bitline.
+- Copies at half size (k = 1/2), so the differential stage integrates 7 uA of difference at the nominal currents.
+- `MN_CLAMP`: W/L = 10/0.25, which the kit notes place at 0.174 and 0.217 V for the two states at `tt_27`.
+- Latch: W/L = 2/0.25 for both pairs, tails of 4/0.13. The integration window is 0.25 ns.
+- Buffers: 1/1 um (NMOS/PMOS widths) then 1/2 um, into 5 fF.
+
+## Delay
+
+`python -m akaread sim delay --corner CORNER` on the schematic gives these sensing delays (50% of `SAE` to 50% of the output):
+
+| Corner | LRS (OUT) | HRS (OUTB) | Bitline, LRS and HRS |
+|---|---|---|---|
+| `tt_27` | 0.236 ns | 0.222 ns | 0.177, 0.227 V |
+| `ss_125` | 0.322 ns | 0.274 ns | 0.175, 0.234 V |
+| `ff_m40` | 0.177 ns | 0.177 ns | 0.181, 0.225 V |
+
+The figures after extraction come from `signoff run` and are listed in `doc/ci_budget.md` with the run that made them.
+
+### Hand estimate
+
+`akaread.estimate` builds the LRS delay from four terms, with gm, drive currents and capacitances read from a DC operating point of each device alone (`templates/benches/latch_op.sp.j2`):
+
+1. The `SAE` inverter must pull `saeb` all the way down before the PMOS tail conducts: half the 50 ps `SAE` edge plus 2.2 RC of the inverter, with R = 0.75 VDD / I_dsat.
+2. Small-signal regeneration from the integrated difference to VDD/4, with tau = C_X / (gm_n + gm_p). The latch gm is taken at the common mode that the integration reaches.
+3. Slew of `X` to 3/4 VDD by the latch PMOS at full drive, where the first buffer has switched.
+4. The last buffer into 5 fF, 0.69 RC.
+
+Note that PSP reports `cgg` without the overlaps, so the gate capacitance is `cgg + cgsol + cgdol` (an AC check of a 2/0.25 um NMOS gave 4.9 fF, against 2.5 fF of `cgg` alone). The overlaps of the cross-coupled pair count twice against a differential swing and not at all in common mode.
+
+At `tt_27` the estimate gives C_X = 24 fF, tau = 72 ps and 0.238 ns in all, against 0.236 ns simulated. `tests/test_delay.py` holds the two within a factor of 1.4 on every run, which a factor of 2 in either direction breaks.
