@@ -29,8 +29,12 @@ def run_deck(text, folder, name="deck"):
     (folder / f"{name}.out").write_text(output)
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited {done.returncode} on {deck}; see {name}.out")
+    check_output(output, deck)
+    return output
+
+
+def check_output(output, deck="deck"):
     for line in output.splitlines():
         lowered = line.lower()
         if any(word in lowered for word in FATAL) and "no error" not in lowered:
             raise SimulationError(f"ngspice reported '{line.strip()}' on {deck}")
-    return output

@@ -5,7 +5,7 @@ import jinja2
 from akaread import BUILD, TEMPLATES, kit, sizes
 
 CELLS = ("csa_slice",)
-BENCHES = ("delay",)
+BENCHES = ("delay", "neighbours")
 
 
 class RenderError(RuntimeError):
@@ -29,10 +29,11 @@ def render(template, **values):
 
 def bench_values(device, column_path=sizes.ROOT / "specs" / "column.toml"):
     column = sizes.load_toml(column_path)
-    timing = column.pop("timing", None)
-    if timing is None:
-        raise RenderError(f"{column_path} has no [timing] table")
-    return {"device": device, "column": column, "timing": timing, "load_ff": timing["load_ff"]}
+    tables = {name: column.pop(name, None) for name in ("timing", "neighbours")}
+    for name, table in tables.items():
+        if table is None:
+            raise RenderError(f"{column_path} has no [{name}] table")
+    return {"device": device, "column": column, "load_ff": tables["timing"]["load_ff"], **tables}
 
 
 def render_cell(cell="csa_slice", sizes_path=sizes.HAND_SIZES):

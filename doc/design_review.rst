@@ -133,7 +133,7 @@ Second review of the plan
      - Tying ``gcell`` to ``VPREF`` while ``PRE`` is high puts every ``MP_CELL`` in parallel with the reference diode during a read, so the reference depends on the neighbours' data.
      - high
      - No tie during a read. The tie is on only while ``EN`` is low, when ``MP_CELL`` is switched off at its source and carries no current.
-     - ``delay`` bench (``VPREF`` is 0.639 V in an LRS read and 0.638 V in an HRS read at ``tt_27``); offset bench with seven neighbours in each state not built yet
+     - ``neighbours`` bench at three corners (``tests/test_neighbours.py``); offset bench with seven neighbours in each state not built yet
    * - R2
      - The reference diode in the reference block and its copy in the slice cannot be common-centroid, and the supply drop between blocks shifts the copy by 1.6 uA.
      - high
@@ -157,3 +157,13 @@ Findings from design work
      - high
      - The read switch is a PMOS in the source of ``MP_CELL``, gated by the local inverse of ``EN``. Each mirror leg has a source switch in the same proportion, so the drops match.
      - ``delay`` bench, both states at three corners
+   * - N2
+     - The bitline idles near 0.31 V, so a read first discharges it to the clamp level while ``MP_CELL`` has no load and ``gcell`` drifts 0.12 V above the reference level. With 1 ns from ``EN`` to ``PRE`` falling, a one-slice current sweep put the trip 3 uA above ``I_REF`` at ``tt_27`` and 6 uA above at ``ss_125``, and the ``neighbours`` bench read a cell 4.5 uA above ``I_REF`` as HRS at ``ss_125``.
+     - medium
+     - ``PRE`` falls 1.6 ns after ``EN`` and ``EN`` falls 0.7 ns after ``SAE``. The trip is then within 1 uA of ``I_REF`` at both corners. The longer read costs energy, which the energy bench must show.
+     - ``neighbours`` bench at three corners; ``offset`` and ``energy`` benches not built yet
+   * - N3
+     - A lone PMOS tie with its gate at 0 V passes a level near 0.6 V badly, because its source sits 0.6 V below its body. The clamp pulled ``gcell`` down to 0.35 to 0.43 V between reads at ``tt_27`` instead of holding it at ``VPREF``.
+     - medium
+     - The tie is a transmission gate (``MP_TIE`` and ``MN_TIE``, the NMOS on the local inverse of ``EN``). ``gcell`` then idles within 10 mV of ``VPREF``.
+     - ``delay`` and ``neighbours`` benches

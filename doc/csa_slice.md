@@ -18,9 +18,11 @@
 
 ## Operation
 
-While `EN` is low, the source switch of `MP_CELL` (`MP_READ`, the read switch) is open and `MP_TIE` ties the cell-side gate line (`gcell`) to `VPREF`. `MP_CELL` carries no current in this state, so the tie costs the reference nothing. `PRE` is high and holds the two integrating nodes `X` and `Y` at `VSS`, so both outputs are low.
+While `EN` is low, the source switch of `MP_CELL` (`MP_READ`, the read switch) is open and a transmission gate (`MP_TIE`, `MN_TIE`) ties the cell-side gate line (`gcell`) to `VPREF`. `MP_CELL` carries no current in this state, so the tie costs the reference nothing. `PRE` is high and holds the two integrating nodes `X` and `Y` at `VSS`, so both outputs are low.
 
-A read starts when `WL` and `EN` rise together. The read switch closes, `MP_TIE` opens and the cell current flows from `VDD` through `MP_READ`, `MP_CELL` and the clamp `MN_CLAMP` into the bitline. Because `gcell` starts from the reference level, only the difference between cell and reference current has to settle. The copy `MP_CELL_COPY` feeds `X` and `MP_REF_COPY` feeds `Y`, each through its own `EN`-gated source switch. When `PRE` falls, the two copied currents charge the matched nodes `X` and `Y`, and their difference integrates into a voltage difference. `SAE` then turns on both tails of the latch, which regenerates. `X` rises for an LRS cell and `Y` for an HRS cell, and exactly one output rises on every read. `EN` falls about 1 ns after `SAE`, which is after the output has crossed at `ss_125`.
+A read starts when `WL` and `EN` rise together. The read switch closes, the tie opens and the cell current flows from `VDD` through `MP_READ`, `MP_CELL` and the clamp `MN_CLAMP` into the bitline. Because `gcell` starts from the reference level, only the difference between cell and reference current has to settle. The copy `MP_CELL_COPY` feeds `X` and `MP_REF_COPY` feeds `Y`, each through its own `EN`-gated source switch. When `PRE` falls, the two copied currents charge the matched nodes `X` and `Y`, and their difference integrates into a voltage difference. `SAE` then turns on both tails of the latch, which regenerates. `X` rises for an LRS cell and `Y` for an HRS cell, and exactly one output rises on every read. `EN` falls 0.7 ns after `SAE`, which is after the output has crossed at `ss_125`.
+
+The bitline idles near 0.31 V between reads, where the clamp stops conducting. At the start of a read the cell must first pull it down to the clamp level, and meanwhile `gcell` drifts up by about 0.12 V because `MP_CELL` has no load. It then settles with a time constant of about 0.23 ns at `tt_27`. `PRE` therefore falls 1.6 ns after `EN`. We ran the delay deck by hand with a compliance-limited current source in place of the second cell's `rppd`, read after 5 ns of idle, and stepped the current in 1 uA steps. With 1.0 ns the trip sat 3 uA above `I_REF` at `tt_27` and 6 uA above at `ss_125`. With 1.6 ns it lies between 26 and 27 uA at `tt_27` (`I_REF` 26.0 uA) and near 24 uA at `ss_125` (`I_REF` 23.2 uA). The offset bench will measure this properly.
 
 Every mirror leg has a PMOS switch in its source, sized in proportion to its mirror device, so the four legs see the same drop. `MP_REF` has one as well, with its gate tied to `VSS`. We moved the read switch to the source of `MP_CELL` after the planned NMOS switch between `MP_CELL` and the clamp failed (see the design review table, finding N1).
 
@@ -37,6 +39,10 @@ The delay bench reads an `sg13_lv_nmos` access device (W = 4 um, L = 0.13 um) in
 
 The access device drops 224 ohm at 40 uA, which is 4.5% of the LRS cell resistance. The column carries eight cells (cell 0 LRS, cell 1 HRS, the rest alternating and unselected) and 20 fF of wire. Until the reference block exists, the bench makes `I_REF` and the replica current from an `rppd` at 0.2 V through a current-controlled source, so both follow the resistor corner as the bandgap's outputs will. `VCLAMP` comes from a diode-connected replica of `MN_CLAMP` with its source held at 0.2 V.
 
+## Neighbours
+
+The `neighbours` bench puts eight slices on one `VPREF` line, with eight reference fingers fed by eight times the stand-in current. Slice 0 first reads a cell 4.5 uA below `I_REF` beside seven HRS cells, then a cell 4.5 uA above `I_REF` beside seven LRS cells (both at 0.2 V). `tests/test_neighbours.py` runs it at all three corners and requires slice 0 to follow its own cell both times. `VPREF` moves by 1.2 mV between the two neighbour patterns at `ss_125`.
+
 ## Hand sizes
 
 - `MP_CELL` and `MP_REF`: W/L = 8/0.5 in four fingers. The kit notes give 0.607 V of source-gate voltage at 40 uA (`tt_27`) and 0.659 V at the slow and cold crossing, which leaves about 0.34 V for the clamp and the read switch above 0.2 V of bitline.
@@ -51,9 +57,9 @@ The access device drops 224 ohm at 40 uA, which is 4.5% of the LRS cell resistan
 
 | Corner | LRS (OUT) | HRS (OUTB) | Bitline, LRS and HRS |
 |---|---|---|---|
-| `tt_27` | 0.236 ns | 0.222 ns | 0.177, 0.227 V |
-| `ss_125` | 0.322 ns | 0.274 ns | 0.175, 0.234 V |
-| `ff_m40` | 0.177 ns | 0.177 ns | 0.181, 0.225 V |
+| `tt_27` | 0.226 ns | 0.228 ns | 0.178, 0.226 V |
+| `ss_125` | 0.288 ns | 0.280 ns | 0.175, 0.232 V |
+| `ff_m40` | 0.174 ns | 0.182 ns | 0.181, 0.224 V |
 
 The figures after extraction come from `signoff run` and are listed in `doc/ci_budget.md` with the run that made them.
 
@@ -68,4 +74,4 @@ The figures after extraction come from `signoff run` and are listed in `doc/ci_b
 
 Note that PSP reports `cgg` without the overlaps, so the gate capacitance is `cgg + cgsol + cgdol` (an AC check of a 2/0.25 um NMOS gave 4.9 fF, against 2.5 fF of `cgg` alone). The overlaps of the cross-coupled pair count twice against a differential swing and not at all in common mode.
 
-At `tt_27` the estimate gives C_X = 24 fF, tau = 72 ps and 0.238 ns in all, against 0.236 ns simulated. `tests/test_delay.py` holds the two within a factor of 1.4 on every run, which a factor of 2 in either direction breaks.
+At `tt_27` the estimate gives C_X = 24 fF, tau = 72 ps and 0.238 ns in all, against 0.226 ns simulated. `tests/test_delay.py` holds the two within a factor of 1.4 on every run, which a factor of 2 in either direction breaks.
