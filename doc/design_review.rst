@@ -167,3 +167,28 @@ Findings from design work
      - medium
      - The tie is a transmission gate (``MP_TIE`` and ``MN_TIE``, the NMOS on the local inverse of ``EN``). ``gcell`` then idles within 10 mV of ``VPREF``.
      - ``delay`` and ``neighbours`` benches
+
+Review of the changed slice
+---------------------------
+
+The slice departs from the plan (read switch, tie, reference fingers, integrating stage, bitline hold), so it was reviewed again in the same way, on the schematic and the bench deck of commit 0776fdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - With one reference finger at full ``I_REF`` in every slice (R2), the always-on finger alone takes 0.186 pJ of a 5 ns cycle at ``ff_m40``. The slice supply integrated over one cycle of the delay deck gave 0.451 pJ (LRS) and 0.363 pJ (HRS) at ``ff_m40``, against 0.3 pJ.
+     - high
+     - Still open. Fingers at ``I_REF``/8 leave ``VPREF`` with one eighth of the transconductance, and a trial showed the copies' source switches then kick ``VPREF`` by 0.1 V at every read, and 1 ns later it was still 39 mV off. The fix needs a stiffer ``VPREF`` from the reference block or copies that are not switched, and goes with the sizing engine and the energy bench.
+     - ``energy`` bench, not built yet; listed in ``signoff/pending``
+   * - F2
+     - With the wordline low, the clamp charges the floating bitline through the tie, to 0.5 V after a long idle. The first read then starts with the clamp off, ``gcell`` slews 0.18 V above the reference level, and the first-read trip sat 11 uA above ``I_REF`` at ``tt_27`` with a current source in place of the cell.
+     - high
+     - ``MN_BL_HOLD`` holds the bitline at ``VBL`` (0.2 V) while ``EN`` is low, and ``MN_BL_SW`` between the clamp and the bitline keeps the clamp from drawing current from the tie. With ``PRE`` falling 1.6 ns after ``EN``, a first read from idle trips within 1 uA of ``I_REF`` at ``tt_27`` and ``ss_125``.
+     - ``delay`` bench (its first read starts from idle); ``offset`` bench not built yet

@@ -6,7 +6,8 @@
 
 | Pin | Direction | Description |
 |---|---|---|
-| `BL` | inout | bitline, held near 0.2 V by the clamp during a read |
+| `BL` | inout | bitline, held near 0.2 V by the clamp during a read and at `VBL` between reads |
+| `VBL` | input | 0.2 V line from the reference block, the bitline level between reads |
 | `VPREF` | inout | gate line of the reference diode, one finger in every slice |
 | `VCLAMP` | input | clamp gate bias, static |
 | `EN` | input | read enable |
@@ -18,13 +19,13 @@
 
 ## Operation
 
-While `EN` is low, the source switch of `MP_CELL` (`MP_READ`, the read switch) is open and a transmission gate (`MP_TIE`, `MN_TIE`) ties the cell-side gate line (`gcell`) to `VPREF`. `MP_CELL` carries no current in this state, so the tie costs the reference nothing. `PRE` is high and holds the two integrating nodes `X` and `Y` at `VSS`, so both outputs are low.
+While `EN` is low, the source switch of `MP_CELL` (`MP_READ`, the read switch) is open and a transmission gate (`MP_TIE`, `MN_TIE`) ties the cell-side gate line (`gcell`) to `VPREF`. `MP_CELL` carries no current in this state, so the tie costs the reference nothing. `MN_BL_HOLD` holds the bitline at `VBL`, and `MN_BL_SW` disconnects the clamp's source from the bitline so that the clamp cannot draw current from the tie. `PRE` is high and holds the two integrating nodes `X` and `Y` at `VSS`, so both outputs are low.
 
-A read starts when `WL` and `EN` rise together. The read switch closes, the tie opens and the cell current flows from `VDD` through `MP_READ`, `MP_CELL` and the clamp `MN_CLAMP` into the bitline. Because `gcell` starts from the reference level, only the difference between cell and reference current has to settle. The copy `MP_CELL_COPY` feeds `X` and `MP_REF_COPY` feeds `Y`, each through its own `EN`-gated source switch. When `PRE` falls, the two copied currents charge the matched nodes `X` and `Y`, and their difference integrates into a voltage difference. `SAE` then turns on both tails of the latch, which regenerates. `X` rises for an LRS cell and `Y` for an HRS cell, and exactly one output rises on every read. `EN` falls 0.7 ns after `SAE`, which is after the output has crossed at `ss_125`.
+A read starts when `WL` and `EN` rise together. The read switch and the clamp's source switch close, the tie and the bitline hold open, and the cell current flows from `VDD` through `MP_READ`, `MP_CELL`, the clamp `MN_CLAMP` and `MN_BL_SW` into the bitline. Because `gcell` starts from the reference level, only the difference between cell and reference current has to settle. The copy `MP_CELL_COPY` feeds `X` and `MP_REF_COPY` feeds `Y`, each through its own `EN`-gated source switch. When `PRE` falls, the two copied currents charge the matched nodes `X` and `Y`, and their difference integrates into a voltage difference. `SAE` then turns on both tails of the latch, which regenerates. `X` rises for an LRS cell and `Y` for an HRS cell, and exactly one output rises on every read. `EN` falls 0.7 ns after `SAE`, which is after the output has crossed at `ss_125`.
 
-The bitline idles near 0.31 V between reads, where the clamp stops conducting. At the start of a read the cell must first pull it down to the clamp level, and meanwhile `gcell` drifts up by about 0.12 V because `MP_CELL` has no load. It then settles with a time constant of about 0.23 ns at `tt_27`. `PRE` therefore falls 1.6 ns after `EN`. We ran the delay deck by hand with a compliance-limited current source in place of the second cell's `rppd`, read after 5 ns of idle, and stepped the current in 1 uA steps. With 1.0 ns the trip sat 3 uA above `I_REF` at `tt_27` and 6 uA above at `ss_125`. With 1.6 ns it lies between 26 and 27 uA at `tt_27` (`I_REF` 26.0 uA) and near 24 uA at `ss_125` (`I_REF` 23.2 uA). The offset bench will measure this properly.
+The wordline edge couples about 0.1 V onto the bitline through the selected access device, so at the start of a read the cell must first pull the bitline back down to the clamp level. Meanwhile `gcell` drifts up by about 0.12 V because `MP_CELL` has no load. It then settles with a time constant of about 0.23 ns at `tt_27`. `PRE` therefore falls 1.6 ns after `EN`. We ran the delay deck by hand with a compliance-limited current source in place of the first cell's `rppd` and stepped the current in 1 uA steps. With 1.0 ns the trip sat 3.5 uA above `I_REF` at `tt_27` and more than 4.8 uA above at `ss_125`. With 1.6 ns it lies between 26 and 27 uA at `tt_27` (`I_REF` 26.0 uA) and near 24 uA at `ss_125` (`I_REF` 23.2 uA). The offset bench will measure this properly.
 
-Every mirror leg has a PMOS switch in its source, sized in proportion to its mirror device, so the four legs see the same drop. `MP_REF` has one as well, with its gate tied to `VSS`. We moved the read switch to the source of `MP_CELL` after the planned NMOS switch between `MP_CELL` and the clamp failed (see the design review table, finding N1).
+Every mirror leg has a PMOS switch in its source, sized in proportion to its mirror device, so the four legs see the same drop. `MP_REF` has one as well, with its gate tied to `VSS`. We moved the read switch to the source of `MP_CELL` after an NMOS switch inside the diode loop failed (see the design review table, finding N1). The bitline hold and the clamp's source switch answer finding F2 of the review of the changed design.
 
 ## Bench column
 
@@ -37,7 +38,7 @@ The delay bench reads an `sg13_lv_nmos` access device (W = 4 um, L = 0.13 um) in
 | Reference stand-in | 14.87 | 26.0 uA |
 | Clamp replica stand-in | 17.7 | 21.9 uA |
 
-The access device drops 224 ohm at 40 uA, which is 4.5% of the LRS cell resistance. The column carries eight cells (cell 0 LRS, cell 1 HRS, the rest alternating and unselected) and 20 fF of wire. Until the reference block exists, the bench makes `I_REF` and the replica current from an `rppd` at 0.2 V through a current-controlled source, so both follow the resistor corner as the bandgap's outputs will. `VCLAMP` comes from a diode-connected replica of `MN_CLAMP` with its source held at 0.2 V.
+The access device drops 224 ohm at 40 uA, which is 4.5% of the LRS cell resistance. The column carries eight cells (cell 0 LRS, cell 1 HRS, the rest alternating and unselected) and 20 fF of wire. Until the reference block exists, the bench makes `I_REF` and the replica current from an `rppd` at 0.2 V through a current-controlled source, so both follow the resistor corner as the bandgap's outputs will. `VCLAMP` comes from a diode-connected replica of `MN_CLAMP` with its source held at 0.2 V. That 0.2 V source also serves as `VBL`.
 
 ## Neighbours
 
@@ -57,11 +58,11 @@ The `neighbours` bench puts eight slices on one `VPREF` line, with eight referen
 
 | Corner | LRS (OUT) | HRS (OUTB) | Bitline, LRS and HRS |
 |---|---|---|---|
-| `tt_27` | 0.226 ns | 0.228 ns | 0.178, 0.226 V |
-| `ss_125` | 0.288 ns | 0.280 ns | 0.175, 0.232 V |
-| `ff_m40` | 0.174 ns | 0.182 ns | 0.181, 0.224 V |
+| `tt_27` | 0.234 ns | 0.228 ns | 0.172, 0.223 V |
+| `ss_125` | 0.298 ns | 0.281 ns | 0.169, 0.229 V |
+| `ff_m40` | 0.180 ns | 0.182 ns | 0.175, 0.221 V |
 
-The figures after extraction come from `signoff run` and are listed in `doc/ci_budget.md` with the run that made them.
+After extraction (`signoff run signoff/readpath.toml`, layout of 222.7 um2 with 108 fF of wiring) the delays are 0.358 and 0.457 ns at `tt_27`, 0.454 and 0.569 ns at `ss_125`, and 0.276 and 0.356 ns at `ff_m40`. The HRS read is slower because the first layout loads `Y` and `OUTB` more than `X` and `OUT`.
 
 ### Hand estimate
 
@@ -74,4 +75,4 @@ The figures after extraction come from `signoff run` and are listed in `doc/ci_b
 
 Note that PSP reports `cgg` without the overlaps, so the gate capacitance is `cgg + cgsol + cgdol` (an AC check of a 2/0.25 um NMOS gave 4.9 fF, against 2.5 fF of `cgg` alone). The overlaps of the cross-coupled pair count twice against a differential swing and not at all in common mode.
 
-At `tt_27` the estimate gives C_X = 24 fF, tau = 72 ps and 0.238 ns in all, against 0.226 ns simulated. `tests/test_delay.py` holds the two within a factor of 1.4 on every run, which a factor of 2 in either direction breaks.
+At `tt_27` the estimate gives C_X = 24 fF, tau = 72 ps and 0.238 ns in all, against 0.234 ns simulated. `tests/test_delay.py` holds the two within a factor of 1.4 on every run, which a factor of 2 in either direction breaks.
