@@ -15,7 +15,12 @@ def command_layout(arguments):
 
 
 def command_sim(arguments):
-    corner = kit.corners()[arguments.corner]
+    table = kit.corners()
+    if arguments.corner not in table:
+        table = kit.corners(kit.CROSSINGS)
+    if arguments.corner not in table:
+        raise kit.KitError(f"no corner {arguments.corner} in the locked table or specs/crossings.toml")
+    corner = table[arguments.corner]
     device = sizes.load_sizes()
     netlist = BUILD / "cells" / "csa_slice.spice"
     render.write_all()

@@ -44,10 +44,13 @@ def spiceinit(kit=KIT):
     return path
 
 
+CROSSINGS = ROOT / "specs" / "crossings.toml"
+
+
 def corners(limits=LIMITS):
     with open(limits, "rb") as handle:
         table = tomllib.load(handle)
-    if table.get("kit") != KIT:
+    if table.get("kit", KIT) != KIT:
         raise KitError(f"{limits} names kit {table.get('kit')!r}, not {KIT}")
     found = {corner["name"]: corner for corner in table.get("corner", [])}
     if not found:

@@ -33,3 +33,10 @@ def test_locked_corners_are_read():
     corners = kit.corners()
     assert set(corners) == {"tt_27", "ss_125", "ff_m40"}
     assert "res_bcs" in kit.corner_header(corners["ff_m40"])
+
+
+def test_crossings_name_real_model_sections():
+    crossings = kit.corners(kit.CROSSINGS)
+    assert {"ss_m40", "ff_125"} <= set(crossings)
+    for corner in crossings.values():
+        kit.corner_header(corner)

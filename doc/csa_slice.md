@@ -64,6 +64,21 @@ The `neighbours` bench puts eight slices on one `VPREF` line, with eight referen
 
 After extraction (`signoff run signoff/readpath.toml`, layout of 222.7 um2 with 108 fF of wiring) the delays are 0.358 and 0.457 ns at `tt_27`, 0.454 and 0.569 ns at `ss_125`, and 0.276 and 0.356 ns at `ff_m40`. The HRS read is slower because the first layout loads `Y` and `OUTB` more than `X` and `OUT`.
 
+### Crossings
+
+`specs/crossings.toml` lists the crossings of the specification's ranges that the locked corners leave out: slow and cold, fast and hot, each process corner against the other passive corner, and sf and fs at 27 C. The supply is fixed at 1.2 V, so it does not cross. `python -m akaread sim delay --corner NAME` on the schematic gives:
+
+| Crossing | LRS delay | HRS delay | Bitline, LRS and HRS | Neighbours bench |
+|---|---|---|---|---|
+| `ss_m40` | 0.298 ns | 0.280 ns | 0.170, 0.214 V | reads both cells |
+| `ff_125` | 0.187 ns | 0.189 ns | 0.176, 0.238 V | reads both cells |
+| `ss_125_bcs` | 0.280 ns | 0.263 ns | 0.166, 0.227 V | reads both cells |
+| `ff_m40_wcs` | 0.194 ns | 0.193 ns | 0.177, 0.222 V | reads both cells |
+| `sf_27` | 0.235 ns | 0.227 ns | 0.172, 0.223 V | reads both cells |
+| `fs_27` | 0.231 ns | 0.227 ns | 0.172, 0.223 V | reads both cells |
+
+The bitline comes within 2 mV of the clamp's upper limit at `ff_125` and within 6 mV of the lower limit at `ss_125_bcs`, which the clamp bench must watch.
+
 ### Hand estimate
 
 `akaread.estimate` builds the LRS delay from four terms, with gm, drive currents and capacitances read from a DC operating point of each device alone (`templates/benches/latch_op.sp.j2`):
