@@ -67,3 +67,10 @@ def test_missing_operating_point_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(ngspice, "run_deck", lambda *arguments, **keywords: "MN_LAT_X_cm_gm = 1e-4\n")
     with pytest.raises(results.ResultError, match="no value printed"):
         estimate.operating_points(sizes.load_sizes(), kit.corners()["tt_27"], tmp_path, 0.3)
+
+
+def test_common_mode_above_the_slew_target_leaves_no_slew():
+    parts = estimate.lrs_delay(point(), 20e-15, 1.0, 0.05, TIMING, 1.2)
+    assert parts["slew_ps"] == 0
+    below = estimate.lrs_delay(point(), 20e-15, 0.3, 0.05, TIMING, 1.2)
+    assert below["slew_ps"] > 0

@@ -54,3 +54,17 @@ def test_standalone_bench_holds_corner_models():
 def test_signoff_bench_has_no_models():
     deck = render.render_bench("delay", sizes.load_sizes())
     assert ".lib" not in deck and ".include" not in deck
+
+
+def test_finger_at_kit_minimum_passes():
+    assert sizes.check_device("MN_TEST", {"w": 0.3, "l": 0.13, "ng": 2})["ng"] == 2
+
+
+def test_fractional_finger_count_fails():
+    with pytest.raises(sizes.SizeError, match="whole number"):
+        sizes.check_device("MN_TEST", {"w": 1.0, "l": 0.13, "ng": 1.5})
+
+
+def test_negative_length_fails():
+    with pytest.raises(sizes.SizeError, match="positive"):
+        sizes.check_device("MN_TEST", {"w": 1.0, "l": -0.13, "ng": 1})
