@@ -11,7 +11,7 @@ def command_render(arguments):
 
 def command_layout(arguments):
     from akaread import layout
-    layout.main()
+    return layout.main()
 
 
 def command_sim(arguments):
@@ -43,11 +43,11 @@ def main(argv=None):
     sim.set_defaults(run=command_sim)
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        status = arguments.run(arguments)
     except (kit.KitError, sizes.SizeError, render.RenderError, ngspice.SimulationError, results.ResultError) as error:
         print(f"akaread: {error}", file=sys.stderr)
         return 1
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

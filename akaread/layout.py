@@ -20,18 +20,27 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
 
 # PLACEMENT
-# Each row holds islands from left to right, each island one kind of device inside its own ring. The four
-# mirror devices stay side by side in the upper row, so that they can later become an ABBA group with a
-# dummy at each end. A device that no island names joins the first island of its kind.
+# Each row is placed from left to right in this order, and neighbours that share an end net and a finger
+# width are drawn on one diffusion. The four mirror devices stay side by side in the upper row, so that
+# they can later become an ABBA group with a dummy at each end. The buffers and the latch of each row are
+# a mirror image about its tail device. A device that no row names is placed at the right end of the row
+# of its kind.
 ROWS = {
-    "upper": [("pmos", ("MP_EN_INV", "MP_CELL_COPY_SW", "MP_READ", "MP_CELL", "MP_CELL_COPY", "MP_REF_COPY",
-                        "MP_REF", "MP_TIE", "MP_REF_SW", "MP_REF_COPY_SW", "MP_LAT_X", "MP_TAIL", "MP_LAT_Y",
-                        "MP_SAE_INV", "MP_BUF_X1", "MP_BUF_X2", "MP_BUF_Y1", "MP_BUF_Y2"))],
-    "lower": [("nmos", ("MN_EN_INV", "MN_CLAMP", "MN_BL_SW", "MN_BL_HOLD", "MN_TIE", "MN_RST_X", "MN_EQ", "MN_RST_Y",
-                        "MN_LAT_X", "MN_TAIL", "MN_LAT_Y", "MN_SAE_INV", "MN_BUF_X1", "MN_BUF_X2", "MN_BUF_Y1",
-                        "MN_BUF_Y2"))],
+    "upper": ("pmos", ("MP_EN_INV", "MP_TIE", "MP_CELL_COPY_SW", "MP_READ", "MP_CELL", "MP_CELL_COPY",
+                       "MP_REF_COPY", "MP_REF", "MP_REF_SW", "MP_REF_COPY_SW", "MP_BUF_X2", "MP_BUF_X1",
+                       "MP_LAT_X", "MP_TAIL", "MP_LAT_Y", "MP_BUF_Y1", "MP_BUF_Y2", "MP_SAE_INV")),
+    "lower": ("nmos", ("MN_EN_INV", "MN_TIE", "MN_BL_HOLD", "MN_BL_SW", "MN_CLAMP", "MN_RST_X", "MN_EQ",
+                       "MN_RST_Y", "MN_BUF_X2", "MN_BUF_X1", "MN_LAT_X", "MN_TAIL", "MN_LAT_Y", "MN_BUF_Y1",
+                       "MN_BUF_Y2", "MN_SAE_INV")),
 }
 FINGER = {"upper": 2.0, "lower": 1.0}  # widest finger drawn in each row (um)
+
+# MIRRORING
+# A device named with MIRROR[1] is drawn as the mirror image of its MIRROR[0] twin in the same row, and
+# the nets of each pair get wires of equal length on rows PAIR_STEP apart.
+MIRROR = ("_X", "_Y")
+PAIRS = (("X", "Y"), ("xbuf", "ybuf"), ("OUT", "OUTB"))
+PAIR_STEP = 2  # rows from one track of a pair to the other; the row between holds other nets as a shield
 
 # RULES (nm)
 GRID = 5
@@ -46,14 +55,14 @@ COLUMN = 510  # vertical wires of one row
 TRACK = 420
 TRACK_SPACE = 210
 STRIP_HALF = 130  # half width of a contact strip's Metal1
-RING = 300
-RING_CONTACT = 160
-RING_METAL = 260
-RING_CORNER = 500  # no contacts this close to a ring's corner
+TAP = 300  # tap strip along the outer edge of each row
+TAP_CONTACT = 160
+TAP_METAL = 260
+TAP_END = 200  # tap contacts stop this far from the strip's ends
 DIFF_GAP, POLY_GAP, METAL_GAP = 210, 200, 200
-DIFF_MARGIN, POLY_MARGIN, METAL_MARGIN = 350, 100, 200
-RING_GAP = 500  # ptap ring to ntap ring, across the well edge
-WELL_OVER_RING = 250
+DIFF_MARGIN, POLY_MARGIN, METAL_MARGIN = 350, 100, 200  # device to its own row's tap
+WELL_EDGE = 310  # nwell enclosure of pdiff, and nwell to ndiff
+WELL_OVER_TAP = 250
 LIFTS = 20  # tries at raising the upper row until every track fits under the top of the cell
 
 
@@ -205,37 +214,30 @@ def parameters(device, side):
 
 def device_lines(rows, places=None):
     lines = []
-    for side, islands in rows.items():
-        for island in islands:
-            for device in island:
-                x, y = places[device.name] if places else (0, 0)
-                lines.append(f"device {device.name} {device.model} {{{parameters(device, side)}}} {um(x)} {um(y)}")
+    for side, devices in rows.items():
+        for device in devices:
+            x, y = places[device.name] if places else (0, 0)
+            lines.append(f"device {device.name} {device.model} {{{parameters(device, side)}}} {um(x)} {um(y)}")
     return lines
 
 
 # ROWS
 def arrange(netlist, plan=ROWS):
-    """{side: [island, ...]}, each island a list of devices of one kind inside one ring."""
+    """{side: [device, ...]} from left to right."""
     by_name = {device.name: device for device in netlist.devices}
-    rows, taken = {}, set()
-    for side, islands in plan.items():
-        rows[side] = []
-        for kind, names in islands:
-            chosen = [by_name[name] for name in names if name in by_name and by_name[name].kind == kind]
-            taken.update(device.name for device in chosen)
-            rows[side].append(chosen)
+    rows = {}
+    for side, (kind, names) in plan.items():
+        rows[side] = [by_name[name] for name in names if name in by_name and by_name[name].kind == kind]
+    taken = {device.name for devices in rows.values() for device in devices}
     for device in netlist.devices:
         if device.name not in taken:
-            island = next((island for side in rows for island, (kind, _) in zip(rows[side], plan[side])
-                           if kind == device.kind), None)
-            if island is None:
-                raise LayoutError(f"X{device.name}: no island takes {device.kind} devices")
-            island.append(device)
-    for side in rows:
-        rows[side] = [island for island in rows[side] if island]
-    kinds = {side: [island[0].kind for island in islands] for side, islands in rows.items()}
-    if "nmos" in kinds["upper"] or kinds["lower"][:1] != ["nmos"]:
-        raise LayoutError("the upper row must hold only pmos islands and the lower row must start with the nmos island")
+            side = next((side for side, (kind, _) in plan.items() if kind == device.kind), None)
+            if side is None:
+                raise LayoutError(f"X{device.name}: no row takes {device.kind} devices")
+            rows[side].append(device)
+    kinds = {side: {device.kind for device in devices} for side, devices in rows.items()}
+    if kinds.get("upper", set()) - {"pmos"} or kinds.get("lower", set()) - {"nmos"} or not all(rows.values()):
+        raise LayoutError("the upper row must hold pmos devices and the lower row nmos devices, each at least one")
     return rows
 
 
@@ -299,11 +301,11 @@ class Drawing:
     def cut(self, layer, x, y):
         self.centred(layer, x, y, CUT, CUT)
 
-    def vertical(self, layer, x, y1, y2, least=STRAP):
+    def vertical(self, layer, x, y1, y2, least=STRAP, upward=False):
         low, high = min(y1, y2), max(y1, y2)
         if high - low < least:
             middle = (low + high) // 2
-            low, high = middle - least // 2, middle + least // 2
+            low, high = (low, low + least) if upward else (middle - least // 2, middle + least // 2)
         self.rect(layer, x - WIRE // 2, low, x + WIRE // 2, high)
 
     @property
@@ -313,7 +315,7 @@ class Drawing:
 
 @dataclass
 class Column:
-    """A vertical wire from a device, a gate or a ring up or down to the net's track."""
+    """A vertical wire from a device, a gate or a tap up or down to the net's track."""
 
     net: str
     x: int
@@ -331,6 +333,10 @@ class Placed:
     supply: str
     x: int = 0
     y: int = 0
+    flip: bool = False  # source on the even strips, counted from the left
+    shared: list = field(default_factory=lambda: [False, False])  # end strips drawn on a neighbour's diffusion
+    linked: bool = False  # the gate bar runs on into the left neighbour's, which has the same gate
+    tab: str = "left"  # side of a gate wire that has no strip to rise from
     columns: list = field(default_factory=list)  # local x of every strip and of the gate's wire
     gate_x: int = None
     bridge: int = None  # index of the strip that the gate is strapped to in Metal1
@@ -342,31 +348,46 @@ class Placed:
         return {"MN": "MP", "MP": "MN"}.get(name[:2], "") + name[2:]
 
     def strip_nets(self):
-        return [self.device.drain if index % 2 == 0 else self.device.source for index in range(len(self.print.strips))]
+        return item_nets(self, self.flip)
 
     def decide(self):
-        """Chooses how the gate leaves the device. A gate on one of its own strips' nets is strapped to that
-        strip in Metal1. Otherwise its wire goes up from a supply strip, which needs no wire of its own, or
-        else from a tab one column left of the device."""
+        """Chooses how the gate leaves the device and returns False when it cannot. A gate on one of its own
+        strips' nets is strapped to that strip in Metal1. A gate bar that runs on into the left neighbour's
+        needs nothing more. Otherwise the gate's wire goes up from a supply strip, which needs no wire of its
+        own, or else from a tab one column beside the device. A shared end strip takes no gate, because the
+        neighbour's gate bar passes close to it."""
         nets = self.strip_nets()
         xs = [strip[0] for strip in self.print.strips]
         middle = (self.print.heads[0][0] + self.print.heads[-1][2]) // 2
-        if self.device.gate in nets:
-            self.bridge = min((i for i, net in enumerate(nets) if net == self.device.gate), key=lambda i: abs(xs[i] - middle))
-        elif self.supply in nets:
-            self.gate_x = min((xs[i] for i, net in enumerate(nets) if net == self.supply), key=lambda x: abs(x - middle))
+        last = len(xs) - 1
+        free = [i for i in range(len(xs)) if not (i == 0 and self.shared[0]) and not (i == last and self.shared[1])]
+        bridges = [i for i in free if nets[i] == self.device.gate]
+        supplies = [i for i in free if nets[i] == self.supply]
+        self.bridge = self.gate_x = None
+        if bridges:
+            self.bridge = min(bridges, key=lambda i: abs(xs[i] - middle))
+        elif self.linked:
+            self.gate_x = None
+        elif supplies:
+            self.gate_x = xs[min(supplies, key=lambda i: abs(xs[i] - middle))]
         else:
-            self.gate_x = xs[0] - COLUMN
+            sides = [self.tab] + [side for side in ("left", "right") if side != self.tab]
+            side = next((side for side in sides if not self.shared[side == "right"]), None)
+            if side is None:
+                return False
+            self.gate_x = xs[0] - COLUMN if side == "left" else xs[-1] + COLUMN
         self.columns = sorted(set(xs + ([self.gate_x] if self.gate_x is not None else [])))
+        return True
 
     @property
     def bar(self):
         """The Metal1 bar over the gate contacts, reaching the strap or the gate's via."""
         heads = self.print.heads
         left, right = heads[0][0] - 50, heads[-1][2] + 50
-        reach = [self.print.strips[self.bridge][0]] if self.bridge is not None else [self.gate_x]
-        left = min(left, min(reach) - PAD_LONG // 2)
-        right = max(right, max(reach) + PAD_LONG // 2)
+        reach = self.print.strips[self.bridge][0] if self.bridge is not None else self.gate_x
+        if reach is not None:
+            left = min(left, reach - PAD_LONG // 2)
+            right = max(right, reach + PAD_LONG // 2)
         return (left, heads[0][1], right, heads[0][3])
 
     def local_metal(self):
@@ -378,48 +399,166 @@ class Placed:
         box = {"diffusion": self.print.diffusion, "poly": self.print.poly, "metal": self.local_metal()}[which]
         return (box[0] + self.x, box[1] + self.y, box[2] + self.x, box[3] + self.y)
 
+    @property
+    def centre(self):
+        return self.x + (self.print.diffusion[0] + self.print.diffusion[2]) // 2
+
 
 def pitch(previous, item):
-    """Least distance between the origins of two neighbouring devices of an island."""
+    """Least distance between the origins of two neighbouring devices on their own diffusions."""
     local = (item.print.diffusion, item.print.poly, item.local_metal())
     before = (previous.print.diffusion, previous.print.poly, previous.local_metal())
     return snap_up(max(before[0][2] + DIFF_GAP - local[0][0], before[1][2] + POLY_GAP - local[1][0],
                        before[2][2] + METAL_GAP - local[2][0], previous.columns[-1] + COLUMN - item.columns[0]))
 
 
+def shared_pitch(previous, item):
+    """Distance between the origins of two devices whose end strips coincide, or None when their gate bars,
+    heads or gate wires would come too close."""
+    offset = previous.print.strips[-1][0] - item.print.strips[0][0]
+    if previous.print.poly[2] + POLY_GAP > offset + item.print.poly[0]:
+        return None
+    if not item.linked and previous.bar[2] + METAL_GAP > offset + item.bar[0]:
+        return None
+    others = [x + offset for x in item.columns if x + offset != previous.columns[-1]]
+    if others and previous.columns[-1] + COLUMN > min(others):
+        return None
+    return offset
+
+
+def fits_on_one_diffusion(previous, item):
+    """The right end strip of previous and the left end strip of item can be drawn as one."""
+    if previous.strip_nets()[-1] != item.strip_nets()[0]:
+        return False
+    height = lambda placed: (placed.print.diffusion[3] - placed.print.diffusion[1], placed.print.strips[0][1:],
+                             placed.print.heads[0][1], placed.print.heads[0][3])
+    return height(previous) == height(item)
+
+
 def edges(item):
-    """Least distances from a device's origin to the ring's inner edges on its left and right."""
-    local = (item.print.diffusion, item.print.poly, item.local_metal())
-    left = max(DIFF_MARGIN - local[0][0], POLY_MARGIN - local[1][0], METAL_MARGIN - local[2][0],
-               COLUMN - RING // 2 - item.columns[0])
-    right = max(local[0][2] + DIFF_MARGIN, local[1][2] + POLY_MARGIN, local[2][2] + METAL_MARGIN,
-                item.columns[-1] + COLUMN - RING // 2)
+    """Least distances from a device's origin to the cell's left and right edges."""
+    local = (item.print.diffusion, item.local_metal())
+    left = max(WELL_EDGE - local[0][0], METAL_GAP // 2 - local[1][0], COLUMN // 2 - item.columns[0])
+    right = max(local[0][2] + WELL_EDGE, local[1][2] + METAL_GAP // 2, item.columns[-1] + COLUMN // 2)
     return snap_up(left), snap_up(right)
 
 
-def place_island(items, left, targets=None, right=None):
-    """Places an island's devices from left to right and returns the ring's inner x edges. Given targets
-    and a right edge, devices then move right towards the x of their partners in the other row, as far
-    as the right edge allows."""
-    inner_left = left + RING
-    items[0].x = inner_left + edges(items[0])[0]
+def twin_name(name):
+    first, second = MIRROR
+    return name[:name.rindex(second)] + first + name[name.rindex(second) + len(second):] if second in name else None
+
+
+def mirrored_nets(nets):
+    swap = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
+    return [swap.get(net, net) for net in reversed(nets)]
+
+
+def chain(items):
+    """Picks each device's orientation from left to right and joins it to its left neighbour's diffusion
+    where the end nets, finger widths and gate wires allow. A device with a twin earlier in the row takes
+    the twin's mirrored orientation."""
+    placed = {}
+    for index, item in enumerate(items):
+        previous = items[index - 1] if index else None
+        following = items[index + 1] if index + 1 < len(items) else None
+        twin = placed.get(twin_name(item.device.name))
+        flips = [False, True]
+        if twin is not None:
+            wanted = mirrored_nets(twin.strip_nets())
+            flips = [flip for flip in (False, True) if item_nets(item, flip) == wanted] or [False]
+            item.tab = "right" if twin.gate_x is not None and twin.gate_x < twin.print.strips[0][0] else "left"
+        joined = previous is not None and any(join(items, index, flip) for flip in flips)
+        if not joined:
+            ahead = [flip for flip in flips if following is not None and item_nets(item, flip)[-1] in
+                     (following.device.drain, following.device.source)]
+            item.flip = (ahead or flips)[0]
+            item.shared = [False, False]
+            item.linked = False
+            if not item.decide():
+                raise LayoutError(f"X{item.device.name}: no way out for the gate")
+        placed[item.device.name] = item
+
+
+def item_nets(item, flip):
+    first, second = (item.device.source, item.device.drain) if flip else (item.device.drain, item.device.source)
+    return [first if index % 2 == 0 else second for index in range(len(item.print.strips))]
+
+
+def join(items, index, flip):
+    """Tries to draw items[index] on its left neighbour's diffusion; leaves both as they were when it cannot."""
+    previous, item = items[index - 1], items[index]
+    item.flip = flip
+    if not fits_on_one_diffusion(previous, item):
+        return False
+    item.shared, item.linked = [True, False], previous.device.gate == item.device.gate
+    before = (previous.columns[0], previous.local_metal()[0])
+    previous.shared[1] = True
+    fine = previous.decide() and previous.columns[0] >= before[0] and previous.local_metal()[0] >= before[1]
+    if fine and previous.shared[0]:
+        fine = shared_pitch(items[index - 2], previous) is not None
+    fine = fine and item.decide() and shared_pitch(previous, item) is not None
+    if not fine:
+        previous.shared[1] = False
+        previous.decide()
+        item.shared, item.linked = [False, False], False
+    return fine
+
+
+def place_row(items):
+    """Places the devices from the left edge of the cell and returns the right edge."""
+    items[0].x = edges(items[0])[0]
     for previous, item in zip(items, items[1:]):
-        item.x = previous.x + pitch(previous, item)
-    inner_right = items[-1].x + edges(items[-1])[1]
-    if targets and right is not None and right > inner_right:
-        bound = right - edges(items[-1])[1]
-        for index in range(len(items) - 1, -1, -1):
-            item = items[index]
-            if index < len(items) - 1:
-                bound = items[index + 1].x - pitch(item, items[index + 1])
-            wanted = targets[item.partner] - item.print.diffusion[0] if item.partner in targets else item.x
-            item.x = max(item.x, min(snap_down(wanted), bound))
-        inner_right = max(inner_right, items[-1].x + edges(items[-1])[1])
-    return inner_left, inner_right
+        item.x = previous.x + (shared_pitch(previous, item) if item.shared[0] else pitch(previous, item))
+    return items[-1].x + edges(items[-1])[1]
+
+
+def blocks(items):
+    """Runs of devices on one diffusion."""
+    runs = []
+    for item in items:
+        if item.shared[0]:
+            runs[-1].append(item)
+        else:
+            runs.append([item])
+    return runs
+
+
+def isotonic(values, weights):
+    """Least-squares non-decreasing fit (pool adjacent violators)."""
+    pools = []
+    for value, weight in zip(values, weights):
+        pools.append([value, weight, 1])
+        while len(pools) > 1 and pools[-2][0] > pools[-1][0]:
+            value, weight, count = pools.pop()
+            before = pools.pop()
+            total = before[1] + weight
+            pools.append([(before[0] * before[1] + value * weight) / total, total, before[2] + count])
+    return [value for value, _, count in pools for _ in range(count)]
+
+
+def align(items, targets, right):
+    """Moves the runs of devices towards the centres of their partners in the other row, in the least-squares
+    sense, keeping their order and spacing and staying between the left edge and right. A run without partners
+    follows its neighbours."""
+    runs = blocks(items)
+    least = [0]
+    for run, following in zip(runs, runs[1:]):
+        least.append(least[-1] + run[-1].x - run[0].x + pitch(run[-1], following[0]))
+    wanted, weights = [], []
+    for run, offset in zip(runs, least):
+        offsets = [targets[item.partner] - (item.centre - run[0].x) for item in run if item.partner in targets]
+        wanted.append((sum(offsets) / len(offsets) if offsets else run[0].x) - offset)
+        weights.append(len(offsets) or 1e-3)
+    lowest = runs[0][0].x
+    highest = right - edges(items[-1])[1] - (items[-1].x - runs[-1][0].x) - least[-1]
+    for run, offset, start in zip(runs, least, isotonic(wanted, weights)):
+        shift = snap_down(min(max(start, lowest), max(highest, lowest))) + offset - run[0].x
+        for item in run:
+            item.x += shift
 
 
 def vertical_margins(items):
-    """Distances from the diffusion edges of a row to the ring's inner edges below and above."""
+    """Distances from the diffusion edges of a row to its tap below and above."""
     below = max(max(DIFF_MARGIN, i.print.diffusion[1] - i.print.poly[1] + POLY_MARGIN,
                     i.print.diffusion[1] - i.local_metal()[1] + METAL_MARGIN) for i in items)
     above = max(max(DIFF_MARGIN, i.print.poly[3] - i.print.diffusion[3] + POLY_MARGIN,
@@ -427,129 +566,154 @@ def vertical_margins(items):
     return below, above
 
 
+def pack(spans, pairs=(), weights=None):
+    """Channel routing: {net: (left, right)} to {net: row}. Nets whose spans keep TRACK_SPACE apart may share
+    a row. The two nets of a pair take rows PAIR_STEP apart. Pairs, and then the nets with the most weight
+    (the most columns), go first and take the lowest rows that are free, so that their columns stay short."""
+    weights = weights or {}
+    groups, paired = [], set()
+    for first, second in pairs:
+        if first in spans and second in spans and first != second:
+            groups.append([first, second])
+            paired.update((first, second))
+    singles = sorted((net for net in spans if net not in paired),
+                     key=lambda net: (-weights.get(net, 0), spans[net], net))
+    groups += [[net] for net in singles]
+    taken, rows = [], {}
+
+    def free(row, net):
+        left, right = spans[net]
+        return row >= len(taken) or all(right + TRACK_SPACE <= a or b + TRACK_SPACE <= left for a, b in taken[row])
+
+    for group in groups:
+        index = 0
+        while not all(free(index + k * PAIR_STEP, net) for k, net in enumerate(group)):
+            index += 1
+        for k, net in enumerate(group):
+            row = index + k * PAIR_STEP
+            while row >= len(taken):
+                taken.append([])
+            taken[row].append(spans[net])
+            rows[net] = row
+    return rows
+
+
+def equalize(spans, pairs=()):
+    """Lengthens the shorter track of each pair to the length of the other, on the side where the other
+    reaches further."""
+    spans = dict(spans)
+    for first, second in pairs:
+        if first not in spans or second not in spans:
+            continue
+        (a_left, a_right), (b_left, b_right) = spans[first], spans[second]
+        if a_right - a_left > b_right - b_left:
+            (first, a_left, a_right), (second, b_left, b_right) = (second, b_left, b_right), (first, a_left, a_right)
+        length = b_right - b_left
+        if a_left - b_left >= b_right - a_right:
+            spans[first] = (a_right - length, a_right)
+        else:
+            spans[first] = (a_left, a_left + length)
+    return spans
+
+
 @dataclass
-class Ring:
+class Tap:
     kind: str
     net: str
-    box: tuple  # outer edges
-    side: str
-    items: list
-
-    @property
-    def inner(self):
-        return (self.box[0] + RING, self.box[1] + RING, self.box[2] - RING, self.box[3] - RING)
+    box: tuple
 
 
 class Planner:
     def __init__(self, netlist, rows, prints):
         self.netlist = netlist
         self.drawing = Drawing()
-        self.islands = {"upper": [], "lower": []}  # [kind, [Placed]] from left to right
-        for side, islands in rows.items():
-            for island in islands:
-                kind = island[0].kind
-                items = [Placed(device, prints[device.name], side, SUPPLY[kind]) for device in island]
-                for item in items:
-                    item.decide()
-                self.islands[side].append([kind, items])
+        self.rows = {}
+        for side, devices in rows.items():
+            self.rows[side] = [Placed(device, prints[device.name], side, SUPPLY[device.kind]) for device in devices]
+            chain(self.rows[side])
 
     # PLACEMENT
     def plan(self):
-        spans = {"upper": self.place_row("upper")}
-        self.upper_right = spans["upper"][-1][1]
-        spans["lower"] = self.place_row("lower")
-        right = max(inner_right for side in spans.values() for _, inner_right in side) + RING
-        lower_rings = []
-        for (kind, items), (left, inner_right) in zip(self.islands["lower"], spans["lower"]):
-            for item in items:
-                item.y = -item.print.diffusion[3]
-            below, above = vertical_margins(items)
-            bottom = min(item.extent("diffusion")[1] for item in items) - below - RING
-            box = (left - RING, snap_down(bottom), inner_right + RING, snap_up(above) + RING)
-            lower_rings.append(Ring(kind, SUPPLY[kind], box, "lower", items))
-        lift = 0
+        upper, lower = self.rows["upper"], self.rows["lower"]
+        right = max(place_row(upper), place_row(lower))
+        align(lower, {item.device.name: item.centre for item in upper}, right)
+        align(upper, {item.device.name: item.centre for item in lower}, right)
+        self.right = right
+
+        for item in lower:
+            item.y = -item.print.diffusion[3]
+        below, _ = vertical_margins(lower)
+        bottom = snap_down(min(item.extent("diffusion")[1] for item in lower) - below - TAP)
+        self.lower_tap = Tap("nmos", SUPPLY["nmos"], (WELL_OVER_TAP, bottom, right - WELL_OVER_TAP, bottom + TAP))
+        self.track_floor = snap_up(max(self.lower_via_tops()) + TRACK_SPACE + HALF_VIA)
+
+        base = self.row_gap(lower, upper)
         for _ in range(LIFTS):
-            upper_rings = self.place_upper(spans["upper"], lower_rings, lift)
-            self.widen(lower_rings + upper_rings, right)
-            tracks = self.assign_tracks(lower_rings + upper_rings)
-            excess = self.track_top - self.cell_top(upper_rings)
+            self.place_upper(upper, base)
+            tracks = self.assign_tracks()
+            excess = self.track_top - self.cell_top
             if excess <= 0:
                 break
-            lift += snap_up(excess)
+            base += snap_up(excess)
         else:
             raise LayoutError(f"the tracks still do not fit below the top of the cell after {LIFTS} lifts")
-        self.rings = lower_rings + upper_rings
         self.draw(tracks)
         return self.drawing
 
-    def place_row(self, side):
-        """Places the islands of one row from left to right; the lower row follows the upper one's partners."""
-        targets, right = {}, None
-        if side == "lower":
-            targets = {item.device.name: item.extent("diffusion")[0] for _, items in self.islands["upper"] for item in items}
-            right = self.upper_right
-        spans, left = [], 0
-        for index, (kind, items) in enumerate(self.islands[side]):
-            last = index == len(self.islands[side]) - 1
-            inner_left, inner_right = place_island(items, left, targets, right if last else None)
-            spans.append((inner_left, inner_right))
-            left = inner_right + RING + RING_GAP
-        return spans
+    def lower_via_tops(self):
+        return [point + HALF_VIA for item in self.rows["lower"] for column in self.device_columns(item)
+                for point in column.points]
 
-    def place_upper(self, spans, lower_rings, lift):
-        rings = []
-        floor = max(ring.box[3] for ring in lower_rings) + RING_GAP + lift
-        for (kind, items), (left, inner_right) in zip(self.islands["upper"], spans):
-            below, above = vertical_margins(items)
-            diffusion_bottom = snap_up(floor + RING + below)
-            for item in items:
-                item.y = diffusion_bottom - item.print.diffusion[1]
-            top = max(item.extent("diffusion")[3] for item in items) + above + RING
-            rings.append(Ring(kind, SUPPLY[kind], (left - RING, floor, inner_right + RING, snap_up(top)), "upper", items))
-        return rings
+    def row_gap(self, lower, upper):
+        """Lowest upper diffusion edge above the lower one at 0: poly and Metal1 of the two rows keep apart,
+        the well edge clears both diffusions, and every upper via lies above the track floor, so that upper
+        Metal2 never meets a lower via stack."""
+        poly = max(i.print.poly[3] - i.print.diffusion[3] for i in lower) + POLY_GAP + \
+            max(i.print.diffusion[1] - i.print.poly[1] for i in upper)
+        metal = max(i.local_metal()[3] - i.print.diffusion[3] for i in lower) + METAL_GAP + \
+            max(i.print.diffusion[1] - i.local_metal()[1] for i in upper)
+        vias = []
+        for item in upper:
+            item.y = -item.print.diffusion[1]
+            vias += [-point for column in self.device_columns(item) for point in column.points]
+        return snap_up(max(poly, metal, 2 * WELL_EDGE, self.track_floor + max(vias)))
 
-    @staticmethod
-    def widen(rings, right):
-        """Stretches the last ring of each row, so that both rows end at the same x."""
-        for side in ("upper", "lower"):
-            last = max((ring for ring in rings if ring.side == side), key=lambda ring: ring.box[2])
-            last.box = (last.box[0], last.box[1], right, last.box[3])
-
-    def cell_top(self, upper_rings):
-        return max(ring.box[3] + (WELL_OVER_RING if ring.kind == "pmos" else 0) for ring in upper_rings)
+    def place_upper(self, upper, base):
+        for item in upper:
+            item.y = base - item.print.diffusion[1]
+        _, above = vertical_margins(upper)
+        top = snap_up(max(item.extent("diffusion")[3] for item in upper) + above)
+        self.upper_tap = Tap("pmos", SUPPLY["pmos"], (WELL_OVER_TAP, top, self.right - WELL_OVER_TAP, top + TAP))
+        self.well = (0, base - WELL_EDGE, self.right, top + TAP + WELL_OVER_TAP)
+        self.cell_top = self.well[3]
 
     # COLUMNS AND TRACKS
     # Wires leave the upper row in Metal2 and the lower row in Metal4 above a via stack, so the two never
     # meet. Each net then runs on one Metal3 track, all of them above the lower row's stacks.
-    def gather_columns(self, rings):
-        columns = []
-        for side in ("upper", "lower"):
-            for kind, items in self.islands[side]:
-                for item in items:
-                    columns += self.device_columns(item)
+    def gather_columns(self):
         nets = {}
-        for column in columns:
-            nets.setdefault(column.net, []).append(column)
+        for side in ("upper", "lower"):
+            for item in self.rows[side]:
+                for column in self.device_columns(item):
+                    known = nets.setdefault(column.net, [])
+                    if all((other.x, other.side) != (column.x, column.side) for other in known):
+                        known.append(column)
         for net in SUPPLY.values():
             if net in nets:
-                nets[net].append(self.supply_column(self.main_ring(rings, net), nets[net]))
+                nets[net].append(self.supply_column(net, nets[net]))
         return nets
 
-    def supply_column(self, ring, others):
-        """Takes a supply to its track from the supply strip nearest to the other columns, or else from the
-        ring's left side."""
+    def supply_column(self, net, others):
+        """Takes a supply to its track from the supply strip nearest to the other columns."""
+        side = "lower" if net == SUPPLY["nmos"] else "upper"
         middle = sum(column.x for column in others) / len(others)
-        strips = [(item, x, bottom, top) for item in ring.items
-                  for (x, bottom, top), net in zip(item.print.strips, item.strip_nets())
-                  if net == ring.net and x != item.gate_x]
-        if strips:
-            item, x, bottom, top = min(strips, key=lambda strip: abs(strip[0].x + strip[1] - middle))
-            return self.column(item, ring.net, x, self.via_height(item, bottom, top), strip=True)
-        x = ring.box[0] + RING // 2
-        if ring.side == "upper":
-            return Column(ring.net, x, "upper", [ring.box[1] + RING + PAD_LONG])
-        y = ring.box[3] - RING - PAD_LONG
-        return Column(ring.net, x, "lower", [y], low=y + HALF_VIA - STRAP)
+        strips = [(item, x, bottom, top) for item in self.rows[side]
+                  for (x, bottom, top), strip_net in zip(item.print.strips, item.strip_nets())
+                  if strip_net == net and x != item.gate_x]
+        if not strips:
+            raise LayoutError(f"{net} is wired to a gate or a drain but no {side} device has a {net} strip to take it")
+        item, x, bottom, top = min(strips, key=lambda strip: abs(strip[0].x + strip[1] - middle))
+        return self.column(item, net, x, self.via_height(item, bottom, top), strip=True)
 
     @staticmethod
     def via_height(item, bottom, top):
@@ -557,12 +721,6 @@ class Planner:
         if top - bottom < PAD_SHORT:
             return (bottom + top) // 2
         return bottom + PAD_SHORT // 2 if item.side == "upper" else top - PAD_SHORT // 2
-
-    @staticmethod
-    def main_ring(rings, net):
-        """VSS leaves through the lower nmos ring and VDD through the upper ring; other rings are strapped to them."""
-        side = "lower" if net == SUPPLY["nmos"] else "upper"
-        return next(ring for ring in rings if ring.net == net and ring.side == side)
 
     def device_columns(self, item):
         columns = []
@@ -581,39 +739,32 @@ class Planner:
             return Column(net, x, "upper", [y], reach=1 if strip else 0)
         return Column(net, x, "lower", [y], low=y + HALF_VIA - STRAP, reach=-1 if strip else 0)
 
-    def assign_tracks(self, rings):
-        self.nets = self.gather_columns(rings)
-        pads = [column.points[0] + HALF_VIA for columns in self.nets.values() for column in columns if column.side == "lower"]
-        self.track_floor = snap_up(max(pads) + TRACK_SPACE + HALF_VIA)
-        spans = []
+    def assign_tracks(self):
+        self.nets = self.gather_columns()
+        spans = {}
         for net, columns in self.nets.items():
             xs = [column.x for column in columns]
             left, right = min(xs) - HALF_VIA - 5, max(xs) + HALF_VIA + 5
             if right - left < STRAP:
                 middle = (left + right) // 2
                 left, right = middle - STRAP // 2, middle + STRAP // 2
-            spans.append((left, right, net))
-        ends, tracks = [], {}
-        for left, right, net in sorted(spans):
-            for index, end in enumerate(ends):
-                if end + TRACK_SPACE <= left:
-                    ends[index] = right
-                    break
-            else:
-                index = len(ends)
-                ends.append(right)
-            tracks[net] = (left, right, self.track_floor + index * TRACK)
-        self.track_top = self.track_floor + (len(ends) - 1) * TRACK + HALF_VIA if ends else self.track_floor
+            spans[net] = (left, right)
+        spans = equalize(spans, PAIRS)
+        rows = pack(spans, PAIRS, {net: len(columns) for net, columns in self.nets.items()})
+        tracks = {net: (*spans[net], self.track_floor + row * TRACK) for net, row in rows.items()}
+        self.track_top = self.track_floor + max(rows.values(), default=0) * TRACK + HALF_VIA
         return tracks
 
     # SHAPES
     def draw(self, tracks):
         drawing = self.drawing
-        for ring in self.rings:
-            self.draw_ring(ring)
-        for ring in self.rings:
-            for item in ring.items:
-                self.draw_device(item, ring)
+        taps = {tap.net: tap for tap in (self.lower_tap, self.upper_tap)}
+        drawing.rect("nwell", *self.well)
+        for tap in taps.values():
+            self.draw_tap(tap)
+        for side in ("upper", "lower"):
+            for previous, item in zip([None] + self.rows[side], self.rows[side]):
+                self.draw_device(item, taps[item.supply], previous)
         labels = {}
         for net, (left, right, y) in tracks.items():
             if net in self.netlist.ports:
@@ -627,12 +778,9 @@ class Planner:
             if net in labels:
                 x, y = labels[net]
                 drawing.labels.append((net, "m3", x - 50, y - 50, x + 50, y + 50))
-            elif net in SUPPLY.values():
-                ring = next((r for r in self.rings if r.net == net), None)
-                if ring is None:
-                    raise LayoutError(f"the port {net} has no ring")
-                x = (ring.box[0] + ring.box[2]) // 2
-                y = ring.box[3] - RING // 2 if ring.side == "upper" else ring.box[1] + RING // 2
+            elif net in taps:
+                tap = taps[net]
+                x, y = (tap.box[0] + tap.box[2]) // 2, (tap.box[1] + tap.box[3]) // 2
                 drawing.labels.append((net, "m1", x - 50, y - 50, x + 50, y + 50))
             else:
                 raise LayoutError(f"the port {net} connects to no device")
@@ -648,48 +796,37 @@ class Planner:
             clear = [xs[-1] + CUT]
         return snap_down(clear[0])
 
-    def draw_ring(self, ring):
+    def draw_tap(self, tap):
         drawing = self.drawing
-        x1, y1, x2, y2 = ring.box
-        if ring.side == "lower" and ring.kind == "pmos":
-            main = self.main_ring(self.rings, ring.net)
-            drawing.rect("nwell", x1 - WELL_OVER_RING, y2, x2 + WELL_OVER_RING, main.box[1])
-            x = x2 - RING // 2
-            drawing.rect("m1", x - RING_METAL // 2, y2 - RING // 2, x + RING_METAL // 2, main.box[1] + RING // 2)
-        diffusion, contact = ("psd", "psc") if ring.kind == "nmos" else ("nsd", "nsc")
-        if ring.kind == "pmos":
-            drawing.rect("nwell", x1 - WELL_OVER_RING, y1 - WELL_OVER_RING, x2 + WELL_OVER_RING, y2 + WELL_OVER_RING)
-        sides = [(x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2), (x1, y1, x1 + RING, y2), (x2 - RING, y1, x2, y2)]
-        inset = (RING - RING_METAL) // 2
-        for a, b, c, d in sides:
-            drawing.rect(diffusion, a, b, c, d)
-        for a, b, c, d in sides:
-            drawing.rect("m1", a + inset, b + inset, c - inset, d - inset)
-        inset = (RING - RING_CONTACT) // 2
-        for index, (a, b, c, d) in enumerate(sides):
-            if index < 2:
-                drawing.rect(contact, a + RING_CORNER, b + inset, c - RING_CORNER, d - inset)
-            else:
-                drawing.rect(contact, a + inset, b + RING_CORNER, c - inset, d - RING_CORNER)
+        x1, y1, x2, y2 = tap.box
+        diffusion, contact = ("psd", "psc") if tap.kind == "nmos" else ("nsd", "nsc")
+        drawing.rect(diffusion, x1, y1, x2, y2)
+        inset = (TAP - TAP_METAL) // 2
+        drawing.rect("m1", x1 + inset, y1 + inset, x2 - inset, y2 - inset)
+        inset = (TAP - TAP_CONTACT) // 2
+        drawing.rect(contact, x1 + TAP_END, y1 + inset, x2 - TAP_END, y2 - inset)
 
-    def draw_device(self, item, ring):
+    def draw_device(self, item, tap, previous):
         drawing = self.drawing
         ox, oy = item.x, item.y
         bar = item.bar
         drawing.rect("m1", bar[0] + ox, bar[1] + oy, bar[2] + ox, bar[3] + oy)
+        if item.shared[0] and previous.device.gate == item.device.gate:
+            drawing.rect("m1", previous.bar[2] + previous.x, bar[1] + oy, bar[0] + ox, bar[3] + oy)
         if item.bridge is not None:
             x, bottom, top = item.print.strips[item.bridge]
             if item.side == "upper":
                 drawing.rect("m1", x - STRIP_HALF + ox, bar[1] + oy, x + STRIP_HALF + ox, bottom + oy + 10)
             else:
                 drawing.rect("m1", x - STRIP_HALF + ox, top + oy - 10, x + STRIP_HALF + ox, bar[3] + oy)
+        middle = (tap.box[1] + tap.box[3]) // 2
         for (x, bottom, top), net in zip(item.print.strips, item.strip_nets()):
             if net != item.supply:
                 continue
             if item.side == "upper":
-                drawing.rect("m1", x - STRIP_HALF + ox, top + oy - 10, x + STRIP_HALF + ox, ring.box[3] - RING // 2)
+                drawing.rect("m1", x - STRIP_HALF + ox, top + oy - 10, x + STRIP_HALF + ox, middle)
             else:
-                drawing.rect("m1", x - STRIP_HALF + ox, ring.box[1] + RING // 2, x + STRIP_HALF + ox, bottom + oy + 10)
+                drawing.rect("m1", x - STRIP_HALF + ox, middle, x + STRIP_HALF + ox, bottom + oy + 10)
 
     def draw_column(self, column, track_y):
         drawing = self.drawing
@@ -701,8 +838,9 @@ class Planner:
                              y + column.reach * (PAD_AREA - PAD_SHORT // 2))
             drawing.cut("via1", x, y)
         if column.side == "upper":
+            # A short upper wire grows upwards only, to keep clear of the lower via stacks below the tracks.
             ys = column.points + [track_y]
-            drawing.vertical("m2", x, min(ys) - HALF_VIA, max(ys) + HALF_VIA)
+            drawing.vertical("m2", x, min(ys) - HALF_VIA, max(ys) + HALF_VIA, upward=True)
             drawing.cut("via2", x, track_y)
         else:
             y = column.points[0]
@@ -817,11 +955,11 @@ def build(netlist_path=NETLIST, gds_dir=GDS, runs=RUNS):
     # Each device cell is drawn once alone and measured from its .mag file.
     run_magic(script(device_lines(rows)), run / "measure", "measure", len(netlist.devices))
     prints = {device.name: footprint(run / "measure" / f"{CELL}_{device.name}.mag", device, fingers(device, side))
-              for side, islands in rows.items() for island in islands for device in island}
+              for side, devices in rows.items() for device in devices}
 
     planner = Planner(netlist, rows, prints)
     drawing = planner.plan()
-    places = {item.device.name: (item.x, item.y) for side in planner.islands.values() for _, items in side for item in items}
+    places = {item.device.name: (item.x, item.y) for items in planner.rows.values() for item in items}
     gds = Path(gds_dir).resolve() / f"{CELL}.gds"
     gds.parent.mkdir(parents=True, exist_ok=True)
     gds.unlink(missing_ok=True)

@@ -51,3 +51,99 @@ def test_tcl_draws_every_device_once(tmp_path):
     drawn = re.findall(r"^\s*device (\S+) ", script, re.M)
     wanted = [device.name for device in layout.parse_netlist(netlist_path).devices]
     assert sorted(drawn) == sorted(wanted)
+
+
+# PACKING
+def test_overlapping_spans_take_different_rows():
+    for spans in ({"A": (0, 1000), "B": (500, 1500)}, {"B": (500, 1500), "A": (0, 1000)}):
+        rows = layout.pack(spans)
+        assert rows["A"] != rows["B"]
+
+
+def test_disjoint_spans_share_a_row():
+    gap = layout.TRACK_SPACE
+    for spans in ({"A": (0, 1000), "B": (1000 + gap, 2000)}, {"B": (1000 + gap, 2000), "A": (0, 1000)}):
+        assert layout.pack(spans) == {"A": 0, "B": 0}
+
+
+def test_spans_closer_than_the_track_space_do_not_share():
+    rows = layout.pack({"A": (0, 1000), "B": (1000 + layout.TRACK_SPACE - 5, 2000)})
+    assert rows["A"] != rows["B"]
+
+
+def test_pair_rows_are_a_pair_step_apart():
+    spans = {"X": (0, 5000), "Y": (100, 5100), "N": (200, 900), "M": (6000, 7000)}
+    rows = layout.pack(spans, pairs=[("X", "Y")])
+    assert rows["Y"] - rows["X"] == layout.PAIR_STEP
+    assert len({rows["X"], rows["Y"], rows["N"]}) == 3
+
+
+def test_heavier_net_takes_the_lower_row():
+    spans = {"A": (0, 1000), "B": (0, 1000)}
+    assert layout.pack(spans, weights={"A": 1, "B": 5}) == {"B": 0, "A": 1}
+
+
+def test_equalize_lengthens_the_shorter_track_of_a_pair():
+    spans = layout.equalize({"X": (0, 4000), "Y": (1000, 4500), "N": (0, 10)}, pairs=[("X", "Y")])
+    assert spans["X"] == (0, 4000) and spans["Y"] == (500, 4500) and spans["N"] == (0, 10)
+
+
+def test_isotonic_pools_violators():
+    assert layout.isotonic([1, 3, 2, 4], [1, 1, 1, 1]) == [1, 2.5, 2.5, 4]
+    assert layout.isotonic([5, 0], [3, 1]) == [3.75, 3.75]
+
+
+# SHARED DIFFUSION
+def footprint(count, length, width=1000):
+    """A device cell shaped like the kit's generator: gate contacts above the diffusion, 380 nm inner strips."""
+    pitch = 380 + length
+    gates = [(index - (count - 1) / 2) * pitch for index in range(count)]
+    strips = [(round((index - count / 2) * pitch), 70, width - 70) for index in range(count + 1)]
+    heads = [(round(g) - 80, width + 140, round(g) + 80, width + 300) for g in gates]
+    half = max(length, 300) // 2
+    return layout.Footprint(strips=strips, heads=heads,
+                            diffusion=(strips[0][0] - 150, 0, strips[-1][0] + 150, width),
+                            poly=(round(gates[0]) - half, -180, round(gates[-1]) + half, width + 370),
+                            metal=(strips[0][0] - 130, 70, strips[-1][0] + 130, width + 300))
+
+
+def placed(name, drain, gate, source, count, length, width=1000):
+    device = layout.Device(name, drain, gate, source, "VSS", "sg13_lv_nmos", width / 1000 * count, length / 1000, 1)
+    return layout.Placed(device, footprint(count, length, width), "lower", "VSS")
+
+
+def test_latch_halves_share_the_tail_diffusion_as_mirror_images():
+    items = [placed("MN_LAT_X", "X", "Y", "ntail", 2, 250), placed("MN_TAIL", "ntail", "SAE", "VSS", 4, 130),
+             placed("MN_LAT_Y", "Y", "X", "ntail", 2, 250)]
+    layout.chain(items)
+    assert [item.shared for item in items] == [[False, True], [True, True], [True, False]]
+    assert items[0].strip_nets() == ["ntail", "X", "ntail"] and items[2].strip_nets() == ["ntail", "Y", "ntail"]
+    assert items[0].gate_x < items[0].print.strips[0][0] and items[2].gate_x > items[2].print.strips[-1][0]
+    layout.place_row(items)
+    assert items[1].x + items[1].print.strips[0][0] == items[0].x + items[0].print.strips[-1][0]
+
+
+def test_different_finger_widths_keep_their_own_diffusions():
+    items = [placed("MN_A", "n1", "g1", "VSS", 1, 130, 1000), placed("MN_B", "n2", "g2", "n1", 1, 130, 500)]
+    layout.chain(items)
+    assert not items[1].shared[0]
+    layout.place_row(items)
+    assert items[1].extent("diffusion")[0] - items[0].extent("diffusion")[2] >= layout.DIFF_GAP
+
+
+def test_devices_with_one_gate_share_the_bar():
+    items = [placed("MN_RST_X", "X", "PRE", "VSS", 1, 130), placed("MN_EQ", "X", "PRE", "Y", 1, 130),
+             placed("MN_RST_Y", "Y", "PRE", "VSS", 1, 130)]
+    layout.chain(items)
+    assert [item.device.name for item in items if item.shared[0]] == ["MN_EQ", "MN_RST_Y"]
+    assert items[1].linked and items[1].gate_x is None and items[1].bridge is None
+
+
+def test_failed_layout_fails_the_command(monkeypatch):
+    from akaread import __main__ as command
+
+    def broken():
+        raise layout.LayoutError("no room")
+
+    monkeypatch.setattr(layout, "build", broken)
+    assert command.main(["layout"]) == 1
