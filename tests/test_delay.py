@@ -2,24 +2,14 @@ import math
 
 import pytest
 
-from akaread import BUILD, estimate, kit, ngspice, render, results, sizes
+from akaread import estimate, kit, ngspice, results, sim, sizes
 
 # The estimate must catch a factor of 2 in either direction.
 TOLERANCE = 1.4
 
 
-def simulated_delay(corner_name, folder):
-    corner = kit.corners()[corner_name]
-    device = sizes.load_sizes()
-    netlist = folder / "csa_slice.spice"
-    netlist.write_text(render.render_cell())
-    deck = render.render_bench("delay", device, standalone=True, corner=corner, cell_netlist=netlist)
-    output = ngspice.run_deck(deck, folder / "delay")
-    return results.parse_figures(output, ["delay_ns"])["delay_ns"]
-
-
 def test_lrs_delay_agrees_with_estimate_at_tt(tmp_path):
-    lrs, hrs = simulated_delay("tt_27", tmp_path)
+    lrs, hrs = sim.run_bench("delay", "tt_27", tmp_path / "delay", ["delay_ns"])["delay_ns"]
     predicted = estimate.estimate("tt_27", folder=tmp_path / "estimate")["delay_ns"]
     assert 1 / TOLERANCE < lrs / predicted < TOLERANCE, (lrs, predicted)
     assert hrs > 0

@@ -40,3 +40,9 @@ def test_crossings_name_real_model_sections():
     assert {"ss_m40", "ff_125"} <= set(crossings)
     for corner in crossings.values():
         kit.corner_header(corner)
+
+
+def test_unknown_corner_fails():
+    from akaread import sim
+    with pytest.raises(kit.KitError, match="no corner nocorner"):
+        sim.corner("nocorner")
