@@ -183,7 +183,7 @@ The slice departs from the plan (read switch, tie, reference fingers, integratin
      - Fix, or reason for none
      - Covered by
    * - F1
-     - With one reference finger at full ``I_REF`` in every slice (R2), the always-on finger alone takes 0.186 pJ of a 5 ns cycle at ``ff_m40``. The slice supply integrated over one cycle of the delay deck gave 0.451 pJ (LRS) and 0.363 pJ (HRS) at ``ff_m40``, against 0.3 pJ.
+     - With one reference finger at full ``I_REF`` in every slice (R2), the always-on finger alone takes 0.186 pJ of a 5 ns cycle at ``ff_m40``. The slice supply integrated over one cycle of the delay deck gave 0.451 pJ (LRS) and 0.363 pJ (HRS) at ``ff_m40``, against 0.3 pJ. With ``PRE`` at 1.6 ns and the bitline hold (F2) the same integration gives 0.488 and 0.384 pJ.
      - high
      - Still open. Fingers at ``I_REF``/8 leave ``VPREF`` with one eighth of the transconductance, and a trial showed the copies' source switches then kick ``VPREF`` by 0.1 V at every read, and 1 ns later it was still 39 mV off. The fix needs a stiffer ``VPREF`` from the reference block or copies that are not switched, and goes with the sizing engine and the energy bench.
      - ``energy`` bench, not built yet; listed in ``signoff/pending``
