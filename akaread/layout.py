@@ -23,14 +23,15 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?
 # Each row is placed from left to right in this order, and neighbours that share an end net and a finger
 # width are drawn on one diffusion. The four mirror devices stay side by side in the upper row, so that
 # they can later become an ABBA group with a dummy at each end. The buffers and the latch of each row are
-# a mirror image about its tail device. A device that no row names is placed at the right end of the row
-# of its kind.
+# a mirror image about its tail device. Each latch half sits beside the buffer that has the same gate net,
+# so that the two gate bars run into one and the latch needs no tabs. A device that no row names is placed
+# at the right end of the row of its kind.
 ROWS = {
     "upper": ("pmos", ("MP_EN_INV", "MP_TIE", "MP_CELL_COPY_SW", "MP_READ", "MP_CELL", "MP_CELL_COPY",
                        "MP_REF_COPY", "MP_REF", "MP_REF_SW", "MP_REF_COPY_SW", "MP_BUF_X2", "MP_BUF_X1",
-                       "MP_LAT_X", "MP_TAIL", "MP_LAT_Y", "MP_BUF_Y1", "MP_BUF_Y2", "MP_SAE_INV")),
+                       "MP_LAT_Y", "MP_TAIL", "MP_LAT_X", "MP_BUF_Y1", "MP_BUF_Y2", "MP_SAE_INV")),
     "lower": ("nmos", ("MN_EN_INV", "MN_TIE", "MN_BL_HOLD", "MN_BL_SW", "MN_CLAMP", "MN_RST_X", "MN_EQ",
-                       "MN_RST_Y", "MN_BUF_X2", "MN_BUF_X1", "MN_LAT_X", "MN_TAIL", "MN_LAT_Y", "MN_BUF_Y1",
+                       "MN_RST_Y", "MN_BUF_X2", "MN_BUF_X1", "MN_LAT_Y", "MN_TAIL", "MN_LAT_X", "MN_BUF_Y1",
                        "MN_BUF_Y2", "MN_SAE_INV")),
 }
 FINGER = {"upper": 2.0, "lower": 1.0}  # widest finger drawn in each row (um)
@@ -41,6 +42,9 @@ FINGER = {"upper": 2.0, "lower": 1.0}  # widest finger drawn in each row (um)
 MIRROR = ("_X", "_Y")
 PAIRS = (("X", "Y"), ("xbuf", "ybuf"), ("OUT", "OUTB"))
 PAIR_STEP = 2  # rows from one track of a pair to the other; the row between holds other nets as a shield
+# X starts on the third track row, so that X and Y both have tracks above and below them. Of the first six
+# rows, this one gave the closest extracted loads (12.8 and 13.1 fF, against 10.7 and 13.0 fF on row 0).
+PAIR_FLOOR = {"X": 2}  # lowest row of a pair, named by its first net
 
 # RULES (nm)
 GRID = 5
@@ -55,15 +59,24 @@ COLUMN = 510  # vertical wires of one row
 TRACK = 420
 TRACK_SPACE = 210
 STRIP_HALF = 130  # half width of a contact strip's Metal1
-TAP = 300  # tap strip along the outer edge of each row
-TAP_CONTACT = 160
-TAP_METAL = 260
-TAP_END = 200  # tap contacts stop this far from the strip's ends
+MIDDLE = 820  # strip pitch that leaves room for a gate wire between two strip wires
+RING = 300
+RING_CONTACT = 160
+RING_METAL = 260
+RING_CORNER = 500  # ring contacts stop this far from each corner
 DIFF_GAP, POLY_GAP, METAL_GAP = 210, 200, 200
-DIFF_MARGIN, POLY_MARGIN, METAL_MARGIN = 350, 100, 200  # device to its own row's tap
+DIFF_MARGIN, POLY_MARGIN, METAL_MARGIN = 210, 70, 180  # device to the inner edge of its ring's diffusion
+GATE_MARGIN = 330  # pSD stays 300 nm from every gate, and Magic grows or trims it 30 nm at a ring
 WELL_EDGE = 310  # nwell enclosure of pdiff, and nwell to ndiff
-WELL_OVER_TAP = 250
+WELL_OVER_RING = 240  # nwell enclosure of the ntap ring
+WELL_TO_RING = 240  # nwell to the ptap ring
 LIFTS = 20  # tries at raising the upper row until every track fits under the top of the cell
+
+# GUARD RINGS
+# One ptap ring runs round the whole cell, and one ntap ring runs round the nwell of the upper row inside it.
+# Both rows are placed from the inner edge of their own ring. Magic grows the ptap's pSD 30 nm past the ring,
+# so the cell's bounding box is 60 nm wider and taller than the rings.
+INSET = {"lower": RING, "upper": 2 * RING + WELL_TO_RING + WELL_OVER_RING}  # cell edge to the row's ring inside
 
 
 class LayoutError(RuntimeError):
@@ -315,7 +328,7 @@ class Drawing:
 
 @dataclass
 class Column:
-    """A vertical wire from a device, a gate or a tap up or down to the net's track."""
+    """A vertical wire from a device or a gate up or down to the net's track."""
 
     net: str
     x: int
@@ -335,7 +348,7 @@ class Placed:
     y: int = 0
     flip: bool = False  # source on the even strips, counted from the left
     shared: list = field(default_factory=lambda: [False, False])  # end strips drawn on a neighbour's diffusion
-    linked: bool = False  # the gate bar runs on into the left neighbour's, which has the same gate
+    link: str = None  # "left" or "right" when the gate bar runs on into that neighbour's, which has the same gate
     tab: str = "left"  # side of a gate wire that has no strip to rise from
     columns: list = field(default_factory=list)  # local x of every strip and of the gate's wire
     gate_x: int = None
@@ -354,11 +367,11 @@ class Placed:
         """Chooses how the gate leaves the device and returns False when it cannot. A gate on one of its own
         strips' nets is strapped to that strip in Metal1. A gate bar that runs on into the left neighbour's
         needs nothing more. Otherwise the gate's wire goes up from a supply strip, which needs no wire of its
-        own, or else from a tab one column beside the device. A shared end strip takes no gate, because the
-        neighbour's gate bar passes close to it."""
+        own, then from between two strips that are far enough apart, or else from a tab one column beside the
+        device. A shared end strip takes no gate, because the neighbour's gate bar passes close to it."""
         nets = self.strip_nets()
         xs = [strip[0] for strip in self.print.strips]
-        middle = (self.print.heads[0][0] + self.print.heads[-1][2]) // 2
+        middle = self.head_centre
         last = len(xs) - 1
         free = [i for i in range(len(xs)) if not (i == 0 and self.shared[0]) and not (i == last and self.shared[1])]
         bridges = [i for i in free if nets[i] == self.device.gate]
@@ -366,10 +379,12 @@ class Placed:
         self.bridge = self.gate_x = None
         if bridges:
             self.bridge = min(bridges, key=lambda i: abs(xs[i] - middle))
-        elif self.linked:
+        elif self.link:
             self.gate_x = None
         elif supplies:
             self.gate_x = xs[min(supplies, key=lambda i: abs(xs[i] - middle))]
+        elif gaps := between(xs):
+            self.gate_x = pick_nearest(gaps, middle, self.tab)
         else:
             sides = [self.tab] + [side for side in ("left", "right") if side != self.tab]
             side = next((side for side in sides if not self.shared[side == "right"]), None)
@@ -378,6 +393,10 @@ class Placed:
             self.gate_x = xs[0] - COLUMN if side == "left" else xs[-1] + COLUMN
         self.columns = sorted(set(xs + ([self.gate_x] if self.gate_x is not None else [])))
         return True
+
+    @property
+    def head_centre(self):
+        return (self.print.heads[0][0] + self.print.heads[-1][2]) // 2
 
     @property
     def bar(self):
@@ -404,6 +423,16 @@ class Placed:
         return self.x + (self.print.diffusion[0] + self.print.diffusion[2]) // 2
 
 
+def between(xs):
+    """Points halfway between neighbouring strips that leave room for a gate wire."""
+    return [(a + b) // 2 for a, b in zip(xs, xs[1:]) if b - a >= MIDDLE]
+
+
+def pick_nearest(points, target, side="left"):
+    """The point nearest the target; of two equally near, the one on the given side."""
+    return min(points, key=lambda x: (abs(x - target), x if side == "left" else -x))
+
+
 def pitch(previous, item):
     """Least distance between the origins of two neighbouring devices on their own diffusions."""
     local = (item.print.diffusion, item.print.poly, item.local_metal())
@@ -418,7 +447,7 @@ def shared_pitch(previous, item):
     offset = previous.print.strips[-1][0] - item.print.strips[0][0]
     if previous.print.poly[2] + POLY_GAP > offset + item.print.poly[0]:
         return None
-    if not item.linked and previous.bar[2] + METAL_GAP > offset + item.bar[0]:
+    if item.link != "left" and previous.bar[2] + METAL_GAP > offset + item.bar[0]:
         return None
     others = [x + offset for x in item.columns if x + offset != previous.columns[-1]]
     if others and previous.columns[-1] + COLUMN > min(others):
@@ -436,16 +465,19 @@ def fits_on_one_diffusion(previous, item):
 
 
 def edges(item):
-    """Least distances from a device's origin to the cell's left and right edges."""
-    local = (item.print.diffusion, item.local_metal())
-    left = max(WELL_EDGE - local[0][0], METAL_GAP // 2 - local[1][0], COLUMN // 2 - item.columns[0])
-    right = max(local[0][2] + WELL_EDGE, local[1][2] + METAL_GAP // 2, item.columns[-1] + COLUMN // 2)
+    """Least distances from a device's origin to the inner edges of its ring on the left and right."""
+    diffusion, poly, metal = item.print.diffusion, item.print.poly, item.local_metal()
+    left = max(DIFF_MARGIN - diffusion[0], GATE_MARGIN - poly[0], METAL_MARGIN - metal[0])
+    right = max(diffusion[2] + DIFF_MARGIN, poly[2] + GATE_MARGIN, metal[2] + METAL_MARGIN)
     return snap_up(left), snap_up(right)
 
 
 def twin_name(name):
-    first, second = MIRROR
-    return name[:name.rindex(second)] + first + name[name.rindex(second) + len(second):] if second in name else None
+    for this, other in (MIRROR, MIRROR[::-1]):
+        if this in name:
+            cut = name.rindex(this)
+            return name[:cut] + other + name[cut + len(this):]
+    return None
 
 
 def mirrored_nets(nets):
@@ -456,7 +488,7 @@ def mirrored_nets(nets):
 def chain(items):
     """Picks each device's orientation from left to right and joins it to its left neighbour's diffusion
     where the end nets, finger widths and gate wires allow. A device with a twin earlier in the row takes
-    the twin's mirrored orientation."""
+    the twin's mirrored orientation. Tabs that a neighbour's gate bar can replace are dropped last."""
     placed = {}
     for index, item in enumerate(items):
         previous = items[index - 1] if index else None
@@ -466,17 +498,41 @@ def chain(items):
         if twin is not None:
             wanted = mirrored_nets(twin.strip_nets())
             flips = [flip for flip in (False, True) if item_nets(item, flip) == wanted] or [False]
-            item.tab = "right" if twin.gate_x is not None and twin.gate_x < twin.print.strips[0][0] else "left"
+            item.tab = "right" if twin.gate_x is not None and twin.gate_x < twin.head_centre else "left"
         joined = previous is not None and any(join(items, index, flip) for flip in flips)
         if not joined:
             ahead = [flip for flip in flips if following is not None and item_nets(item, flip)[-1] in
                      (following.device.drain, following.device.source)]
             item.flip = (ahead or flips)[0]
             item.shared = [False, False]
-            item.linked = False
+            item.link = None
             if not item.decide():
                 raise LayoutError(f"X{item.device.name}: no way out for the gate")
         placed[item.device.name] = item
+    link_gates(items)
+
+
+def bar_level(item):
+    """Height of the gate bar above the diffusion edge that the row is aligned on."""
+    edge = item.print.diffusion[1] if item.side == "upper" else item.print.diffusion[3]
+    return item.bar[1] - edge, item.bar[3] - edge
+
+
+def has_tab(item):
+    return item.gate_x is not None and not item.print.strips[0][0] <= item.gate_x <= item.print.strips[-1][0]
+
+
+def link_gates(items):
+    """Drops the tab of a device whose unshared neighbour has the same gate and its own way out, and runs the
+    two gate bars into one instead. A neighbour whose own gate arrives by a link gives no way out."""
+    for left, right in zip(items, items[1:]):
+        if right.shared[0] or left.device.gate != right.device.gate or bar_level(left) != bar_level(right):
+            continue
+        for item, other, side in ((right, left, "left"), (left, right, "right")):
+            if has_tab(item) and (other.gate_x is not None or other.bridge is not None):
+                item.link = side
+                item.decide()
+                break
 
 
 def item_nets(item, flip):
@@ -490,7 +546,8 @@ def join(items, index, flip):
     item.flip = flip
     if not fits_on_one_diffusion(previous, item):
         return False
-    item.shared, item.linked = [True, False], previous.device.gate == item.device.gate
+    item.shared = [True, False]
+    item.link = "left" if previous.device.gate == item.device.gate else None
     before = (previous.columns[0], previous.local_metal()[0])
     previous.shared[1] = True
     fine = previous.decide() and previous.columns[0] >= before[0] and previous.local_metal()[0] >= before[1]
@@ -500,16 +557,17 @@ def join(items, index, flip):
     if not fine:
         previous.shared[1] = False
         previous.decide()
-        item.shared, item.linked = [False, False], False
+        item.shared, item.link = [False, False], None
     return fine
 
 
-def place_row(items):
-    """Places the devices from the left edge of the cell and returns the right edge."""
-    items[0].x = edges(items[0])[0]
+def place_row(items, inset=0):
+    """Places the devices from the inner edge of their ring, inset from the left edge of the cell, and returns
+    the right edge of the cell."""
+    items[0].x = inset + edges(items[0])[0]
     for previous, item in zip(items, items[1:]):
         item.x = previous.x + (shared_pitch(previous, item) if item.shared[0] else pitch(previous, item))
-    return items[-1].x + edges(items[-1])[1]
+    return items[-1].x + edges(items[-1])[1] + inset
 
 
 def blocks(items):
@@ -536,10 +594,10 @@ def isotonic(values, weights):
     return [value for value, _, count in pools for _ in range(count)]
 
 
-def align(items, targets, right):
+def align(items, targets, right, inset=0):
     """Moves the runs of devices towards the centres of their partners in the other row, in the least-squares
-    sense, keeping their order and spacing and staying between the left edge and right. A run without partners
-    follows its neighbours."""
+    sense, keeping their order and spacing and staying inside the ring, inset from the cell's edges at 0 and
+    right. A run without partners follows its neighbours."""
     runs = blocks(items)
     least = [0]
     for run, following in zip(runs, runs[1:]):
@@ -550,7 +608,7 @@ def align(items, targets, right):
         wanted.append((sum(offsets) / len(offsets) if offsets else run[0].x) - offset)
         weights.append(len(offsets) or 1e-3)
     lowest = runs[0][0].x
-    highest = right - edges(items[-1])[1] - (items[-1].x - runs[-1][0].x) - least[-1]
+    highest = right - inset - edges(items[-1])[1] - (items[-1].x - runs[-1][0].x) - least[-1]
     for run, offset, start in zip(runs, least, isotonic(wanted, weights)):
         shift = snap_down(min(max(start, lowest), max(highest, lowest))) + offset - run[0].x
         for item in run:
@@ -558,18 +616,19 @@ def align(items, targets, right):
 
 
 def vertical_margins(items):
-    """Distances from the diffusion edges of a row to its tap below and above."""
-    below = max(max(DIFF_MARGIN, i.print.diffusion[1] - i.print.poly[1] + POLY_MARGIN,
+    """Distances from the diffusion edges of a row to the ring edges below and above."""
+    below = max(max(GATE_MARGIN, i.print.diffusion[1] - i.print.poly[1] + POLY_MARGIN,
                     i.print.diffusion[1] - i.local_metal()[1] + METAL_MARGIN) for i in items)
-    above = max(max(DIFF_MARGIN, i.print.poly[3] - i.print.diffusion[3] + POLY_MARGIN,
+    above = max(max(GATE_MARGIN, i.print.poly[3] - i.print.diffusion[3] + POLY_MARGIN,
                     i.local_metal()[3] - i.print.diffusion[3] + METAL_MARGIN) for i in items)
     return below, above
 
 
-def pack(spans, pairs=(), weights=None):
+def pack(spans, pairs=(), weights=None, lowest=None):
     """Channel routing: {net: (left, right)} to {net: row}. Nets whose spans keep TRACK_SPACE apart may share
     a row. The two nets of a pair take rows PAIR_STEP apart. Pairs, and then the nets with the most weight
-    (the most columns), go first and take the lowest rows that are free, so that their columns stay short."""
+    (the most columns), go first and take the lowest rows that are free, so that their columns stay short.
+    A group whose first net is in lowest starts no lower than the row given there."""
     weights = weights or {}
     groups, paired = [], set()
     for first, second in pairs:
@@ -586,7 +645,7 @@ def pack(spans, pairs=(), weights=None):
         return row >= len(taken) or all(right + TRACK_SPACE <= a or b + TRACK_SPACE <= left for a, b in taken[row])
 
     for group in groups:
-        index = 0
+        index = (lowest or {}).get(group[0], 0)
         while not all(free(index + k * PAIR_STEP, net) for k, net in enumerate(group)):
             index += 1
         for k, net in enumerate(group):
@@ -617,10 +676,14 @@ def equalize(spans, pairs=()):
 
 
 @dataclass
-class Tap:
+class Ring:
     kind: str
     net: str
-    box: tuple
+    box: tuple  # outer edges of the diffusion
+
+    def sides(self):
+        x1, y1, x2, y2 = self.box
+        return [(x1, y1, x2, y1 + RING), (x1, y2 - RING, x2, y2), (x1, y1, x1 + RING, y2), (x2 - RING, y1, x2, y2)]
 
 
 class Planner:
@@ -635,19 +698,20 @@ class Planner:
     # PLACEMENT
     def plan(self):
         upper, lower = self.rows["upper"], self.rows["lower"]
-        right = max(place_row(upper), place_row(lower))
-        align(lower, {item.device.name: item.centre for item in upper}, right)
-        align(upper, {item.device.name: item.centre for item in lower}, right)
+        right = max(place_row(upper, INSET["upper"]), place_row(lower, INSET["lower"]))
+        align(lower, {item.device.name: item.centre for item in upper}, right, INSET["lower"])
+        align(upper, {item.device.name: item.centre for item in lower}, right, INSET["upper"])
         self.right = right
 
         for item in lower:
             item.y = -item.print.diffusion[3]
-        below, _ = vertical_margins(lower)
-        bottom = snap_down(min(item.extent("diffusion")[1] for item in lower) - below - TAP)
-        self.lower_tap = Tap("nmos", SUPPLY["nmos"], (WELL_OVER_TAP, bottom, right - WELL_OVER_TAP, bottom + TAP))
+        below, above = vertical_margins(lower)
+        self.bottom = snap_down(min(item.extent("diffusion")[1] for item in lower) - below - RING)
+        ceiling = max(item.extent("diffusion")[3] for item in lower)
+        self.well_bottom = snap_up(max(ceiling + WELL_EDGE, ceiling + above - WELL_OVER_RING))
         self.track_floor = snap_up(max(self.lower_via_tops()) + TRACK_SPACE + HALF_VIA)
 
-        base = self.row_gap(lower, upper)
+        base = self.row_gap(upper)
         for _ in range(LIFTS):
             self.place_upper(upper, base)
             tracks = self.assign_tracks()
@@ -664,28 +728,27 @@ class Planner:
         return [point + HALF_VIA for item in self.rows["lower"] for column in self.device_columns(item)
                 for point in column.points]
 
-    def row_gap(self, lower, upper):
-        """Lowest upper diffusion edge above the lower one at 0: poly and Metal1 of the two rows keep apart,
-        the well edge clears both diffusions, and every upper via lies above the track floor, so that upper
-        Metal2 never meets a lower via stack."""
-        poly = max(i.print.poly[3] - i.print.diffusion[3] for i in lower) + POLY_GAP + \
-            max(i.print.diffusion[1] - i.print.poly[1] for i in upper)
-        metal = max(i.local_metal()[3] - i.print.diffusion[3] for i in lower) + METAL_GAP + \
-            max(i.print.diffusion[1] - i.local_metal()[1] for i in upper)
+    def row_gap(self, upper):
+        """Lowest upper diffusion edge: the row clears the bottom side of the ntap ring, and every upper via
+        lies above the track floor, so that upper Metal2 never meets a lower via stack."""
+        below, _ = vertical_margins(upper)
         vias = []
         for item in upper:
             item.y = -item.print.diffusion[1]
             vias += [-point for column in self.device_columns(item) for point in column.points]
-        return snap_up(max(poly, metal, 2 * WELL_EDGE, self.track_floor + max(vias)))
+        return snap_up(max(self.well_bottom + WELL_OVER_RING + RING + below, self.track_floor + max(vias)))
 
     def place_upper(self, upper, base):
         for item in upper:
             item.y = base - item.print.diffusion[1]
         _, above = vertical_margins(upper)
-        top = snap_up(max(item.extent("diffusion")[3] for item in upper) + above)
-        self.upper_tap = Tap("pmos", SUPPLY["pmos"], (WELL_OVER_TAP, top, self.right - WELL_OVER_TAP, top + TAP))
-        self.well = (0, base - WELL_EDGE, self.right, top + TAP + WELL_OVER_TAP)
-        self.cell_top = self.well[3]
+        top = snap_up(max(item.extent("diffusion")[3] for item in upper) + above + RING)
+        inside = INSET["upper"] - RING
+        self.ntap = Ring("pmos", SUPPLY["pmos"], (inside, self.well_bottom + WELL_OVER_RING, self.right - inside, top))
+        x1, y1, x2, y2 = self.ntap.box
+        self.well = (x1 - WELL_OVER_RING, y1 - WELL_OVER_RING, x2 + WELL_OVER_RING, y2 + WELL_OVER_RING)
+        self.ptap = Ring("nmos", SUPPLY["nmos"], (0, self.bottom, self.right, self.well[3] + WELL_TO_RING + RING))
+        self.cell_top = self.ptap.box[3]
 
     # COLUMNS AND TRACKS
     # Wires leave the upper row in Metal2 and the lower row in Metal4 above a via stack, so the two never
@@ -750,7 +813,7 @@ class Planner:
                 left, right = middle - STRAP // 2, middle + STRAP // 2
             spans[net] = (left, right)
         spans = equalize(spans, PAIRS)
-        rows = pack(spans, PAIRS, {net: len(columns) for net, columns in self.nets.items()})
+        rows = pack(spans, PAIRS, {net: len(columns) for net, columns in self.nets.items()}, PAIR_FLOOR)
         tracks = {net: (*spans[net], self.track_floor + row * TRACK) for net, row in rows.items()}
         self.track_top = self.track_floor + max(rows.values(), default=0) * TRACK + HALF_VIA
         return tracks
@@ -758,13 +821,13 @@ class Planner:
     # SHAPES
     def draw(self, tracks):
         drawing = self.drawing
-        taps = {tap.net: tap for tap in (self.lower_tap, self.upper_tap)}
+        rings = {ring.net: ring for ring in (self.ptap, self.ntap)}
         drawing.rect("nwell", *self.well)
-        for tap in taps.values():
-            self.draw_tap(tap)
+        for ring in rings.values():
+            self.draw_ring(ring)
         for side in ("upper", "lower"):
             for previous, item in zip([None] + self.rows[side], self.rows[side]):
-                self.draw_device(item, taps[item.supply], previous)
+                self.draw_device(item, rings[item.supply], previous)
         labels = {}
         for net, (left, right, y) in tracks.items():
             if net in self.netlist.ports:
@@ -778,9 +841,8 @@ class Planner:
             if net in labels:
                 x, y = labels[net]
                 drawing.labels.append((net, "m3", x - 50, y - 50, x + 50, y + 50))
-            elif net in taps:
-                tap = taps[net]
-                x, y = (tap.box[0] + tap.box[2]) // 2, (tap.box[1] + tap.box[3]) // 2
+            elif net in rings:
+                x, y = (rings[net].box[0] + rings[net].box[2]) // 2, self.strap_height(rings[net])
                 drawing.labels.append((net, "m1", x - 50, y - 50, x + 50, y + 50))
             else:
                 raise LayoutError(f"the port {net} connects to no device")
@@ -796,22 +858,33 @@ class Planner:
             clear = [xs[-1] + CUT]
         return snap_down(clear[0])
 
-    def draw_tap(self, tap):
-        drawing = self.drawing
-        x1, y1, x2, y2 = tap.box
-        diffusion, contact = ("psd", "psc") if tap.kind == "nmos" else ("nsd", "nsc")
-        drawing.rect(diffusion, x1, y1, x2, y2)
-        inset = (TAP - TAP_METAL) // 2
-        drawing.rect("m1", x1 + inset, y1 + inset, x2 - inset, y2 - inset)
-        inset = (TAP - TAP_CONTACT) // 2
-        drawing.rect(contact, x1 + TAP_END, y1 + inset, x2 - TAP_END, y2 - inset)
+    @staticmethod
+    def strap_height(ring):
+        """Centre line of the ring side that a row's supply strips are strapped to: the bottom side of the
+        ptap ring and the top side of the ntap ring."""
+        return ring.box[1] + RING // 2 if ring.kind == "nmos" else ring.box[3] - RING // 2
 
-    def draw_device(self, item, tap, previous):
+    def draw_ring(self, ring):
+        drawing = self.drawing
+        diffusion, contact = ("psd", "psc") if ring.kind == "nmos" else ("nsd", "nsc")
+        metal, cut = (RING - RING_METAL) // 2, (RING - RING_CONTACT) // 2
+        for index, (x1, y1, x2, y2) in enumerate(ring.sides()):
+            drawing.rect(diffusion, x1, y1, x2, y2)
+            drawing.rect("m1", x1 + metal, y1 + metal, x2 - metal, y2 - metal)
+            if index < 2:
+                box = (x1 + RING_CORNER, y1 + cut, x2 - RING_CORNER, y2 - cut)
+            else:
+                box = (x1 + cut, y1 + RING_CORNER, x2 - cut, y2 - RING_CORNER)
+            if min(box[2] - box[0], box[3] - box[1]) < RING_CONTACT:
+                raise LayoutError(f"a side of the {ring.net} ring is too short for its contacts")
+            drawing.rect(contact, *box)
+
+    def draw_device(self, item, ring, previous):
         drawing = self.drawing
         ox, oy = item.x, item.y
         bar = item.bar
         drawing.rect("m1", bar[0] + ox, bar[1] + oy, bar[2] + ox, bar[3] + oy)
-        if item.shared[0] and previous.device.gate == item.device.gate:
+        if item.link == "left" or previous is not None and previous.link == "right":
             drawing.rect("m1", previous.bar[2] + previous.x, bar[1] + oy, bar[0] + ox, bar[3] + oy)
         if item.bridge is not None:
             x, bottom, top = item.print.strips[item.bridge]
@@ -819,7 +892,7 @@ class Planner:
                 drawing.rect("m1", x - STRIP_HALF + ox, bar[1] + oy, x + STRIP_HALF + ox, bottom + oy + 10)
             else:
                 drawing.rect("m1", x - STRIP_HALF + ox, top + oy - 10, x + STRIP_HALF + ox, bar[3] + oy)
-        middle = (tap.box[1] + tap.box[3]) // 2
+        middle = self.strap_height(ring)
         for (x, bottom, top), net in zip(item.print.strips, item.strip_nets()):
             if net != item.supply:
                 continue

@@ -53,6 +53,38 @@ def test_tcl_draws_every_device_once(tmp_path):
     assert sorted(drawn) == sorted(wanted)
 
 
+def ring_box(script, layer):
+    """Outer box of the four sides drawn on one layer, checked to close into a ring."""
+    sides = [tuple(round(float(value) * 1000) for value in found)
+             for found in re.findall(rf"^\s*r {layer} (\S+) (\S+) (\S+) (\S+)$", script, re.M)]
+    assert len(sides) == 4
+    x1, y1 = min(side[0] for side in sides), min(side[1] for side in sides)
+    x2, y2 = max(side[2] for side in sides), max(side[3] for side in sides)
+    width = layout.RING
+    assert sorted(sides) == sorted([(x1, y1, x2, y1 + width), (x1, y2 - width, x2, y2),
+                                    (x1, y1, x1 + width, y2), (x2 - width, y1, x2, y2)])
+    return x1, y1, x2, y2
+
+
+def test_rings_are_closed_and_hold_their_devices(tmp_path):
+    netlist_path = tmp_path / "csa_slice.spice"
+    netlist_path.write_text(render.render_cell())
+    layout.build(netlist_path, gds_dir=tmp_path / "gds", runs=tmp_path / "layout")
+    script = (tmp_path / "layout" / layout.CELL / "slice" / f"{layout.CELL}.tcl").read_text()
+    ptap, ntap = ring_box(script, "psd"), ring_box(script, "nsd")
+    found = re.search(r"^\s*r nwell (\S+) (\S+) (\S+) (\S+)$", script, re.M)
+    well = [round(float(value) * 1000) for value in found.groups()]
+    assert ptap[0] < well[0] < ntap[0] and ntap[2] < well[2] < ptap[2] and ptap[3] > well[3] > ntap[3]
+    assert len(re.findall(r"^\s*r psc ", script, re.M)) == 4 and len(re.findall(r"^\s*r nsc ", script, re.M)) == 4
+    for model, x, y in re.findall(r"^\s*device \S+ (\S+) \{.*\} (\S+) (\S+)$", script, re.M):
+        x, y = round(float(x) * 1000), round(float(y) * 1000)
+        if model == "sg13_lv_pmos":
+            assert ntap[0] + layout.RING < x < ntap[2] - layout.RING
+            assert ntap[1] + layout.RING < y < ntap[3] - layout.RING
+        else:
+            assert ptap[0] + layout.RING < x < ptap[2] - layout.RING and ptap[1] + layout.RING < y < well[1]
+
+
 # PACKING
 def test_overlapping_spans_take_different_rows():
     for spans in ({"A": (0, 1000), "B": (500, 1500)}, {"B": (500, 1500), "A": (0, 1000)}):
@@ -136,7 +168,7 @@ def test_devices_with_one_gate_share_the_bar():
              placed("MN_RST_Y", "Y", "PRE", "VSS", 1, 130)]
     layout.chain(items)
     assert [item.device.name for item in items if item.shared[0]] == ["MN_EQ", "MN_RST_Y"]
-    assert items[1].linked and items[1].gate_x is None and items[1].bridge is None
+    assert items[1].link == "left" and items[1].gate_x is None and items[1].bridge is None
 
 
 def test_failed_layout_fails_the_command(monkeypatch):
@@ -147,3 +179,69 @@ def test_failed_layout_fails_the_command(monkeypatch):
 
     monkeypatch.setattr(layout, "build", broken)
     assert command.main(["layout"]) == 1
+
+
+# GATE WIRES
+def test_gate_wire_goes_between_strips_only_where_they_are_far_enough_apart():
+    assert layout.between([0, layout.MIDDLE, 2 * layout.MIDDLE]) == [layout.MIDDLE // 2, 3 * layout.MIDDLE // 2]
+    assert layout.between([0, layout.MIDDLE - 5, 2000]) == [(layout.MIDDLE - 5 + 2000) // 2]
+    assert layout.between([0, 510, 1020]) == []
+
+
+def test_nearest_point_wins_and_a_tie_goes_to_the_given_side():
+    assert layout.pick_nearest([100, 400], 300) == 400
+    assert layout.pick_nearest([400, 100], 150) == 100
+    assert layout.pick_nearest([100, 500], 300) == 100
+    assert layout.pick_nearest([500, 100], 300, "right") == 500
+
+
+def test_tab_is_dropped_beside_a_neighbour_with_the_same_gate():
+    # The latch half has no supply strip, so its gate needs a tab unless the buffer's bar carries it.
+    buffer = lambda: placed("MN_BUF_X1", "xbuf", "X", "VSS", 1, 130)
+    latch = lambda: placed("MN_LAT_Y", "Y", "X", "ntail", 1, 250)
+    left, right = buffer(), latch()
+    layout.chain([left, right])
+    assert right.link == "left" and right.gate_x is None and left.gate_x is not None
+    left, right = latch(), buffer()
+    layout.chain([left, right])
+    assert left.link == "right" and left.gate_x is None and right.gate_x is not None
+
+
+def test_tab_stays_beside_a_neighbour_with_another_gate():
+    items = [placed("MN_BUF_Y1", "ybuf", "Y", "VSS", 1, 130), placed("MN_LAT_Y", "Y", "X", "ntail", 1, 250)]
+    layout.chain(items)
+    assert items[1].link is None and layout.has_tab(items[1])
+
+
+def test_twin_names_map_both_ways():
+    assert layout.twin_name("MP_LAT_X") == "MP_LAT_Y"
+    assert layout.twin_name("MP_LAT_Y") == "MP_LAT_X"
+    assert layout.twin_name("MP_TAIL") is None
+
+
+def test_pair_starts_on_its_floor_row():
+    spans = {"X": (0, 5000), "Y": (0, 5000), "N": (6000, 7000)}
+    rows = layout.pack(spans, pairs=[("X", "Y")], lowest={"X": 2})
+    assert (rows["X"], rows["Y"]) == (2, 2 + layout.PAIR_STEP) and rows["N"] == 0
+    assert layout.pack(spans, pairs=[("X", "Y")])["X"] == 0
+
+
+# RINGS
+def ring_drawing(box):
+    planner = layout.Planner.__new__(layout.Planner)
+    planner.drawing = layout.Drawing()
+    planner.draw_ring(layout.Ring("nmos", "VSS", box))
+    return planner.drawing
+
+
+def test_ring_is_drawn_on_four_sides_with_contacts():
+    shortest = 2 * layout.RING_CORNER + layout.RING_CONTACT
+    drawing = ring_drawing((0, 0, 5000, shortest))
+    layers = [shape[0] for shape in drawing.shapes]
+    assert layers.count("psd") == 4 and layers.count("m1") == 4 and layers.count("psc") == 4
+
+
+def test_ring_side_too_short_for_contacts_fails():
+    shortest = 2 * layout.RING_CORNER + layout.RING_CONTACT
+    with pytest.raises(layout.LayoutError, match="too short"):
+        ring_drawing((0, 0, 5000, shortest - 5))
