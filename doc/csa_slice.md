@@ -62,7 +62,25 @@ The `neighbours` bench puts eight slices on one `VPREF` line, with eight referen
 | `ss_125` | 0.298 ns | 0.281 ns | 0.169, 0.229 V |
 | `ff_m40` | 0.180 ns | 0.182 ns | 0.175, 0.221 V |
 
-After extraction (`signoff run signoff/readpath.toml`, layout of 222.7 um2 with 108 fF of wiring) the delays are 0.358 and 0.457 ns at `tt_27`, 0.454 and 0.569 ns at `ss_125`, and 0.276 and 0.356 ns at `ff_m40`. The HRS read is slower because the first layout loads `Y` and `OUTB` more than `X` and `OUT`.
+After extraction, `signoff run signoff/readpath.toml` on the layout of 187.45 um2 with 89.6 fF of wiring gives:
+
+| Corner | LRS (OUT) | HRS (OUTB) |
+|---|---|---|
+| `tt_27` | 0.324 ns | 0.365 ns |
+| `ss_125` | 0.415 ns | 0.452 ns |
+| `ff_m40` | 0.247 ns | 0.288 ns |
+
+The HRS read stays about 40 ps slower at every corner, although `X` and `Y` carry 12.8 and 13.1 fF of extracted capacitance. The buffers and the `SAE` inverter are not yet in line with each other (see Layout).
+
+## Layout
+
+`akaread.layout` reads the rendered netlist and writes a Magic Tcl script that draws every device with the kit's generators, one cell per device, in a PMOS row above an NMOS row. A closed ptap ring runs around the whole slice and a closed ntap ring around the n-well of the PMOS row, tied to `VSS` and `VDD`. Neighbours in a row that share an end net and a finger width are drawn on one diffusion. The `Y` half of the differential stage, latch and buffers is the mirror image of the `X` half, and every other net runs on a Metal3 track above the rows, with tracks sharing a row where their spans allow. The four mirror PMOS sit side by side in the PMOS row, so that a later change can draw them common-centroid with dummies.
+
+- The slice measures 187.45 um2 (bounding box, from `signoff`), against 200 um2.
+- Each gate stays 330 nm from its ring, because Magic trims or grows pSD by 30 nm at a ring and the rules need 300 nm of pSD around a gate.
+- The ptap ring's implant reaches 30 nm beyond the bounding box, so slices placed side by side must overlap by 30 nm for their ring sides to merge.
+- The track row of the `X` and `Y` pair was chosen by extracting each candidate row, because neighbour overlap did not predict the extracted capacitance. It must be checked again after any netlist or placement change.
+- The latch group of the NMOS row is 2.3 um wider than that of the PMOS row, so the two rows mirror about different axes.
 
 ### Crossings
 
