@@ -72,16 +72,6 @@ After extraction, `signoff run signoff/readpath.toml` on the layout of 187.45 um
 
 The HRS read stays about 40 ps slower at every corner, although `X` and `Y` carry 12.8 and 13.1 fF of extracted capacitance. The buffers and the `SAE` inverter are not yet in line with each other (see Layout).
 
-## Layout
-
-`akaread.layout` reads the rendered netlist and writes a Magic Tcl script that draws every device with the kit's generators, one cell per device, in a PMOS row above an NMOS row. A closed ptap ring runs around the whole slice and a closed ntap ring around the n-well of the PMOS row, tied to `VSS` and `VDD`. Neighbours in a row that share an end net and a finger width are drawn on one diffusion. The `Y` half of the differential stage, latch and buffers is the mirror image of the `X` half, and every other net runs on a Metal3 track above the rows, with tracks sharing a row where their spans allow. The four mirror PMOS sit side by side in the PMOS row, so that a later change can draw them common-centroid with dummies.
-
-- The slice measures 187.45 um2 (bounding box, from `signoff`), against 200 um2.
-- Each gate stays 330 nm from its ring, because Magic trims or grows pSD by 30 nm at a ring and the rules need 300 nm of pSD around a gate.
-- The ptap ring's implant reaches 30 nm beyond the bounding box, so slices placed side by side must overlap by 30 nm for their ring sides to merge.
-- The track row of the `X` and `Y` pair was chosen by extracting each candidate row, because neighbour overlap did not predict the extracted capacitance. It must be checked again after any netlist or placement change.
-- The latch group of the NMOS row is 2.3 um wider than that of the PMOS row, so the two rows mirror about different axes.
-
 ### Crossings
 
 `specs/crossings.toml` lists the crossings of the specification's ranges that the locked corners leave out: slow and cold, fast and hot, each process corner against the other passive corner, and sf and fs at 27 C. The supply is fixed at 1.2 V, so it does not cross. `python -m akaread sim delay --corner NAME` on the schematic gives:
@@ -109,3 +99,13 @@ The bitline comes within 2 mV of the clamp's upper limit at `ff_125` and within 
 Note that PSP reports `cgg` without the overlaps, so the gate capacitance is `cgg + cgsol + cgdol` (an AC check of a 2/0.25 um NMOS gave 4.9 fF, against 2.5 fF of `cgg` alone). The overlaps of the cross-coupled pair count twice against a differential swing and not at all in common mode.
 
 At `tt_27` the estimate gives C_X = 24 fF, tau = 72 ps and 0.238 ns in all, against 0.234 ns simulated. `tests/test_delay.py` holds the two within a factor of 1.4 on every run, which a factor of 2 in either direction breaks.
+
+## Layout
+
+`akaread.layout` reads the rendered netlist and writes a Magic Tcl script that draws every device with the kit's generators, one cell per device, in a PMOS row above an NMOS row. A closed ptap ring runs around the whole slice and a closed ntap ring around the n-well of the PMOS row, tied to `VSS` and `VDD`. Neighbours in a row that share an end net and a finger width are drawn on one diffusion. The `Y` half of the differential stage, latch and buffers is the mirror image of the `X` half, and every other net runs on a Metal3 track above the rows, with tracks sharing a row where their spans allow. The four mirror PMOS sit side by side in the PMOS row, so that a later change can draw them common-centroid with dummies.
+
+- The slice measures 187.45 um2 (bounding box, from `signoff`), against 200 um2.
+- Each gate stays 330 nm from its ring, because Magic trims or grows pSD by 30 nm at a ring and the rules need 300 nm of pSD around a gate.
+- The ptap ring's implant reaches 30 nm beyond the bounding box, so slices placed side by side must overlap by 30 nm for their ring sides to merge.
+- The track row of the `X` and `Y` pair was chosen by extracting each candidate row, because neighbour overlap did not predict the extracted capacitance. It must be checked again after any netlist or placement change.
+- The latch group of the NMOS row is 2.3 um wider than that of the PMOS row, so the two rows mirror about different axes.
