@@ -1,15 +1,15 @@
 # CI time budget
 
-CI must end within 60 minutes on a 2-core machine. The times below come from one run of `.ci/run` on a clean clone of commit 0b7d5ef, pinned to two cores with `taskset -c 0,1`, with an empty `HOME`.
+CI must end within 60 minutes on a 2-core machine. The times below come from one run of `.ci/run` on a clean clone of commit cd45073 with a copy of the shared folder beside it, pinned to two cores with `taskset -c 0,1`, with an empty `HOME`.
 
 | Step | Time | Notes |
 |---|---|---|
-| `make test` | 47 s | venv and packages about 10 s, pytest 37 s |
-| `make all` | 17 s | render, layout and `signoff run` together |
+| `make test` | 45 s | venv and packages about 10 s, pytest 35 s |
+| `make all` | 14 s | render, layout and `signoff run` together |
 | Layout (`akaread.layout`) | 2 s | Magic in batch |
-| `signoff run signoff/readpath.toml` | 15 s | drc 15 s, spec 11 s and lvs 2 s run side by side |
-| Whole `.ci/run` | 64 s | |
+| `signoff run signoff/readpath.toml` | 12 s | drc 12 s, spec 10 s, lvs and pex 1 s each, run side by side |
+| Whole `.ci/run` | 58 s | |
 
-Within pytest, the `neighbours` bench (eight slices) takes about 9 s at each of three corners and the delay test with its estimate about 3 s. The `delay` bench runs in about 2 s per corner on one thread.
+Within pytest, the `neighbours` bench (eight slices) takes about 9 s at each of three corners, the delay test with its estimate about 3 s, and the layout tests that run Magic a few seconds. The `delay` bench runs in about 2 s per corner on one thread.
 
 The offset Monte Carlo (40 samples) and the fault runs are not built yet. They will dominate the budget, and each will be added here with its measured time.
