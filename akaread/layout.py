@@ -940,14 +940,19 @@ proc pin {{name layer x1 y1 x2 y2}} {{
     label $name c $layer
     port make
 }}
+
+proc generate {{name model params}} {{
+    global top
+    load ${{top}}_$name
+    box values 0 0 0 0
+    sg13g2::${{model}}_draw [dict merge [sg13g2::${{model}}_defaults] $params]
+}}
 """
 
 MEASURE = """\
 proc device {name model params x y} {
     global top
-    load ${top}_$name
-    box values 0 0 0 0
-    sg13g2::${model}_draw [dict merge [sg13g2::${model}_defaults] $params]
+    generate $name $model $params
     save ${top}_$name
 }
 """
@@ -955,9 +960,7 @@ proc device {name model params x y} {
 DRAW = """\
 proc device {name model params x y} {
     global top
-    load ${top}_$name
-    box values 0 0 0 0
-    sg13g2::${model}_draw [dict merge [sg13g2::${model}_defaults] $params]
+    generate $name $model $params
     load $top
     getcell ${top}_$name child 0 0 parent ${x}um ${y}um
 }
