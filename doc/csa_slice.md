@@ -62,13 +62,13 @@ The `neighbours` bench puts eight slices on one `VPREF` line, with eight referen
 | `ss_125` | 0.298 ns | 0.281 ns | 0.169, 0.229 V |
 | `ff_m40` | 0.180 ns | 0.182 ns | 0.175, 0.221 V |
 
-After extraction, `signoff run signoff/readpath.toml` on the layout of 187.45 um2 with 89.6 fF of wiring gives:
+After Magic's RC extraction, `signoff run signoff/readpath.toml` on the layout of 187.45 um2 with 89.6 fF of wiring gives:
 
 | Corner | LRS (OUT) | HRS (OUTB) |
 |---|---|---|
-| `tt_27` | 0.324 ns | 0.365 ns |
-| `ss_125` | 0.415 ns | 0.452 ns |
-| `ff_m40` | 0.247 ns | 0.288 ns |
+| `tt_27` | 0.331 ns | 0.370 ns |
+| `ss_125` | 0.422 ns | 0.457 ns |
+| `ff_m40` | 0.255 ns | 0.293 ns |
 
 The HRS read stays about 40 ps slower at every corner, although `X` and `Y` carry 12.8 and 13.1 fF of extracted capacitance. The buffers and the `SAE` inverter are not yet in line with each other (see Layout).
 
