@@ -98,7 +98,7 @@ The bitline comes within 2 mV of the clamp's upper limit at `ff_125` and within 
 
 Note that PSP reports `cgg` without the overlaps, so the gate capacitance is `cgg + cgsol + cgdol` (an AC check of a 2/0.25 um NMOS gave 4.9 fF, against 2.5 fF of `cgg` alone). The overlaps of the cross-coupled pair count twice against a differential swing and not at all in common mode.
 
-At `tt_27` the estimate gives C_X = 24 fF, tau = 72 ps and 0.238 ns in all, against 0.234 ns simulated. `tests/test_delay.py` holds the two within a factor of 1.4 on every run, which a factor of 2 in either direction breaks.
+At `tt_27` the estimate gives C_X = 24 fF, tau = 72 ps and 0.238 ns in all, against 0.234 ns simulated on the schematic. `tests/test_delay.py` holds the two within a factor of 1.4 on every run, which a factor of 2 in either direction breaks. After extraction the LRS delay at `tt_27` is 0.331 ns, 1.39 times the estimate, which leaves out the wiring (12.8 fF on `X` alone).
 
 ## Layout
 
