@@ -109,3 +109,4 @@ At `tt_27` the estimate gives C_X = 24 fF, tau = 72 ps and 0.238 ns in all, agai
 - The ptap ring's implant reaches 30 nm beyond the bounding box, so slices placed side by side must overlap by 30 nm for their ring sides to merge.
 - The track row of the `X` and `Y` pair was chosen by extracting each candidate row, because neighbour overlap did not predict the extracted capacitance. It must be checked again after any netlist or placement change.
 - The latch group of the NMOS row is 2.3 um wider than that of the PMOS row, so the two rows mirror about different axes.
+- `tests/faults/latch_outputs_shorted.patch` makes the generator draw a Metal3 bar from the `X` track to the `Y` track. It is a `[[fault]]` of the sign-off configuration, and LVS catches it on every run.
