@@ -138,7 +138,7 @@ Second review of the plan
      - The reference diode in the reference block and its copy in the slice cannot be common-centroid, and the supply drop between blocks shifts the copy by 1.6 uA.
      - high
      - ``MP_REF`` is split into one finger per slice, drawn in the mirror row beside ``MP_REF_COPY`` and joined on ``VPREF``. The supply drop along the slices goes into the offset budget.
-     - A hand run of the ``neighbours`` deck with eight cells at ``I_REF`` and 1 ohm of rail between neighbouring slices (2.7 mV down at the far end) moved the integrated difference by -1.7 mV in the nearest slice and +0.9 mV in the farthest, about -0.34 and +0.18 uA at 4.9 mV/uA. ABBA interleaving and the budget term are not built yet.
+     - A one-off run of a modified copy of the ``neighbours`` deck with eight cells at ``I_REF`` and 1 ohm of rail between neighbouring slices (2.7 mV down at the far end) moved the integrated difference by -1.7 mV in the nearest slice and +0.9 mV in the farthest, about -0.34 and +0.18 uA at 4.9 mV/uA. ABBA interleaving and the budget term are not built yet.
 
 Findings from design work
 -------------------------

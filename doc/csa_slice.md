@@ -23,13 +23,13 @@ While `EN` is low, the source switch of `MP_CELL` (`MP_READ`, the read switch) i
 
 A read starts when `WL` and `EN` rise together. The read switch and the clamp's source switch close, the tie and the bitline hold open, and the cell current flows from `VDD` through `MP_READ`, `MP_CELL`, the clamp `MN_CLAMP` and `MN_BL_SW` into the bitline. Because `gcell` starts from the reference level, only the difference between cell and reference current has to settle. The copy `MP_CELL_COPY` feeds `X` and `MP_REF_COPY` feeds `Y`, each through its own `EN`-gated source switch. When `PRE` falls, the two copied currents charge the matched nodes `X` and `Y`, and their difference integrates into a voltage difference. `SAE` then turns on both tails of the latch, which regenerates. `X` rises for an LRS cell and `Y` for an HRS cell, and exactly one output rises on every read. `EN` falls 0.7 ns after `SAE`, which is after the output has crossed at `ss_125`.
 
-The wordline edge couples about 0.1 V onto the bitline through the selected access device, so at the start of a read the cell must first pull the bitline back down to the clamp level. Meanwhile `gcell` drifts up by about 0.12 V because `MP_CELL` has no load. It then settles with a time constant of about 0.23 ns at `tt_27`. `PRE` therefore falls 1.6 ns after `EN`. We ran the delay deck by hand with a compliance-limited current source in place of the first cell's `rppd` and stepped the current in 1 uA steps. With 1.0 ns the trip sat 3.5 uA above `I_REF` at `tt_27` and more than 4.8 uA above at `ss_125`. With 1.6 ns it lies between 26 and 27 uA at `tt_27` (`I_REF` 26.0 uA) and near 24 uA at `ss_125` (`I_REF` 23.2 uA). The offset bench will measure this properly.
+The wordline edge couples about 0.1 V onto the bitline through the selected access device, so at the start of a read the cell must first pull the bitline back down to the clamp level. Meanwhile `gcell` drifts up by about 0.12 V because `MP_CELL` has no load. It then settles with a time constant of about 0.23 ns at `tt_27`. `PRE` therefore falls 1.6 ns after `EN`. A one-off run of a modified copy of the delay deck put a compliance-limited current source in place of the first cell's `rppd` and stepped the current in 1 uA steps. With 1.0 ns the trip sat 3.5 uA above `I_REF` at `tt_27` and more than 4.8 uA above at `ss_125`. With 1.6 ns it lies between 26 and 27 uA at `tt_27` (`I_REF` 26.0 uA) and near 24 uA at `ss_125` (`I_REF` 23.2 uA). The offset bench will measure this properly.
 
 Every mirror leg has a PMOS switch in its source, sized in proportion to its mirror device, so the four legs see the same drop. `MP_REF` has one as well, with its gate tied to `VSS`. We moved the read switch to the source of `MP_CELL` after an NMOS switch inside the diode loop failed (see the design review table, finding N1). The bitline hold and the clamp's source switch answer finding F2 of the review of the changed design.
 
 ## Bench column
 
-The delay bench reads an `sg13_lv_nmos` access device (W = 4 um, L = 0.13 um) in series with an `rppd` of width 0.5 um. The lengths in `specs/column.toml` were set by hand and checked with a DC operating point at `tt_27` with 0.2 V across the cell.
+The delay bench reads an `sg13_lv_nmos` access device (W = 4 um, L = 0.13 um) in series with an `rppd` of width 0.5 um. The lengths in `specs/column.toml` were set from the sheet resistance, trimmed once and checked with a DC operating point at `tt_27` with 0.2 V across the cell.
 
 | Cell | rppd length (um) | Current at 0.2 V |
 |---|---|---|
