@@ -50,7 +50,7 @@ CROSSINGS = ROOT / "specs" / "crossings.toml"
 def corners(limits=LIMITS):
     with open(limits, "rb") as handle:
         table = tomllib.load(handle)
-    if table.get("kit", KIT) != KIT:
+    if table.get("kit") != KIT:
         raise KitError(f"{limits} names kit {table.get('kit')!r}, not {KIT}")
     found = {corner["name"]: corner for corner in table.get("corner", [])}
     if not found:

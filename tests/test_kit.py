@@ -46,3 +46,8 @@ def test_unknown_corner_fails():
     from akaread import sim
     with pytest.raises(kit.KitError, match="no corner nocorner"):
         sim.corner("nocorner")
+
+
+def test_limits_without_kit_fail():
+    with pytest.raises(kit.KitError, match="names kit None"):
+        kit.corners(CASES / "limits_no_kit.toml")

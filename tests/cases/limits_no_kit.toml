@@ -1,0 +1,7 @@
+kind = "analog"
+
+[[corner]]
+name = "tt_27"
+process = "tt"
+vdd = 1.2
+temp = 27
