@@ -33,7 +33,12 @@ def bench_values(device, column_path=sizes.ROOT / "specs" / "column.toml"):
     for name, table in tables.items():
         if table is None:
             raise RenderError(f"{column_path} has no [{name}] table")
-    return {"device": device, "column": column, "load_ff": tables["timing"]["load_ff"], **tables}
+    timing = tables["timing"]
+    schedule = {"en": 1.0, "period": timing["period_ns"], "edge": timing["edge_ns"]}
+    schedule["pre"] = schedule["en"] + timing["settle_ns"]
+    schedule["sae"] = schedule["pre"] + timing["integrate_ns"]
+    schedule["off"] = schedule["sae"] + timing["hold_ns"]
+    return {"device": device, "column": column, "load_ff": timing["load_ff"], "at": schedule, **tables}
 
 
 def render_cell(cell="csa_slice", sizes_path=sizes.HAND_SIZES):

@@ -1,0 +1,20 @@
+{%- macro stand_in(column, device, share) -%}
+VREFSET refset 0 dc {{ column.vbl }}
+XRREF refset 0 0 rppd w={{ column.rppd_w }}u l={{ column.ref_l }}u b=0
+FREF 0 vpref VREFSET {{ share }}
+VREPSET repset 0 dc {{ column.vbl }}
+XRREP repset 0 0 rppd w={{ column.rppd_w }}u l={{ column.replica_l }}u b=0
+FREP vclamp vdd VREPSET 1
+VREPSRC repsrc 0 dc {{ column.vbl }}
+XMN_REPLICA vclamp vclamp repsrc 0 sg13_lv_nmos w={{ device.MN_CLAMP.w }}u l={{ device.MN_CLAMP.l }}u ng={{ device.MN_CLAMP.ng }}
+{%- endmacro %}
+
+{%- macro wordline(name, start, at) -%}
+V{{ name|upper }} {{ name }} 0 pwl(0 0 {{ start }}n 0 {{ start + at.edge }}n {vdd} {{ start - at.en + at.off }}n {vdd} {{ start - at.en + at.off + at.edge }}n 0)
+{%- endmacro %}
+
+{%- macro controls(at) -%}
+VEN en 0 pulse(0 {vdd} {{ at.en }}n {{ at.edge }}n {{ at.edge }}n {{ at.off - at.en }}n {{ at.period }}n)
+VPRE pre 0 pulse({vdd} 0 {{ at.pre }}n {{ at.edge }}n {{ at.edge }}n {{ at.off - at.pre }}n {{ at.period }}n)
+VSAE sae 0 pulse(0 {vdd} {{ at.sae }}n {{ at.edge }}n {{ at.edge }}n {{ at.off - at.sae }}n {{ at.period }}n)
+{%- endmacro %}
