@@ -2,8 +2,9 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/readpath.toml
+TABLES := build/tables/pelgrom.json
 
-.PHONY: all render layout signoff test clean
+.PHONY: all tables render layout signoff test clean
 
 all: signoff
 
@@ -12,7 +13,12 @@ $(VENV)/ready: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-render: $(VENV)/ready
+$(TABLES): $(VENV)/ready akaread/tables.py $(wildcard templates/sweeps/*.j2)
+	$(PY) -m akaread tables
+
+tables: $(TABLES)
+
+render: $(VENV)/ready $(TABLES)
 	$(PY) -m akaread render
 
 layout: render
@@ -21,7 +27,7 @@ layout: render
 signoff: layout
 	signoff run $(CONFIG)
 
-test: $(VENV)/ready
+test: $(VENV)/ready $(TABLES)
 	$(PY) -m pytest -q tests
 
 clean:

@@ -1,12 +1,24 @@
 import argparse
 import sys
 
-from akaread import BUILD, kit, ngspice, render, results, sim, sizes
+from akaread import BUILD, kit, ngspice, render, results, sim, sizes, tables
 
 
 def command_render(arguments):
     for path in render.write_all():
         print(f"wrote {path.relative_to(BUILD.parent)}")
+
+
+def command_tables(arguments):
+    written, pelgrom, seconds = tables.build(jobs=arguments.jobs)
+    print(f"tables: wrote {len(written)} files into {tables.TABLES.relative_to(BUILD.parent)} in {seconds:.1f} s")
+    print(f"{'device':8} {'A_VT (mV um)':>13} {'rms':>6} {'A_beta (% um)':>14} {'rms':>6} {'kit A_VT':>9}")
+    for kind, fit in pelgrom["devices"].items():
+        kit_a_vt = 2 ** 0.5 * fit["kit"]["delvto"]
+        print(
+            f"{kind:8} {fit['a_vt'] * 1e3:13.3f} {fit['residual_vt_rms']:6.1%} {fit['a_beta'] * 100:14.3f}"
+            f" {fit['residual_beta_rms']:6.1%} {kit_a_vt * 1e3:9.3f}"
+        )
 
 
 def command_layout(arguments):
@@ -24,6 +36,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="akaread")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("render", help="netlists and benches into build/").set_defaults(run=command_render)
+    table = commands.add_parser("tables", help="gm/ID tables and Pelgrom fit into build/tables/")
+    table.add_argument("--jobs", type=int, default=None, help="pool workers, one per core by default")
+    table.set_defaults(run=command_tables)
     commands.add_parser("layout", help="Magic layout into build/gds/").set_defaults(run=command_layout)
     bench = commands.add_parser("sim", help="one bench at one corner on the schematic")
     bench.add_argument("bench")
@@ -33,7 +48,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         status = arguments.run(arguments)
-    except (kit.KitError, sizes.SizeError, render.RenderError, ngspice.SimulationError, results.ResultError) as error:
+    except (kit.KitError, sizes.SizeError, render.RenderError, ngspice.SimulationError, results.ResultError,
+            tables.TableError) as error:
         print(f"akaread: {error}", file=sys.stderr)
         return 1
     return status or 0

@@ -29,7 +29,7 @@ Ordinary operation
      - The Pelgrom bug (sigma times W·L) moves the total offset by less than a factor of 2, so a test on the total misses it.
      - high
      - The prediction test holds the area law at 0.25 and 16 um2 against a two-device Monte Carlo.
-     - area-law test and its fault, not built yet
+     - ``test_area_law_at_small_and_large_pairs`` in ``tests/test_tables.py`` and the fault ``pelgrom_sqrt_area`` in ``signoff/readpath.toml``
    * - O4
      - A patch of generated sizing output stops applying, and a halved reference copy moves the trip outside a narrow search.
      - medium

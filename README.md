@@ -1,6 +1,6 @@
 # Akaread
 
-Akaread sizes, draws and signs off the read path of a resistive memory column on IHP SG13G2. The read path has two blocks: a current-mirror current sense amplifier slice (`csa_slice`), one per bitline, and a sub-1 V bandgap reference that feeds the slices. Only the slice exists so far, with hand sizes (`specs/csa_slice.hand.toml`); the device tables, the sizing engine and the reference block follow.
+Akaread sizes, draws and signs off the read path of a resistive memory column on IHP SG13G2. The read path has two blocks: a current-mirror current sense amplifier slice (`csa_slice`), one per bitline, and a sub-1 V bandgap reference that feeds the slices. Only the slice exists so far, with hand sizes (`specs/csa_slice.hand.toml`). The device tables and Pelgrom coefficients are built (`doc/device_tables.md`). The sizing engine and the reference block follow.
 
 ## Set-up and use
 
@@ -11,7 +11,7 @@ make          # venv, netlists and benches, layout, then signoff run signoff/rea
 make test     # the project's own tests
 ```
 
-`make` creates `.venv` from `requirements.txt`, renders the slice netlist and benches into `build/`, draws the layout with Magic into `build/gds/`, and runs the sign-off. Single steps are `make render`, `make layout` and `make signoff`. One bench on the schematic at one corner, with our own ngspice runner:
+`make` creates `.venv` from `requirements.txt`, generates the device tables into `build/tables/`, renders the slice netlist and benches into `build/`, draws the layout with Magic into `build/gds/`, and runs the sign-off. Single steps are `make tables`, `make render`, `make layout` and `make signoff`. `make test` builds the tables first, because the prediction tests read them. One bench on the schematic at one corner, with our own ngspice runner:
 
 ```
 .venv/bin/python -m akaread sim delay --corner ss_125
@@ -21,7 +21,7 @@ make test     # the project's own tests
 
 | Tool | Use |
 |---|---|
-| Python 3.11 or newer | the `akaread` package; jinja2, numpy and pytest from PyPI |
+| Python 3.11 or newer | the `akaread` package; jinja2, numpy, pytest and matplotlib (documentation plots) from PyPI |
 | ngspice 45 | batch simulation, one thread and one folder per run |
 | Magic 8.3 | layout, from Tcl that `akaread.layout` writes |
 | KLayout 0.30 | the kit's DRC and LVS decks, through `signoff` |
