@@ -1,0 +1,2 @@
+class CheckError(RuntimeError):
+    pass
