@@ -26,6 +26,7 @@ layout: render
 
 signoff: layout
 	signoff run $(CONFIG)
+	$(PY) -m akaread coupling
 
 test: $(VENV)/ready $(TABLES)
 	$(PY) -m pytest -q tests

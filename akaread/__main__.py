@@ -2,6 +2,8 @@ import argparse
 import sys
 
 from akaread import BUILD, kit, ngspice, render, results, sim, sizes, tables
+from akaread.checks import CheckError
+from akaread.trip import TripError
 
 
 def command_render(arguments):
@@ -19,6 +21,25 @@ def command_tables(arguments):
             f"{kind:8} {fit['a_vt'] * 1e3:13.3f} {fit['residual_vt_rms']:6.1%} {fit['a_beta'] * 100:14.3f}"
             f" {fit['residual_beta_rms']:6.1%} {kit_a_vt * 1e3:9.3f}"
         )
+
+
+def command_coupling(arguments):
+    from akaread.checks import coupling
+    rows, failed = coupling.check(arguments.netlist)
+    print(f"coupling onto X and Y in {arguments.netlist}")
+    print(coupling.report(rows))
+    if failed:
+        worst = coupling.worst(failed)
+        print(f"coupling: {len(failed)} switching nets load X and Y unequally; worst {worst.net}, "
+              f"{worst.difference * 1e15:+.3f} fF against {worst.limit * 1e15:.3f} fF", file=sys.stderr)
+        return 1
+    print("coupling: every switching net loads X and Y within its limit")
+    return 0
+
+
+def command_trip(arguments):
+    from akaread import trip
+    trip.main(jobs=arguments.jobs)
 
 
 def command_layout(arguments):
@@ -39,6 +60,12 @@ def main(argv=None):
     table = commands.add_parser("tables", help="gm/ID tables and Pelgrom fit into build/tables/")
     table.add_argument("--jobs", type=int, default=None, help="pool workers, one per core by default")
     table.set_defaults(run=command_tables)
+    check = commands.add_parser("coupling", help="coupling of every net onto X and Y in the extracted slice")
+    check.add_argument("netlist", nargs="?", default=str(BUILD / "signoff" / "readpath" / "netlists" / "csa_slice.spice"))
+    check.set_defaults(run=command_coupling)
+    stepped = commands.add_parser("trip", help="trip current of the schematic and the extracted slice")
+    stepped.add_argument("--jobs", type=int, default=None, help="pool workers, one per core by default")
+    stepped.set_defaults(run=command_trip)
     commands.add_parser("layout", help="Magic layout into build/gds/").set_defaults(run=command_layout)
     bench = commands.add_parser("sim", help="one bench at one corner on the schematic")
     bench.add_argument("bench")
@@ -49,7 +76,7 @@ def main(argv=None):
     try:
         status = arguments.run(arguments)
     except (kit.KitError, sizes.SizeError, render.RenderError, ngspice.SimulationError, results.ResultError,
-            tables.TableError) as error:
+            tables.TableError, CheckError, TripError) as error:
         print(f"akaread: {error}", file=sys.stderr)
         return 1
     return status or 0

@@ -38,13 +38,29 @@ FINGER = {"upper": 2.0, "lower": 1.0}  # widest finger drawn in each row (um)
 
 # MIRRORING
 # A device named with MIRROR[1] is drawn as the mirror image of its MIRROR[0] twin in the same row, and
-# the nets of each pair get wires of equal length on rows PAIR_STEP apart.
+# the nets of each pair get wires of equal length.
 MIRROR = ("_X", "_Y")
+# Mirror twins whose names do not end in MIRROR: the cell side and the reference side of the mirror group.
+TWIN_DEVICES = {a: b for pair in (("MP_CELL_COPY_SW", "MP_REF_COPY_SW"), ("MP_READ", "MP_REF_SW"),
+                                  ("MP_CELL", "MP_REF"), ("MP_CELL_COPY", "MP_REF_COPY"))
+                for a, b in (pair, pair[::-1])}
 PAIRS = (("X", "Y"), ("xbuf", "ybuf"), ("OUT", "OUTB"))
-PAIR_STEP = 2  # rows from one track of a pair to the other; the row between holds other nets as a shield
-# X starts on the third track row, so that X and Y both have tracks above and below them. Of the first six
-# rows, this one gave the closest extracted loads (12.8 and 13.1 fF, against 10.7 and 13.0 fF on row 0).
-PAIR_FLOOR = {"X": 2}  # lowest row of a pair, named by its first net
+
+# CENTRE TRACKS
+# X and Y run on adjacent rows above the Metal1 of the upper row, and every net that could load one of them
+# more than the other is placed and wired so that it loads both alike (doc/csa_slice.md, Layout).
+CENTRE = ("X", "Y")
+TWINS = (("xbuf", "ybuf"), ("OUT", "OUTB"), ("xsrc", "ysrc"), ("gcell", "VPREF"), ("cellsrc", "refsrc"))
+TWIN_OF = {a: b for pair in TWINS for a, b in (pair, pair[::-1])}
+STATIC = ("VDD", "VSS", "VCLAMP", "VBL")  # held by a supply or a decoupled bias line during a read
+# The twins that face X and Y over their whole length: the copy sources, which hold still from the start of
+# a read to its end, so that nothing beside X and Y moves while the latch decides.
+FACING = ("xsrc", "ysrc")
+BESIDE = 1020  # columns this close to the centre span in x run through the centre tracks
+# The buffers of the two latch halves lie mirrored about the latch, so the centre tracks run on past every
+# buffer column on both sides. Otherwise the buffer wires of one half would cross X and Y and their twins not.
+UNDER_CENTRE = ("xbuf", "ybuf", "OUT", "OUTB")
+END_MARGIN = 600  # centre tracks run this far past the last column they cover, clear of their end fringe
 
 # RULES (nm)
 GRID = 5
@@ -70,7 +86,8 @@ GATE_MARGIN = 330  # pSD stays 300 nm from every gate, and Magic grows or trims 
 WELL_EDGE = 310  # nwell enclosure of pdiff, and nwell to ndiff
 WELL_OVER_RING = 240  # nwell enclosure of the ntap ring
 WELL_TO_RING = 240  # nwell to the ptap ring
-LIFTS = 20  # tries at raising the upper row until every track fits under the top of the cell
+CENTRED_WEIGHT = 100  # pull of a latch tail towards its partner, against 1 for any other device
+LIFTS = 20  # tries at raising the rings until every track fits under the top of the cell
 
 # GUARD RINGS
 # One ptap ring runs round the whole cell, and one ntap ring runs round the nwell of the upper row inside it.
@@ -353,6 +370,9 @@ class Placed:
     columns: list = field(default_factory=list)  # local x of every strip and of the gate's wire
     gate_x: int = None
     bridge: int = None  # index of the strip that the gate is strapped to in Metal1
+    keep_gate: bool = False  # takes its own gate wire even where its gate bar runs on into a neighbour's
+    second_gate_x: int = None  # a second gate wire, from the other of two supply strips equally near the middle
+    centred: bool = False  # sits between two twins, so its gate leaves symmetrically about its centre
 
     @property
     def partner(self):
@@ -376,13 +396,18 @@ class Placed:
         free = [i for i in range(len(xs)) if not (i == 0 and self.shared[0]) and not (i == last and self.shared[1])]
         bridges = [i for i in free if nets[i] == self.device.gate]
         supplies = [i for i in free if nets[i] == self.supply]
-        self.bridge = self.gate_x = None
+        self.bridge = self.gate_x = self.second_gate_x = None
         if bridges:
             self.bridge = min(bridges, key=lambda i: abs(xs[i] - middle))
-        elif self.link:
+        elif self.link and not self.keep_gate:
             self.gate_x = None
         elif supplies:
-            self.gate_x = xs[min(supplies, key=lambda i: abs(xs[i] - middle))]
+            nearest = min(abs(xs[i] - middle) for i in supplies)
+            found = [xs[i] for i in supplies if abs(xs[i] - middle) == nearest]
+            # A device between two twins takes a gate wire from both supply strips that are equally near its
+            # middle, so that the gate leaves it symmetrically.
+            self.gate_x = found[0]
+            self.second_gate_x = found[1] if len(found) > 1 and self.centred else None
         elif gaps := between(xs):
             self.gate_x = pick_nearest(gaps, middle, self.tab)
         else:
@@ -391,7 +416,7 @@ class Placed:
             if side is None:
                 return False
             self.gate_x = xs[0] - COLUMN if side == "left" else xs[-1] + COLUMN
-        self.columns = sorted(set(xs + ([self.gate_x] if self.gate_x is not None else [])))
+        self.columns = sorted(set(xs + [x for x in (self.gate_x, self.second_gate_x) if x is not None]))
         return True
 
     @property
@@ -473,6 +498,8 @@ def edges(item):
 
 
 def twin_name(name):
+    if name in TWIN_DEVICES:
+        return TWIN_DEVICES[name]
     for this, other in (MIRROR, MIRROR[::-1]):
         if this in name:
             cut = name.rindex(this)
@@ -481,7 +508,7 @@ def twin_name(name):
 
 
 def mirrored_nets(nets):
-    swap = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
+    swap = {a: b for pair in PAIRS + TWINS for a, b in (pair, pair[::-1])}
     return [swap.get(net, net) for net in reversed(nets)]
 
 
@@ -493,6 +520,7 @@ def chain(items):
     for index, item in enumerate(items):
         previous = items[index - 1] if index else None
         following = items[index + 1] if index + 1 < len(items) else None
+        item.centred = bool(previous and following and twin_name(previous.device.name) == following.device.name)
         twin = placed.get(twin_name(item.device.name))
         flips = [False, True]
         if twin is not None:
@@ -510,6 +538,32 @@ def chain(items):
                 raise LayoutError(f"X{item.device.name}: no way out for the gate")
         placed[item.device.name] = item
     link_gates(items)
+    keep_twin_gates(items)
+
+
+def on_supply_strip(item):
+    return item.gate_x is not None and any(
+        x == item.gate_x and net == item.supply for (x, _, _), net in zip(item.print.strips, item.strip_nets()))
+
+
+def keep_twin_gates(items):
+    """A device whose gate bar runs on into a neighbour's, while its twin takes a gate wire from a supply
+    strip, takes its own wire from a supply strip as well, so that the two gate wires lie mirrored. The
+    change is undone where it no longer leaves room beside a shared neighbour."""
+    by_name = {item.device.name: item for item in items}
+    for index, item in enumerate(items):
+        twin = by_name.get(twin_name(item.device.name))
+        if twin is None or item.gate_x is not None or item.bridge is not None or not on_supply_strip(twin):
+            continue
+        item.keep_gate = True
+        fine = item.decide() and on_supply_strip(item)
+        if fine and item.shared[0]:
+            fine = shared_pitch(items[index - 1], item) is not None
+        if fine and item.shared[1]:
+            fine = shared_pitch(item, items[index + 1]) is not None
+        if not fine:
+            item.keep_gate = False
+            item.decide()
 
 
 def bar_level(item):
@@ -597,16 +651,19 @@ def isotonic(values, weights):
 def align(items, targets, right, inset=0):
     """Moves the runs of devices towards the centres of their partners in the other row, in the least-squares
     sense, keeping their order and spacing and staying inside the ring, inset from the cell's edges at 0 and
-    right. A run without partners follows its neighbours."""
+    right. A run without partners follows its neighbours. A device between two twins (a latch tail) weighs
+    CENTRED_WEIGHT times as much as any other, so that the mirror axes of the two rows meet where they can."""
     runs = blocks(items)
     least = [0]
     for run, following in zip(runs, runs[1:]):
         least.append(least[-1] + run[-1].x - run[0].x + pitch(run[-1], following[0]))
     wanted, weights = [], []
     for run, offset in zip(runs, least):
-        offsets = [targets[item.partner] - (item.centre - run[0].x) for item in run if item.partner in targets]
-        wanted.append((sum(offsets) / len(offsets) if offsets else run[0].x) - offset)
-        weights.append(len(offsets) or 1e-3)
+        pulls = [(targets[item.partner] - (item.centre - run[0].x), CENTRED_WEIGHT if item.centred else 1)
+                 for item in run if item.partner in targets]
+        total = sum(weight for _, weight in pulls)
+        wanted.append((sum(value * weight for value, weight in pulls) / total if pulls else run[0].x) - offset)
+        weights.append(total or 1e-3)
     lowest = runs[0][0].x
     highest = right - inset - edges(items[-1])[1] - (items[-1].x - runs[-1][0].x) - least[-1]
     for run, offset, start in zip(runs, least, isotonic(wanted, weights)):
@@ -624,37 +681,111 @@ def vertical_margins(items):
     return below, above
 
 
-def pack(spans, pairs=(), weights=None, lowest=None):
-    """Channel routing: {net: (left, right)} to {net: row}. Nets whose spans keep TRACK_SPACE apart may share
-    a row. The two nets of a pair take rows PAIR_STEP apart. Pairs, and then the nets with the most weight
-    (the most columns), go first and take the lowest rows that are free, so that their columns stay short.
-    A group whose first net is in lowest starts no lower than the row given there."""
+def overlaps(span, other, margin=TRACK_SPACE):
+    return not (span[1] + margin <= other[0] or other[1] + margin <= span[0])
+
+
+def pack_around(spans, centre, twins=(), weights=None, guard=2, floor=0, facing=None):
+    """Channel routing about a centre pair: ({net: row}, centre span, nets beside the centre).
+
+    Nets whose spans keep TRACK_SPACE apart may share a row. The two centre nets take adjacent rows on one
+    span, the first no lower than the floor row. One twin pair takes the row right below the first centre
+    net and the row right above the second, and is lengthened to cover the centre span (fill_beside), so
+    that each centre net has its own twin beside it over its whole length. The facing pair is taken if it
+    qualifies. Every other twin goes below the centre in the lowest free row, and every other net where it
+    adds the fewest rows, at least guard rows from the centre where it runs alongside it. Heavier nets (the
+    weight is the number of columns) go first."""
     weights = weights or {}
-    groups, paired = [], set()
-    for first, second in pairs:
-        if first in spans and second in spans and first != second:
-            groups.append([first, second])
-            paired.update((first, second))
-    singles = sorted((net for net in spans if net not in paired),
-                     key=lambda net: (-weights.get(net, 0), spans[net], net))
-    groups += [[net] for net in singles]
-    taken, rows = [], {}
+    first, second = centre
+    span = (min(spans[first][0], spans[second][0]), max(spans[first][1], spans[second][1]))
+    levels = {"below": [], "above": []}
+    placed = {}
 
-    def free(row, net):
-        left, right = spans[net]
-        return row >= len(taken) or all(right + TRACK_SPACE <= a or b + TRACK_SPACE <= left for a, b in taken[row])
+    def free(side, level, net):
+        taken = levels[side]
+        return level > len(taken) or all(not overlaps(spans[net], other) for other in taken[level - 1])
 
-    for group in groups:
-        index = (lowest or {}).get(group[0], 0)
-        while not all(free(index + k * PAIR_STEP, net) for k, net in enumerate(group)):
-            index += 1
-        for k, net in enumerate(group):
-            row = index + k * PAIR_STEP
-            while row >= len(taken):
-                taken.append([])
-            taken[row].append(spans[net])
-            rows[net] = row
-    return rows
+    def take(side, level, net):
+        while level > len(levels[side]):
+            levels[side].append([])
+        levels[side][level - 1].append(spans[net])
+        placed[net] = (side, level)
+
+    # One twin pair faces the centre, so that the rows beside it have no gap. Nets above the centre cross it
+    # with every column, so the pair must have as many columns on each side, all of them over the centre span.
+    # Of those, the pair that already runs along most of the centre is taken.
+    def along(pair):
+        low = min(spans[pair[0]][0], spans[pair[1]][0])
+        high = max(spans[pair[0]][1], spans[pair[1]][1])
+        return high - low
+
+    def inside(net):
+        return span[0] <= spans[net][0] and spans[net][1] <= span[1]
+
+    pairs = [(a, b) for a, b in twins if a in spans and b in spans and weights.get(a, 0) == weights.get(b, 0)
+             and (inside(a) and inside(b) or (a, b) == facing)]
+    beside = sorted(pairs, key=lambda pair: (pair != facing, -along(pair), pair))[:1]
+    for a, b in beside:
+        take("below", 1, a)
+        take("above", 1, b)
+    fill_beside(spans, span, beside)
+    for side in ("below", "above"):
+        if levels[side]:
+            levels[side][0] = [spans[net] for net, where in placed.items() if where == (side, 1)]
+
+    def first_free(side, level, net):
+        while not free(side, level, net):
+            level += 1
+        return level
+
+    def height(side, level):
+        below = max(len(levels["below"]), level if side == "below" else 0, floor)
+        above = max(len(levels["above"]), level if side == "above" else 0)
+        return below + above
+
+    # A twin that does not face the centre goes below it with its twin, in the lowest free row, because a
+    # net above the centre crosses it with every column and its twin would not, and a low track keeps the
+    # columns of both short beside the columns of X and Y.
+    rest = sorted((net for net in spans if net not in placed and net not in centre),
+                  key=lambda net: (-weights.get(net, 0), spans[net], net))
+    twinned = {net for pair in twins for net in pair}
+    for net in [net for net in rest if net in twinned]:
+        start = guard if overlaps(spans[net], span) else 1
+        low = [level for level in range(floor, start - 1, -1) if free("below", level, net)]
+        take("below", low[0] if low else first_free("below", max(floor + 1, start), net), net)
+    singles = [net for net in rest if net not in twinned]
+    for net in singles:
+        start = guard if overlaps(spans[net], span) else 1
+        options = [(side, first_free(side, start, net)) for side in ("below", "above")]
+        side, level = min(options, key=lambda option: (height(*option), option[1], option[0]))
+        take(side, level, net)
+    base = max(len(levels["below"]), floor)
+    rows = {first: base, second: base + 1}
+    for net, (side, level) in placed.items():
+        rows[net] = base - level if side == "below" else base + 1 + level
+    return rows, span, [net for pair in beside for net in pair]
+
+
+def fill_beside(spans, centre, pairs):
+    """Lengthens the tracks of the twin pairs next to the centre so that together they cover the centre span,
+    and both nets of each pair run alongside it for the same length. Spans are changed in place."""
+    left, right = centre
+    inside = []
+    for a, b in pairs:
+        low = max(min(spans[a][0], spans[b][0]), left)
+        high = min(max(spans[a][1], spans[b][1]), right)
+        if low < high:
+            inside.append([low, high, a, b])
+    inside.sort()
+    for (low, high, *_), following in zip(inside, inside[1:]):
+        if following[0] < high + TRACK_SPACE:
+            raise LayoutError(f"the twin tracks of {following[2]} and {following[3]} overlap their neighbours beside the centre")
+    for index, part in enumerate(inside):
+        part[0] = left if index == 0 else part[0]
+        part[1] = right if index == len(inside) - 1 else inside[index + 1][0] - TRACK_SPACE
+    for low, high, a, b in inside:
+        for net in (a, b):
+            spans[net] = (min(spans[net][0], low), max(spans[net][1], high))
 
 
 def equalize(spans, pairs=()):
@@ -712,13 +843,15 @@ class Planner:
         self.track_floor = snap_up(max(self.lower_via_tops()) + TRACK_SPACE + HALF_VIA)
 
         base = self.row_gap(upper)
+        headroom = 0
         for _ in range(LIFTS):
-            self.place_upper(upper, base)
+            self.place_upper(upper, base, headroom)
             tracks = self.assign_tracks()
             excess = self.track_top - self.cell_top
             if excess <= 0:
                 break
-            base += snap_up(excess)
+            # The centre tracks keep to rows above the upper row, so the rings rise above the tracks instead.
+            headroom += snap_up(excess)
         else:
             raise LayoutError(f"the tracks still do not fit below the top of the cell after {LIFTS} lifts")
         self.draw(tracks)
@@ -738,11 +871,11 @@ class Planner:
             vias += [-point for column in self.device_columns(item) for point in column.points]
         return snap_up(max(self.well_bottom + WELL_OVER_RING + RING + below, self.track_floor + max(vias)))
 
-    def place_upper(self, upper, base):
+    def place_upper(self, upper, base, headroom=0):
         for item in upper:
             item.y = base - item.print.diffusion[1]
         _, above = vertical_margins(upper)
-        top = snap_up(max(item.extent("diffusion")[3] for item in upper) + above + RING)
+        top = snap_up(max(item.extent("diffusion")[3] for item in upper) + above + RING) + headroom
         inside = INSET["upper"] - RING
         self.ntap = Ring("pmos", SUPPLY["pmos"], (inside, self.well_bottom + WELL_OVER_RING, self.right - inside, top))
         x1, y1, x2, y2 = self.ntap.box
@@ -761,6 +894,10 @@ class Planner:
                     known = nets.setdefault(column.net, [])
                     if all((other.x, other.side) != (column.x, column.side) for other in known):
                         known.append(column)
+        # PMOS gates on VSS (the always-on reference switch) are tied straight up to the top side of the
+        # ptap ring. Every lower VSS strip may carry a gate wire of its own, so no strip is left for a track.
+        ground = SUPPLY["nmos"]
+        self.tied = nets.pop(ground) if all(column.side == "upper" for column in nets.get(ground, [None])) else []
         for net in SUPPLY.values():
             if net in nets:
                 nets[net].append(self.supply_column(net, nets[net]))
@@ -772,7 +909,7 @@ class Planner:
         middle = sum(column.x for column in others) / len(others)
         strips = [(item, x, bottom, top) for item in self.rows[side]
                   for (x, bottom, top), strip_net in zip(item.print.strips, item.strip_nets())
-                  if strip_net == net and x != item.gate_x]
+                  if strip_net == net and x not in (item.gate_x, item.second_gate_x)]
         if not strips:
             raise LayoutError(f"{net} is wired to a gate or a drain but no {side} device has a {net} strip to take it")
         item, x, bottom, top = min(strips, key=lambda strip: abs(strip[0].x + strip[1] - middle))
@@ -794,6 +931,8 @@ class Planner:
         if item.gate_x is not None:
             bar = item.bar
             columns.append(self.column(item, item.device.gate, item.gate_x, (bar[1] + bar[3]) // 2))
+        if item.second_gate_x is not None:
+            columns.append(self.column(item, item.device.gate, item.second_gate_x, (bar[1] + bar[3]) // 2))
         return columns
 
     def column(self, item, net, x, y, strip=False):
@@ -813,7 +952,18 @@ class Planner:
                 left, right = middle - STRAP // 2, middle + STRAP // 2
             spans[net] = (left, right)
         spans = equalize(spans, PAIRS)
-        rows = pack(spans, PAIRS, {net: len(columns) for net, columns in self.nets.items()}, PAIR_FLOOR)
+        covered = [column.x for net in (*CENTRE, *UNDER_CENTRE) for column in self.nets.get(net, [])]
+        for net in CENTRE:
+            spans[net] = (min(spans[net][0], min(covered) - END_MARGIN), max(spans[net][1], max(covered) + END_MARGIN))
+        # Both centre tracks run clear above the Metal1 of the upper row, so that neither sees its strips.
+        metal_top = max(item.extent("metal")[3] for item in self.rows["upper"])
+        floor = max(0, math.ceil((metal_top + METAL_GAP + WIRE // 2 - self.track_floor) / TRACK))
+        rows, common, self.beside = pack_around(spans, CENTRE, TWINS,
+                                                {net: len(columns) for net, columns in self.nets.items()}, floor=floor,
+                                                facing=FACING)
+        for net in CENTRE:
+            spans[net] = common
+        self.centre_span = common
         tracks = {net: (*spans[net], self.track_floor + row * TRACK) for net, row in rows.items()}
         self.track_top = self.track_floor + max(rows.values(), default=0) * TRACK + HALF_VIA
         return tracks
@@ -836,7 +986,13 @@ class Planner:
                 labels[net] = (x, y)
             drawing.rect("m3", left, y - WIRE // 2, right, y + WIRE // 2)
             for column in self.nets[net]:
-                self.draw_column(column, y)
+                self.draw_column(column, y, self.reach(column, y, tracks))
+        top = self.ptap.box[3] - RING // 2
+        for column in self.tied:
+            for y in (*column.points, top):
+                drawing.centred("m1", column.x, y, PAD_LONG, PAD_SHORT)
+                drawing.cut("via1", column.x, y)
+            drawing.vertical("m2", column.x, min(column.points) - HALF_VIA, top + HALF_VIA)
         for net in self.netlist.ports:
             if net in labels:
                 x, y = labels[net]
@@ -901,7 +1057,34 @@ class Planner:
             else:
                 drawing.rect("m1", x - STRIP_HALF + ox, middle, x + STRIP_HALF + ox, bottom + oy + 10)
 
-    def draw_column(self, column, track_y):
+    def reach(self, column, track_y, tracks):
+        """Points that a column's vertical wire must span besides its own points and track. Every column of a
+        switching net beside the centre runs through both centre tracks, and a twin's columns run on to its
+        twin's track, so that X and Y see the same wires beside their own columns, each shielded alike, and
+        each centre net sees its own twin with the same crossings."""
+        net = column.net
+        ys = [track_y]
+        twin = TWIN_OF.get(net)
+        if twin in tracks:
+            ys.append(tracks[twin][2])
+        if net in STATIC or not self.near_centre(column.x):
+            return ys
+        if twin is not None and not all(self.near_centre(other.x) for name in (net, twin)
+                                        for other in self.nets.get(name, [])):
+            # A twin pair with columns away from the centre keeps all of them below it, so that neither net
+            # crosses X and Y more often than the other.
+            return ys
+        ys += [tracks[name][2] for name in CENTRE]
+        if net in CENTRE:
+            # The tracks beside the centre are crossed by every column of X and of Y alike.
+            ys += [tracks[name][2] for name in self.beside]
+        return ys
+
+    def near_centre(self, x):
+        left, right = self.centre_span
+        return left - BESIDE <= x <= right + BESIDE
+
+    def draw_column(self, column, track_y, reach=()):
         drawing = self.drawing
         x = column.x
         for y in column.points:
@@ -912,14 +1095,14 @@ class Planner:
             drawing.cut("via1", x, y)
         if column.side == "upper":
             # A short upper wire grows upwards only, to keep clear of the lower via stacks below the tracks.
-            ys = column.points + [track_y]
+            ys = column.points + [track_y, *reach]
             drawing.vertical("m2", x, min(ys) - HALF_VIA, max(ys) + HALF_VIA, upward=True)
             drawing.cut("via2", x, track_y)
         else:
             y = column.points[0]
             drawing.vertical("m2", x, column.low, y + HALF_VIA)
             drawing.vertical("m3", x, column.low, y + HALF_VIA)
-            drawing.vertical("m4", x, y - HALF_VIA, track_y + HALF_VIA)
+            drawing.vertical("m4", x, y - HALF_VIA, max([track_y, *reach]) + HALF_VIA)
             drawing.cut("via2", x, y)
             drawing.cut("via3", x, y)
             drawing.cut("via3", x, track_y)

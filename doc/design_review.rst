@@ -192,3 +192,28 @@ The slice departs from the plan (read switch, tie, reference fingers, integratin
      - high
      - ``MN_BL_HOLD`` holds the bitline at ``VBL`` (0.2 V) while ``EN`` is low, and ``MN_BL_SW`` between the clamp and the bitline keeps the clamp from drawing current from the tie. With ``PRE`` falling 1.6 ns after ``EN``, a first read from idle trips within 1 uA of ``I_REF`` at ``tt_27`` and ``ss_125``.
      - ``delay`` bench (its first read starts from idle); ``offset`` bench not built yet
+
+Review of the extracted slice
+-----------------------------
+
+Two defects of the first slice were found at review on the RC-extracted netlist that ``signoff run`` writes, with copies of the ``delay`` bench. Neither shows on the schematic. They were not a review of a changed architecture, so no separate plan review was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - E1
+     - ``X`` and ``Y`` carried equal totals (12.8 and 13.1 fF), but the nets that switch during a read coupled onto them unevenly (``SAE`` 0.63 and 0.14 fF, ``saeb`` 0.09 and 0.72 fF, ``PRE`` 0.54 and 0.07 fF, ``clampsrc`` 1.17 and 0.01 fF). ``SAE`` rising and ``saeb`` falling pushed ``X`` above ``Y`` as the latch started, and the extracted trip sat 4.9 uA below the schematic's at ``tt_27`` and 4.2 uA below at ``ss_125``. A cell at ``I_REF`` less 4 uA misread in about half of 40 mismatch samples.
+     - high
+     - ``X`` and ``Y`` run on adjacent rows above the PMOS Metal1, faced over their whole length by the copy sources. Every switching column near them crosses both, twins are wired alike, the ``PRE`` and tail gate wires leave symmetrically, and the mirror row is drawn as mirror twins. The extracted trip is now 0.37 uA (``tt_27``) and 0.38 uA (``ss_125``) from the schematic's. The cost is 21.2 fF of wiring on each of ``X`` and ``Y``, which slows the latch: reads within -1.7 and +1.0 uA of ``I_REF`` at ``tt_27``, and within -4.1 and +3.8 uA at ``ss_125``, do not resolve before ``EN`` falls, so a cell 4 uA below ``I_REF`` at ``ss_125`` is not read in time. That stays open until the latch is sized for the extracted load.
+     - ``python -m akaread coupling`` after every sign-off (``make``), with ``tests/test_coupling.py``; ``python -m akaread trip``, run once outside CI; ``akaread:near_trip_read`` in ``signoff/pending``
+   * - E2
+     - The extracted LRS bitline at ``SAE`` read 0.1587 V at ``ss_125``, below the clamp row's 0.16 V, against 0.169 V on the schematic. The layout draws ``MN_CLAMP`` in 12 fingers of 0.83 um, while the schematic and the bench's clamp replica had 4 fingers of 2.5 um. The narrow fingers need more gate-source voltage at the same current, so clamp and replica no longer matched after extraction, and both states fell by 10 to 13 mV.
+     - medium
+     - ``MN_CLAMP`` has 12 fingers in the sizes, as drawn, and the replica takes the clamp's sizes. The extracted LRS bitline at ``ss_125`` is 0.1665 V, 1.7 mV below the schematic's.
+     - ``python -m akaread trip`` (bitline at ``SAE``), run once outside CI; ``clamp`` bench not built yet

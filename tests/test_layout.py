@@ -86,33 +86,97 @@ def test_rings_are_closed_and_hold_their_devices(tmp_path):
 
 
 # PACKING
+CENTRE = ("X", "Y")
+
+
+def pack(spans, twins=(), weights=None, floor=0, facing=None):
+    return layout.pack_around(dict(spans), CENTRE, twins, weights or {}, floor=floor, facing=facing)
+
+
 def test_overlapping_spans_take_different_rows():
-    for spans in ({"A": (0, 1000), "B": (500, 1500)}, {"B": (500, 1500), "A": (0, 1000)}):
-        rows = layout.pack(spans)
+    for spans in ({"X": (0, 500), "Y": (0, 500), "A": (2000, 3000), "B": (2500, 3500)},
+                  {"Y": (0, 500), "X": (0, 500), "B": (2500, 3500), "A": (2000, 3000)}):
+        rows, _, _ = pack(spans)
         assert rows["A"] != rows["B"]
 
 
 def test_disjoint_spans_share_a_row():
     gap = layout.TRACK_SPACE
-    for spans in ({"A": (0, 1000), "B": (1000 + gap, 2000)}, {"B": (1000 + gap, 2000), "A": (0, 1000)}):
-        assert layout.pack(spans) == {"A": 0, "B": 0}
+    spans = {"X": (0, 500), "Y": (0, 500), "A": (2000, 3000), "B": (3000 + gap, 4000)}
+    rows, _, _ = pack(spans)
+    assert rows["A"] == rows["B"]
 
 
 def test_spans_closer_than_the_track_space_do_not_share():
-    rows = layout.pack({"A": (0, 1000), "B": (1000 + layout.TRACK_SPACE - 5, 2000)})
+    gap = layout.TRACK_SPACE
+    rows, _, _ = pack({"X": (0, 500), "Y": (0, 500), "A": (2000, 3000), "B": (3000 + gap - 5, 4000)})
     assert rows["A"] != rows["B"]
 
 
-def test_pair_rows_are_a_pair_step_apart():
-    spans = {"X": (0, 5000), "Y": (100, 5100), "N": (200, 900), "M": (6000, 7000)}
-    rows = layout.pack(spans, pairs=[("X", "Y")])
-    assert rows["Y"] - rows["X"] == layout.PAIR_STEP
-    assert len({rows["X"], rows["Y"], rows["N"]}) == 3
+def test_centre_nets_take_adjacent_rows_on_one_span():
+    rows, span, _ = pack({"X": (0, 4000), "Y": (1000, 5000), "N": (6000, 7000)})
+    assert rows["Y"] == rows["X"] + 1 and span == (0, 5000)
 
 
-def test_heavier_net_takes_the_lower_row():
-    spans = {"A": (0, 1000), "B": (0, 1000)}
-    assert layout.pack(spans, weights={"A": 1, "B": 5}) == {"B": 0, "A": 1}
+def test_centre_starts_on_its_floor_row():
+    spans = {"X": (0, 5000), "Y": (0, 5000), "N": (6000, 7000)}
+    assert pack(spans, floor=3)[0]["X"] == 3
+    assert pack(spans)[0]["X"] in (0, 1)
+
+
+def test_facing_twins_cover_the_centre_on_both_sides():
+    spans = {"X": (0, 10000), "Y": (0, 10000), "A": (1000, 2000), "B": (7000, 9000)}
+    rows, _, beside = pack(spans, twins=[("A", "B")], weights={"A": 2, "B": 2}, facing=("A", "B"))
+    assert beside == ["A", "B"]
+    assert rows["A"] == rows["X"] - 1 and rows["B"] == rows["Y"] + 1
+
+
+def test_fill_lengthens_a_facing_pair_over_the_whole_centre():
+    spans = {"A": (1000, 2000), "B": (7000, 9000)}
+    layout.fill_beside(spans, (0, 10000), [("A", "B")])
+    assert spans == {"A": (0, 10000), "B": (0, 10000)}
+
+
+def test_fill_leaves_the_track_space_between_two_pairs():
+    spans = {"A": (500, 2000), "B": (1000, 3000), "C": (6000, 7000), "D": (6500, 9000)}
+    layout.fill_beside(spans, (0, 10000), [("A", "B"), ("C", "D")])
+    assert spans["A"] == (0, 6000 - layout.TRACK_SPACE) and spans["B"] == (0, 6000 - layout.TRACK_SPACE)
+    assert spans["C"] == (6000, 10000) and spans["D"] == (6000, 10000)
+
+
+def test_fill_refuses_pairs_that_overlap_each_other():
+    spans = {"A": (500, 2000), "B": (1000, 3000), "C": (2500, 7000), "D": (6500, 9000)}
+    with pytest.raises(layout.LayoutError, match="overlap"):
+        layout.fill_beside(spans, (0, 10000), [("A", "B"), ("C", "D")])
+
+
+def test_twins_with_unequal_columns_do_not_face_the_centre():
+    spans = {"X": (0, 10000), "Y": (0, 10000), "A": (1000, 2000), "B": (7000, 9000)}
+    _, _, beside = pack(spans, twins=[("A", "B")], weights={"A": 3, "B": 2}, facing=("A", "B"))
+    assert beside == []
+
+
+def test_other_twins_go_below_the_centre_in_the_lowest_rows():
+    spans = {"X": (0, 10000), "Y": (0, 10000), "F": (0, 1000), "G": (9000, 10000),
+             "A": (2000, 3000), "B": (5000, 6000)}
+    rows, _, _ = pack(spans, twins=[("F", "G"), ("A", "B")], weights={"F": 1, "G": 1, "A": 1, "B": 1},
+                      floor=4, facing=("F", "G"))
+    assert rows["A"] == 0 and rows["B"] == 0
+
+
+def test_a_net_beside_the_centre_stays_guard_rows_away():
+    spans = {"X": (0, 10000), "Y": (0, 10000), "N": (3000, 4000), "M": (20000, 21000)}
+    rows, _, _ = pack(spans, floor=2)
+    assert min(abs(rows["N"] - rows["X"]), abs(rows["N"] - rows["Y"])) >= 2
+    assert abs(rows["M"] - rows["X"]) == 1 or abs(rows["M"] - rows["Y"]) == 1
+
+
+def test_heavier_net_takes_the_nearer_row():
+    spans = {"X": (0, 500), "Y": (0, 500), "A": (2000, 3000), "B": (2000, 3000)}
+    for weights in ({"A": 1, "B": 5}, {"B": 5, "A": 1}):
+        rows, _, _ = pack(spans, weights=weights)
+        distance = lambda net: min(abs(rows[net] - rows["X"]), abs(rows[net] - rows["Y"]))
+        assert distance("B") <= distance("A")
 
 
 def test_equalize_lengthens_the_shorter_track_of_a_pair():
@@ -171,6 +235,15 @@ def test_devices_with_one_gate_share_the_bar():
     assert items[1].link == "left" and items[1].gate_x is None and items[1].bridge is None
 
 
+def test_twin_of_a_device_with_a_gate_wire_keeps_its_own():
+    items = [placed("MN_RST_X", "X", "PRE", "VSS", 1, 130), placed("MN_EQ", "X", "PRE", "Y", 1, 130),
+             placed("MN_RST_Y", "Y", "PRE", "VSS", 1, 130)]
+    layout.chain(items)
+    first, _, last = items
+    assert layout.on_supply_strip(first) and layout.on_supply_strip(last)
+    assert first.gate_x - first.print.strips[-1][0] == -(last.gate_x - last.print.strips[0][0])
+
+
 def test_failed_layout_fails_the_command(monkeypatch):
     from akaread import __main__ as command
 
@@ -219,11 +292,18 @@ def test_twin_names_map_both_ways():
     assert layout.twin_name("MP_TAIL") is None
 
 
-def test_pair_starts_on_its_floor_row():
-    spans = {"X": (0, 5000), "Y": (0, 5000), "N": (6000, 7000)}
-    rows = layout.pack(spans, pairs=[("X", "Y")], lowest={"X": 2})
-    assert (rows["X"], rows["Y"]) == (2, 2 + layout.PAIR_STEP) and rows["N"] == 0
-    assert layout.pack(spans, pairs=[("X", "Y")])["X"] == 0
+def test_mirror_group_devices_are_twins():
+    assert layout.twin_name("MP_CELL_COPY") == "MP_REF_COPY"
+    assert layout.twin_name("MP_REF_SW") == "MP_READ"
+
+
+def test_tail_between_twins_takes_its_gate_from_both_middle_strips():
+    items = [placed("MN_LAT_Y", "Y", "X", "ntail", 2, 250), placed("MN_TAIL", "ntail", "SAE", "VSS", 4, 130),
+             placed("MN_LAT_X", "X", "Y", "ntail", 2, 250)]
+    layout.chain(items)
+    tail = items[1]
+    assert tail.centred and tail.second_gate_x is not None
+    assert tail.gate_x + tail.second_gate_x == tail.print.strips[0][0] + tail.print.strips[-1][0]
 
 
 # RINGS

@@ -10,7 +10,9 @@ EXTRACTED = BUILD / "signoff" / "readpath" / "netlists" / "csa_slice.spice"
 TARGETS = ("x", "y")
 # Each net on the X side and the net that plays its part on the Y side.
 TWINS = {"xbuf": "ybuf", "out": "outb", "xsrc": "ysrc", "gcell": "vpref", "cellsrc": "refsrc"}
-STATIC = ("vdd", "vss", "vclamp", "vbl")  # held by a supply or a decoupled bias line during a read
+# Supplies and bias lines, which hold still during a read: the clamp gate, the bitline hold level, the
+# reference diode line and the source of the always-on reference finger. Their rows are printed, not judged.
+STATIC = ("vdd", "vss", "vclamp", "vbl", "vpref", "refsrc")
 RELATIVE = 0.10
 ABSOLUTE = 0.05e-15  # F
 
@@ -21,6 +23,7 @@ class Row:
     partner: str  # the net whose coupling onto Y is compared with this net's coupling onto X
     onto_x: float
     onto_y: float  # coupling of the partner onto Y
+    judged: bool = True  # False for a supply or bias line, which is printed only
 
     @property
     def difference(self):
@@ -36,7 +39,7 @@ class Row:
 
     @property
     def passed(self):
-        return self.excess <= 0
+        return not self.judged or self.excess <= 0
 
 
 def base_net(name):
@@ -98,22 +101,24 @@ def balance(couplings, targets=TARGETS, twins=TWINS, static=STATIC):
     partner = dict(twins)
     partner.update({b: a for a, b in twins.items()})
     rows = []
-    for net in sorted(nets - set(targets) - set(static)):
+    for net in sorted(nets - set(targets)):
         other = partner.get(net, net)
-        rows.append(Row(net, other, coupling(couplings, net, x), coupling(couplings, other, y)))
+        rows.append(Row(net, other, coupling(couplings, net, x), coupling(couplings, other, y), net not in static))
     return rows
 
 
 def worst(rows):
-    return max(rows, key=lambda row: row.excess) if rows else None
+    judged = [row for row in rows if row.judged]
+    return max(judged, key=lambda row: row.excess) if judged else None
 
 
 def report(rows):
     lines = [f"{'net':10} {'twin':10} {'onto X (fF)':>12} {'onto Y (fF)':>12} {'diff (fF)':>10} {'limit':>7}  result"]
-    for row in sorted(rows, key=lambda row: -row.excess):
+    for row in sorted(rows, key=lambda row: (not row.judged, -row.excess)):
+        result = "static" if not row.judged else "pass" if row.passed else "FAIL"
         lines.append(
             f"{row.net:10} {row.partner:10} {row.onto_x * 1e15:12.3f} {row.onto_y * 1e15:12.3f}"
-            f" {row.difference * 1e15:10.3f} {row.limit * 1e15:7.3f}  {'pass' if row.passed else 'FAIL'}"
+            f" {row.difference * 1e15:10.3f} {row.limit * 1e15:7.3f}  {result}"
         )
     return "\n".join(lines)
 

@@ -1,0 +1,10 @@
+* coupling case: each switching net just past its limit
+.subckt csa_slice X Y A B VSS
+C1 A X 0.6f
+C2 A__n1 X 0.4f
+C3 A__n1 Y 0.89f
+C4 B X 0.100f
+C5 B Y 0.049f
+C6 VSS X 3f
+R1 A A__n1 10
+.ends

@@ -11,11 +11,13 @@ make          # venv, netlists and benches, layout, then signoff run signoff/rea
 make test     # the project's own tests
 ```
 
-`make` creates `.venv` from `requirements.txt`, generates the device tables into `build/tables/`, renders the slice netlist and benches into `build/`, draws the layout with Magic into `build/gds/`, and runs the sign-off. Single steps are `make tables`, `make render`, `make layout` and `make signoff`. `make test` builds the tables first, because the prediction tests read them. One bench on the schematic at one corner, with our own ngspice runner:
+`make` creates `.venv` from `requirements.txt`, generates the device tables into `build/tables/`, renders the slice netlist and benches into `build/`, draws the layout with Magic into `build/gds/`, runs the sign-off, and then checks that every switching net of the extracted slice loads `X` and `Y` alike (`python -m akaread coupling`). Single steps are `make tables`, `make render`, `make layout` and `make signoff`. `make test` builds the tables first, because the prediction tests read them. One bench on the schematic at one corner, with our own ngspice runner:
 
 ```
 .venv/bin/python -m akaread sim delay --corner ss_125
 ```
+
+After a sign-off, `.venv/bin/python -m akaread trip` finds the trip current of the schematic and of the extracted slice at `tt_27` and `ss_125` (about a minute on eight cores).
 
 ## Tools
 

@@ -48,29 +48,29 @@ The `neighbours` bench puts eight slices on one `VPREF` line, with eight referen
 
 - `MP_CELL` and `MP_REF`: W/L = 8/0.5 in four fingers. The kit notes give 0.607 V of source-gate voltage at 40 uA (`tt_27`) and 0.659 V at the slow and cold crossing, which leaves about 0.34 V for the clamp and the read switch above 0.2 V of bitline.
 - Copies at half size (k = 1/2), so the differential stage integrates 7 uA of difference at the nominal currents.
-- `MN_CLAMP`: W/L = 10/0.25, which the kit notes place at 0.174 and 0.217 V for the two states at `tt_27`.
+- `MN_CLAMP`: W/L = 10/0.25 in 12 fingers of 0.83 um, which is how the layout draws it (the NMOS row takes fingers of at most 1 um). The clamp replica of the bench takes the same sizes, so replica and clamp keep one finger width after extraction.
 - Latch: W/L = 2/0.25 for both pairs, tails of 4/0.13. The integration window is 0.25 ns.
 - Buffers: 1/1 um (NMOS/PMOS widths) then 1/2 um, into 5 fF.
 
 ## Delay
 
-`python -m akaread sim delay --corner CORNER` on the schematic gives these sensing delays (50% of `SAE` to 50% of the output):
+`python -m akaread sim delay --corner CORNER` on the schematic gives these sensing delays (50% of `SAE` to 50% of the output). The bitline at `SAE` comes from the trip bench with the column's LRS and HRS cells.
 
 | Corner | LRS (OUT) | HRS (OUTB) | Bitline, LRS and HRS |
 |---|---|---|---|
-| `tt_27` | 0.234 ns | 0.228 ns | 0.172, 0.223 V |
-| `ss_125` | 0.298 ns | 0.281 ns | 0.169, 0.229 V |
-| `ff_m40` | 0.180 ns | 0.182 ns | 0.175, 0.221 V |
+| `tt_27` | 0.235 ns | 0.228 ns | 0.171, 0.223 V |
+| `ss_125` | 0.300 ns | 0.281 ns | 0.168, 0.228 V |
+| `ff_m40` | 0.181 ns | 0.182 ns | 0.174, 0.221 V |
 
-After Magic's RC extraction, `signoff run signoff/readpath.toml` on the layout of 187.45 um2 with 89.6 fF of wiring gives:
+After Magic's RC extraction, `signoff run signoff/readpath.toml` on the layout of 187.45 um2 gives (`build/signoff/readpath/spec/values.csv` of the run that closed the repair of the extracted trip):
 
 | Corner | LRS (OUT) | HRS (OUTB) |
 |---|---|---|
-| `tt_27` | 0.331 ns | 0.370 ns |
-| `ss_125` | 0.422 ns | 0.457 ns |
-| `ff_m40` | 0.255 ns | 0.293 ns |
+| `tt_27` | 0.474 ns | 0.449 ns |
+| `ss_125` | 0.605 ns | 0.559 ns |
+| `ff_m40` | 0.364 ns | 0.352 ns |
 
-The HRS read stays about 40 ps slower at every corner, although `X` and `Y` carry 12.8 and 13.1 fF of extracted capacitance. The buffers and the `SAE` inverter are not yet in line with each other (see Layout).
+The first layout gave 0.331/0.370, 0.422/0.457 and 0.255/0.293 ns. The rerouting that balanced the loads of `X` and `Y` (see Layout) raised their wiring from 12.8 and 13.1 fF to 21.2 fF each, 7.4 fF of it between `X` and `Y`, which counts twice against the latch's differential swing. This is why the extracted slice is now slower, and why reads near the trip take longer to resolve (see Trip and bitline after extraction).
 
 ### Crossings
 
@@ -98,15 +98,56 @@ The bitline comes within 2 mV of the clamp's upper limit at `ff_125` and within 
 
 Note that PSP reports `cgg` without the overlaps, so the gate capacitance is `cgg + cgsol + cgdol` (an AC check of a 2/0.25 um NMOS gave 4.9 fF, against 2.5 fF of `cgg` alone). The overlaps of the cross-coupled pair count twice against a differential swing and not at all in common mode.
 
-At `tt_27` the estimate gives C_X = 24 fF, tau = 72 ps and 0.238 ns in all, against 0.234 ns simulated on the schematic. `tests/test_delay.py` holds the two within a factor of 1.4 on every run, which a factor of 2 in either direction breaks. After extraction the LRS delay at `tt_27` is 0.331 ns, 1.39 times the estimate, which leaves out the wiring (12.8 fF on `X` alone).
+At `tt_27` the estimate gives C_X = 24 fF, tau = 72 ps and 0.238 ns in all, against 0.234 ns simulated on the schematic. `tests/test_delay.py` holds the two within a factor of 1.4 on every run, which a factor of 2 in either direction breaks. After extraction the LRS delay at `tt_27` is 0.474 ns, twice the estimate, which leaves out the wiring (21.2 fF on `X`, 7.4 fF of it to `Y`).
 
 ## Layout
 
-`akaread.layout` reads the rendered netlist and writes a Magic Tcl script that draws every device with the kit's generators, one cell per device, in a PMOS row above an NMOS row. A closed ptap ring runs around the whole slice and a closed ntap ring around the n-well of the PMOS row, tied to `VSS` and `VDD`. Neighbours in a row that share an end net and a finger width are drawn on one diffusion. The `Y` half of the differential stage, latch and buffers is the mirror image of the `X` half, and every other net runs on a Metal3 track above the rows, with tracks sharing a row where their spans allow. The four mirror PMOS sit side by side in the PMOS row, so that a later change can draw them common-centroid with dummies.
+`akaread.layout` reads the rendered netlist and writes a Magic Tcl script that draws every device with the kit's generators, one cell per device, in a PMOS row above an NMOS row. A closed ptap ring runs around the whole slice and a closed ntap ring around the n-well of the PMOS row, tied to `VSS` and `VDD`. Neighbours in a row that share an end net and a finger width are drawn on one diffusion. The `Y` half of the differential stage, latch and buffers is the mirror image of the `X` half, and so is the reference side of the mirror row (`MP_REF_COPY`, `MP_REF`, `MP_REF_SW`, `MP_REF_COPY_SW`) of its cell side. Every net runs on a Metal3 track above the rows, with tracks sharing a row where their spans allow. Columns leave the PMOS row in Metal2 and the NMOS row in Metal4 above a via stack.
 
 - The slice measures 187.45 um2 (bounding box, from `signoff`), against 200 um2.
 - Each gate stays 330 nm from its ring, because Magic trims or grows pSD by 30 nm at a ring and the rules need 300 nm of pSD around a gate.
 - The ptap ring's implant reaches 30 nm beyond the bounding box, so slices placed side by side must overlap by 30 nm for their ring sides to merge.
-- The track row of the `X` and `Y` pair was chosen by extracting each candidate row, because neighbour overlap did not predict the extracted capacitance. It must be checked again after any netlist or placement change.
-- The latch group of the NMOS row is 2.3 um wider than that of the PMOS row, so the two rows mirror about different axes.
 - `tests/faults/latch_outputs_shorted.patch` makes the generator draw a Metal3 bar from the `X` track to the `Y` track. It is a `[[fault]]` of the sign-off configuration, and LVS catches it on every run.
+
+### X and Y
+
+The latch decides on a few tens of millivolts between `X` and `Y`, so every net that moves during a read must load `X` and `Y` alike, and each must see its own twin of every other net. The first layout had equal totals (12.8 and 13.1 fF) but `SAE`, `saeb` and `PRE` coupled several times more onto `X` than onto `Y`, and its extracted trip lay 5 uA below `I_REF` (design review, E1). The generator now places and routes the two nets as follows.
+
+- `X` and `Y` take adjacent track rows on one common span, clear above the Metal1 of the PMOS row, so that both see the same device strips below them.
+- The copy sources (`xsrc`, `ysrc`) take the row below `X` and the row above `Y`, lengthened over the whole span. They hold still from the start of a read to its end, and they shield `X` and `Y` from every track further out. Every other twin pair goes below, in the lowest free rows, and every other net at least two rows away.
+- Every column of a switching net near the centre runs through both the `X` and the `Y` track, and a twin's column runs on to its twin's track, so that a wire which crosses one centre net crosses the other too. The columns of `X` and `Y` themselves run through both facing rows. Twin pairs with columns away from the centre keep them all below it.
+- The centre tracks run 0.6 um past the outermost buffer column on each side, so that the buffer wires of both latch halves cross them alike.
+- Two twins whose gate wires would leave one from a supply strip and the other through a neighbour's gate bar both leave from a supply strip (the `PRE` wires of `MN_RST_X` and `MN_RST_Y`), and a tail between two twins takes its gate wire from both middle supply strips (`MN_TAIL`). The tail weighs 100 times as much as any other device when the NMOS row is aligned to the PMOS row, so that the two latch halves mirror about close axes (0.36 um apart with `MN_TAIL` at 4 um).
+- The gate of the always-on reference switch (`MP_REF_SW`, on `VSS`) is tied straight up to the top side of the ptap ring, because every NMOS `VSS` strip now carries a gate wire.
+
+`python -m akaread coupling` reads the netlist that `signoff run` extracts and prints, for every net, its coupling onto `X` and the coupling of its twin (or of itself, where it has none) onto `Y`. It fails where a switching net differs by more than 10% of the larger value or 0.05 fF, whichever is larger. Supplies and bias lines (`VDD`, `VSS`, `VCLAMP`, `VBL`, `VPREF`, and `refsrc`, the source of the always-on reference finger) are printed and not judged. `make` runs it after the sign-off. In the run that closed the repair, the largest difference was 0.034 fF (`OUTB` onto `X` against `OUT` onto `Y`), and `SAE`, `saeb` and `PRE` differed by 0.003, 0.003 and 0.000 fF.
+
+The price is load. `X` and `Y` now carry 21.2 fF of wiring each (7.4 fF between them, 4.7 fF to the copy sources), against 12.8 and 13.1 fF before.
+
+## Trip and bitline after extraction
+
+`python -m akaread trip` steps the `rppd` length of one read cell by bisection (two ends and nine steps, bounded by count) on the schematic and on the extracted netlist that `signoff run` writes, at `tt_27` and `ss_125`, with the bench column, timing and reference stand-in of the `delay` bench (`templates/benches/trip.sp.j2`). A read counts as LRS when only `OUT` is above half the supply as `EN` falls, as HRS when only `OUTB` is, and as unresolved otherwise. The script finds the least in-read cell current that still reads LRS and the greatest that still reads HRS, and reports the trip as their mean. The in-read current is the cell current averaged from `PRE` falling to `SAE` rising.
+
+After the repair (one run of `python -m akaread trip` on the extracted netlist of the run above):
+
+| Corner | Netlist | HRS edge | LRS edge | Trip | I_REF | Trip less the schematic's |
+|---|---|---|---|---|---|---|
+| `tt_27` | schematic | 26.00 uA | 26.00 uA | 26.00 uA | 26.00 uA | |
+| `tt_27` | extracted | 24.31 uA | 26.95 uA | 25.63 uA | 26.00 uA | -0.37 uA |
+| `ss_125` | schematic | 23.41 uA | 23.52 uA | 23.46 uA | 23.25 uA | |
+| `ss_125` | extracted | 19.13 uA | 27.03 uA | 23.08 uA | 23.25 uA | -0.38 uA |
+
+The same script on the first layout (its commit checked out beside the repaired one) gave an extracted trip of 21.08 uA at `tt_27` and 19.30 uA at `ss_125`, 4.9 and 4.2 uA below the schematic's.
+
+The extracted trip now lies within 0.4 uA of the schematic's. Between the two edges, however, the extracted slice has not resolved by the time `EN` falls: 2.6 uA wide at `tt_27` and 7.9 uA wide at `ss_125`, where the schematic's is 0.1 uA. The latch starts regenerating from a common mode near 0.1 V, so at first only its PMOS half works, and the larger differential load of `X` and `Y` slows that phase. With no mismatch, a cell 4 uA below `I_REF` at `ss_125` (19.25 uA) is therefore not read in time, while one 4 uA above has 0.2 uA to spare. This stays open (`akaread:near_trip_read` in `signoff/pending`) until the sizing engine sizes the latch for the extracted load.
+
+The LRS bitline of the first layout sat 10 to 13 mV below the schematic's after extraction, at 0.158 V at `ss_125`, under the clamp row's 0.16 V. The cause was the clamp's finger width. The layout draws `MN_CLAMP` in 12 fingers of 0.83 um, while the schematic and the bench's clamp replica had 4 fingers of 2.5 um, and the narrow fingers need a larger gate-source voltage at the same current. Replica and clamp therefore no longer matched after extraction. With both at 12 fingers the trip bench's bitline at `SAE` reads:
+
+| Corner | Netlist | LRS | HRS |
+|---|---|---|---|
+| `tt_27` | schematic | 0.1709 V | 0.2228 V |
+| `tt_27` | extracted | 0.1694 V | 0.2213 V |
+| `ss_125` | schematic | 0.1682 V | 0.2280 V |
+| `ss_125` | extracted | 0.1665 V | 0.2265 V |
+
+The extracted LRS bitline at `ss_125` is 1.7 mV below the schematic's, inside the row's 0.16 to 0.24 V. The `clamp` bench that judges the row is not built yet.
