@@ -3,8 +3,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIG := signoff/readpath.toml
 TABLES := build/tables/pelgrom.json
+SIZING := build/sizing/csa_slice.json
 
-.PHONY: all tables render layout signoff test clean
+.PHONY: all tables size render layout signoff test clean
 
 all: signoff
 
@@ -18,7 +19,12 @@ $(TABLES): $(VENV)/ready akaread/tables.py $(wildcard templates/sweeps/*.j2)
 
 tables: $(TABLES)
 
-render: $(VENV)/ready $(TABLES)
+$(SIZING): $(TABLES) akaread/sizing.py akaread/column.py akaread/estimate.py specs/readpath.toml $(wildcard templates/sizing/*.j2)
+	$(PY) -m akaread size
+
+size: $(SIZING)
+
+render: $(VENV)/ready $(SIZING)
 	$(PY) -m akaread render
 
 layout: render
@@ -28,7 +34,7 @@ signoff: layout
 	signoff run $(CONFIG)
 	$(PY) -m akaread coupling
 
-test: $(VENV)/ready $(TABLES)
+test: $(VENV)/ready $(SIZING)
 	$(PY) -m pytest -q tests
 
 clean:

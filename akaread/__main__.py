@@ -4,11 +4,21 @@ import sys
 from akaread import BUILD, kit, ngspice, render, results, sim, sizes, tables
 from akaread.checks import CheckError
 from akaread.trip import TripError
+from akaread.sizing import SizingError
+from akaread.column import ColumnError
 
 
 def command_render(arguments):
     for path in render.write_all():
         print(f"wrote {path.relative_to(BUILD.parent)}")
+
+
+def command_size(arguments):
+    from akaread import sizing
+    result = sizing.size(sizing.load_spec(arguments.spec))
+    path = sizing.write(result)
+    print(sizing.report(result))
+    print(f"sizing: wrote {path.relative_to(BUILD.parent)}")
 
 
 def command_tables(arguments):
@@ -53,10 +63,18 @@ def command_sim(arguments):
         print(f"{name} = {' '.join(f'{value:.6g}' for value in values)}")
 
 
+def sizing_spec():
+    from akaread import sizing
+    return sizing.SPEC
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="akaread")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("render", help="netlists and benches into build/").set_defaults(run=command_render)
+    sizer = commands.add_parser("size", help="sizes and predictions of the slice into build/sizing/")
+    sizer.add_argument("--spec", default=str(sizing_spec()))
+    sizer.set_defaults(run=command_size)
     table = commands.add_parser("tables", help="gm/ID tables and Pelgrom fit into build/tables/")
     table.add_argument("--jobs", type=int, default=None, help="pool workers, one per core by default")
     table.set_defaults(run=command_tables)
@@ -76,7 +94,7 @@ def main(argv=None):
     try:
         status = arguments.run(arguments)
     except (kit.KitError, sizes.SizeError, render.RenderError, ngspice.SimulationError, results.ResultError,
-            tables.TableError, CheckError, TripError) as error:
+            tables.TableError, CheckError, TripError, SizingError, ColumnError) as error:
         print(f"akaread: {error}", file=sys.stderr)
         return 1
     return status or 0

@@ -14,13 +14,18 @@ class Probe:
     bias: str
 
 
-def probes():
+def feeder(device):
+    """The device whose drain feeds X: the drain switch where the copy has one, else the copy itself."""
+    return "MP_DRAIN_X" if "MP_DRAIN_X" in device else "MP_CELL_COPY"
+
+
+def probes(device=None):
     wanted = [
         ("MN_LAT_X", "cm"), ("MP_LAT_X", "cm"), ("MP_LAT_X", "full"),
         ("MN_LAT_X", "half"), ("MP_LAT_X", "half"),
         ("MN_BUF_X1", "half"), ("MP_BUF_X1", "half"),
         ("MN_BUF_X2", "half"), ("MP_BUF_X2", "half"), ("MP_BUF_X2", "full"),
-        ("MN_RST_X", "half"), ("MN_EQ", "half"), ("MP_CELL_COPY", "half"),
+        ("MN_RST_X", "half"), ("MN_EQ", "half"), (feeder(device or {}), "half"),
         ("MN_SAE_INV", "full"), ("MN_SAE_INV", "half"), ("MP_SAE_INV", "half"),
         ("MP_TAIL", "half"),
     ]
@@ -32,12 +37,12 @@ def operating_points(device, corner, folder, common_mode):
         "benches/latch_op.sp.j2",
         header=kit.corner_header(corner),
         device=device,
-        probes=probes(),
+        probes=probes(device),
         quantities=QUANTITIES,
         common_mode=f"{common_mode:.4f}",
     )
     output = ngspice.run_deck(deck, folder, name="latch_op")
-    names = [f"{probe.name}_{probe.bias}_{quantity}" for probe in probes() for quantity in QUANTITIES]
+    names = [f"{probe.name}_{probe.bias}_{quantity}" for probe in probes(device) for quantity in QUANTITIES]
     figures = results.parse_figures(output, names)
     return {name: values[0] for name, values in figures.items()}
 
@@ -51,17 +56,17 @@ def drain(point, name, bias="half"):
     return point[f"{name}_{bias}_cjd"] + point[f"{name}_{bias}_cgdol"]
 
 
-def node_capacitance(point):
+def node_capacitance(point, wiring=0.0, between=0.0, feeding="MP_CELL_COPY"):
     """Capacitance of X to a common-mode swing and to a differential one.
 
     The overlaps of the cross-coupled pair lie between X and Y, so they carry no charge in common mode
-    and count twice in differential mode.
+    and count twice in differential mode. So does wiring between X and Y (between); other wiring adds to both.
     """
-    miller = point["MN_LAT_X_half_cgdol"] + point["MP_LAT_X_half_cgdol"]
+    miller = point["MN_LAT_X_half_cgdol"] + point["MP_LAT_X_half_cgdol"] + between / 2
     common = (
         gate(point, "MN_LAT_X") + gate(point, "MP_LAT_X") + gate(point, "MN_BUF_X1") + gate(point, "MP_BUF_X1")
         + drain(point, "MN_LAT_X") + drain(point, "MP_LAT_X") + drain(point, "MN_RST_X") + drain(point, "MN_EQ")
-        + drain(point, "MP_CELL_COPY") - 2 * miller
+        + drain(point, feeding) + wiring + between - 2 * miller
     )
     return common, common + 4 * miller
 
@@ -71,7 +76,7 @@ def integration(device, design, timing, common, differential):
     ratio = device["MP_CELL_COPY"]["w"] / device["MP_CELL"]["w"]
     window = timing["integrate_ns"] * 1e-9
     common_mode = ratio * (design["i_lrs"] + design["i_ref"]) / 2 * window / common
-    difference = ratio * (design["i_lrs"] - design["i_ref"]) * window / differential
+    difference = ratio * abs(design["i_lrs"] - design["i_ref"]) * window / differential
     return common_mode, difference
 
 
@@ -119,20 +124,25 @@ def lrs_delay(point, node, common_mode, difference, timing, vdd):
     return parts
 
 
-def estimate(corner_name="tt_27", folder=None):
+def estimate(corner_name="tt_27", folder=None, device=None, design=None, timing=None, wiring=0.0, between=0.0):
+    """Sensing delay of an LRS read, with the currents of design (i_lrs, i_ref) and optional wiring on X."""
     corner = kit.corners()[corner_name]
-    device = sizes.load_sizes()
-    design = sizes.load_toml(sizes.DESIGN)
-    timing = render.bench_values(device)["timing"]
+    device = device or sizes.load_sizes()
+    design = design or sizes.design_currents()
+    timing = timing or render.bench_values(device)["timing"]
     folder = folder or BUILD / "runs" / f"estimate_{corner_name}"
+    feeding = feeder(device)
 
     # Capacitances hardly move with bias, so a first pass at VDD/2 sets the common mode for the second.
     first = operating_points(device, corner, folder, corner["vdd"] / 2)
-    common_mode, _ = integration(device, design, timing, *node_capacitance(first))
+    common_mode, _ = integration(device, design, timing, *node_capacitance(first, wiring, between, feeding))
     point = operating_points(device, corner, folder, min(common_mode, corner["vdd"] / 2))
-    common, differential = node_capacitance(point)
+    common, differential = node_capacitance(point, wiring, between, feeding)
     common_mode, difference = integration(device, design, timing, common, differential)
-    return lrs_delay(point, differential, common_mode, difference, timing, corner["vdd"])
+    parts = lrs_delay(point, differential, common_mode, difference, timing, corner["vdd"])
+    parts["common_ff"] = common * 1e15
+    parts["differential_ff"] = differential * 1e15
+    return parts
 
 
 if __name__ == "__main__":

@@ -27,8 +27,8 @@ NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?
 # so that the two gate bars run into one and the latch needs no tabs. A device that no row names is placed
 # at the right end of the row of its kind.
 ROWS = {
-    "upper": ("pmos", ("MP_EN_INV", "MP_TIE", "MP_CELL_COPY_SW", "MP_READ", "MP_CELL", "MP_CELL_COPY",
-                       "MP_REF_COPY", "MP_REF", "MP_REF_SW", "MP_REF_COPY_SW", "MP_BUF_X2", "MP_BUF_X1",
+    "upper": ("pmos", ("MP_EN_INV", "MP_TIE", "MP_READ", "MP_CELL", "MP_CELL_COPY_SW", "MP_CELL_COPY", "MP_DRAIN_X",
+                       "MP_DRAIN_Y", "MP_REF_COPY", "MP_REF_COPY_SW", "MP_REF", "MP_REF_SW", "MP_BUF_X2", "MP_BUF_X1",
                        "MP_LAT_Y", "MP_TAIL", "MP_LAT_X", "MP_BUF_Y1", "MP_BUF_Y2", "MP_SAE_INV")),
     "lower": ("nmos", ("MN_EN_INV", "MN_TIE", "MN_BL_HOLD", "MN_BL_SW", "MN_CLAMP", "MN_RST_X", "MN_EQ",
                        "MN_RST_Y", "MN_BUF_X2", "MN_BUF_X1", "MN_LAT_Y", "MN_TAIL", "MN_LAT_X", "MN_BUF_Y1",
@@ -50,16 +50,17 @@ PAIRS = (("X", "Y"), ("xbuf", "ybuf"), ("OUT", "OUTB"))
 # X and Y run on adjacent rows above the Metal1 of the upper row, and every net that could load one of them
 # more than the other is placed and wired so that it loads both alike (doc/csa_slice.md, Layout).
 CENTRE = ("X", "Y")
-TWINS = (("xbuf", "ybuf"), ("OUT", "OUTB"), ("xsrc", "ysrc"), ("gcell", "VPREF"), ("cellsrc", "refsrc"))
+# The cell diode's source (cellsrc) has no twin: the reference finger is a fraction of the cell diode's size.
+TWINS = (("xbuf", "ybuf"), ("OUT", "OUTB"), ("xsrc", "ysrc"), ("xdrn", "ydrn"), ("gcell", "VPREF"))
 TWIN_OF = {a: b for pair in TWINS for a, b in (pair, pair[::-1])}
 STATIC = ("VDD", "VSS", "VCLAMP", "VBL")  # held by a supply or a decoupled bias line during a read
 # The twins that face X and Y over their whole length: the copy sources, which hold still from the start of
 # a read to its end, so that nothing beside X and Y moves while the latch decides.
 FACING = ("xsrc", "ysrc")
-BESIDE = 1020  # columns this close to the centre span in x run through the centre tracks
-# The buffers of the two latch halves lie mirrored about the latch, so the centre tracks run on past every
-# buffer column on both sides. Otherwise the buffer wires of one half would cross X and Y and their twins not.
-UNDER_CENTRE = ("xbuf", "ybuf", "OUT", "OUTB")
+# The buffers of the two latch halves lie mirrored about the latch, and the copies and their switches about
+# the middle of the mirror row, so the centre tracks run on past every one of their columns on both sides.
+# Otherwise the wires of one half would cross X and Y and their twins not.
+UNDER_CENTRE = ("xbuf", "ybuf", "OUT", "OUTB", "xsrc", "ysrc", "xdrn", "ydrn")
 END_MARGIN = 600  # centre tracks run this far past the last column they cover, clear of their end fringe
 
 # RULES (nm)
@@ -755,8 +756,12 @@ def pack_around(spans, centre, twins=(), weights=None, guard=2, floor=0, facing=
         take("below", low[0] if low else first_free("below", max(floor + 1, start), net), net)
     singles = [net for net in rest if net not in twinned]
     for net in singles:
-        start = guard if overlaps(spans[net], span) else 1
-        options = [(side, first_free(side, start, net)) for side in ("below", "above")]
+        alongside = overlaps(spans[net], span)
+        start = guard if alongside else 1
+        # A net that does not run alongside the centre stays below it too: a column rising past the end of
+        # X and Y would run beside the columns of one of them only.
+        sides = ("below", "above") if alongside else ("below",)
+        options = [(side, first_free(side, start, net)) for side in sides]
         side, level = min(options, key=lambda option: (height(*option), option[1], option[0]))
         take(side, level, net)
     base = max(len(levels["below"]), floor)
@@ -1082,7 +1087,7 @@ class Planner:
 
     def near_centre(self, x):
         left, right = self.centre_span
-        return left - BESIDE <= x <= right + BESIDE
+        return left <= x <= right
 
     def draw_column(self, column, track_y, reach=()):
         drawing = self.drawing

@@ -5,7 +5,7 @@ import jinja2
 from akaread import BUILD, TEMPLATES, kit, sizes
 
 CELLS = ("csa_slice",)
-BENCHES = ("delay", "neighbours")
+BENCHES = ("delay", "energy", "neighbours", "offset")
 
 
 class RenderError(RuntimeError):
@@ -27,30 +27,40 @@ def render(template, **values):
         raise RenderError(f"{template}: {error.message}") from None
 
 
-def bench_values(device, column_path=sizes.ROOT / "specs" / "column.toml"):
+def bench_values(device, column_path=sizes.ROOT / "specs" / "column.toml", sizing_path=sizes.SIZING):
+    """Values of every bench template: the fixed column and cycle settings, and the engine's choices."""
     column = sizes.load_toml(column_path)
-    tables = {name: column.pop(name, None) for name in ("timing", "neighbours")}
+    tables = {name: column.pop(name, None) for name in ("timing", "offset")}
     for name, table in tables.items():
         if table is None:
             raise RenderError(f"{column_path} has no [{name}] table")
-    timing = tables["timing"]
+    sizing = sizes.load_sizing(sizing_path)
+    column.update(sizing["column"])
+    timing = dict(tables["timing"], **sizing["timing"])
+    if timing["resolve_ns"] > timing["hold_ns"]:
+        raise RenderError(f"the read ends {timing['resolve_ns']} ns after SAE, after the cycle's {timing['hold_ns']} ns")
+    reference = sizing["currents_ua"]["tt_27"]["ref"]
+    offset = dict(tables["offset"], start_ua=reference, high_ua=3 * reference)
     schedule = {"en": 1.0, "period": timing["period_ns"], "edge": timing["edge_ns"]}
     schedule["pre"] = schedule["en"] + timing["settle_ns"]
     schedule["sae"] = schedule["pre"] + timing["integrate_ns"]
+    schedule["end"] = schedule["sae"] + timing["resolve_ns"]
     schedule["off"] = schedule["sae"] + timing["hold_ns"]
-    return {"device": device, "column": column, "load_ff": timing["load_ff"], "at": schedule, **tables}
+    return {"device": device, "column": column, "load_ff": timing["load_ff"], "at": schedule, "timing": timing,
+            "offset": offset, "neighbours": sizing["neighbours"]}
 
 
-def render_cell(cell="csa_slice", sizes_path=sizes.HAND_SIZES):
+def render_cell(cell="csa_slice", sizes_path=sizes.SIZING):
     device = sizes.load_sizes(sizes_path)
     source = Path(sizes_path)
     source = source.relative_to(sizes.ROOT) if source.is_absolute() and source.is_relative_to(sizes.ROOT) else source
     return render(f"cells/{cell}.spice.j2", device=device, sizes_source=str(source))
 
 
-def render_bench(bench, device, standalone=False, corner=None, cell_netlist=None):
-    values = bench_values(device)
+def render_bench(bench, device, standalone=False, corner=None, cell_netlist=None, seed=None, sizing_path=sizes.SIZING):
+    values = bench_values(device, sizing_path=sizing_path)
     values["standalone"] = standalone
+    values["seed"] = seed
     if standalone:
         if corner is None or cell_netlist is None:
             raise RenderError("a standalone bench needs a corner and the cell netlist")
@@ -59,7 +69,7 @@ def render_bench(bench, device, standalone=False, corner=None, cell_netlist=None
     return render(f"benches/{bench}.sp.j2", **values)
 
 
-def write_all(out=BUILD, sizes_path=sizes.HAND_SIZES):
+def write_all(out=BUILD, sizes_path=sizes.SIZING):
     device = sizes.load_sizes(sizes_path)
     written = []
     for cell in CELLS:
@@ -70,6 +80,6 @@ def write_all(out=BUILD, sizes_path=sizes.HAND_SIZES):
     for bench in BENCHES:
         path = Path(out) / "benches" / f"{bench}.sp"
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(render_bench(bench, device))
+        path.write_text(render_bench(bench, device, sizing_path=sizes_path))
         written.append(path)
     return written

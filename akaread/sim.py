@@ -11,12 +11,18 @@ def corner(name):
     raise kit.KitError(f"no corner {name} in the locked table or specs/crossings.toml")
 
 
-def run_bench(bench, corner_name, folder, figures, sizes_path=sizes.HAND_SIZES):
-    """One bench on the schematic at one corner, in its own folder; returns the figures it printed."""
+def run_bench(bench, corner_name, folder, figures, sizes_path=sizes.SIZING, seed=None):
+    """One bench on the schematic at one corner, in its own folder; returns the figures it printed.
+
+    With a seed, the corner's mismatch section is used and the bench draws one fixed sample."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "csa_slice.spice"
     netlist.write_text(render.render_cell(sizes_path=sizes_path))
     device = sizes.load_sizes(sizes_path)
-    deck = render.render_bench(bench, device, standalone=True, corner=corner(corner_name), cell_netlist=netlist)
+    chosen = corner(corner_name)
+    if seed is not None:
+        chosen = dict(chosen, process=f"{chosen['process']}_mismatch")
+    deck = render.render_bench(bench, device, standalone=True, corner=chosen, cell_netlist=netlist, seed=seed,
+                               sizing_path=sizes_path)
     return results.parse_figures(ngspice.run_deck(deck, folder), figures)

@@ -1,9 +1,10 @@
+import json
 import tomllib
 from pathlib import Path
 
 from akaread import ROOT
 
-HAND_SIZES = ROOT / "specs" / "csa_slice.hand.toml"
+SIZING = ROOT / "build" / "sizing" / "csa_slice.json"
 DESIGN = ROOT / "specs" / "readpath.toml"
 SIZE_KEYS = ("w", "l", "ng")
 
@@ -37,9 +38,34 @@ def check_device(name, size):
     return {"w": float(size["w"]), "l": float(size["l"]), "ng": int(size["ng"])}
 
 
-def load_sizes(path=HAND_SIZES):
-    table = load_toml(path)
-    devices = table.get("device")
+def load_sizing(path=SIZING):
+    """The engine's output: sizes, column, timing and predictions."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizeError(f"{path} is missing; run python -m akaread size")
+    try:
+        found = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SizeError(f"{path}: {error}") from None
+    for key in ("device", "column", "timing", "currents_ua"):
+        if key not in found:
+            raise SizeError(f"{path} has no {key}")
+    return found
+
+
+def load_sizes(path=SIZING):
+    """Device sizes from the engine's JSON, or from a TOML file with a [device] table."""
+    path = Path(path)
+    if path.suffix == ".json":
+        devices = load_sizing(path)["device"]
+    else:
+        devices = load_toml(path).get("device")
     if not devices:
         raise SizeError(f"{path} has no [device] table")
     return {name: check_device(name, size) for name, size in devices.items()}
+
+
+def design_currents(path=SIZING):
+    """Cell and reference currents at tt_27 (A) of the engine's chosen pair."""
+    currents = load_sizing(path)["currents_ua"]["tt_27"]
+    return {"i_lrs": currents["lrs"] * 1e-6, "i_hrs": currents["hrs"] * 1e-6, "i_ref": currents["ref"] * 1e-6}

@@ -167,6 +167,16 @@ Findings from design work
      - medium
      - The tie is a transmission gate (``MP_TIE`` and ``MN_TIE``, the NMOS on the local inverse of ``EN``). ``gcell`` then idles within 10 mV of ``VPREF``.
      - ``delay`` and ``neighbours`` benches
+   * - N4
+     - The first engine run centred ``I_REF`` on the window at 0.2 V across the cells (26.0 uA at ``tt_27``). The clamp holds an LRS cell near 0.17 V and an HRS cell near 0.22 V, so the cells' own window is centred lower, and the ``neighbours`` bench read a cell 2 uA above ``I_REF`` beside seven LRS cells as HRS at ``ss_125``.
+     - medium
+     - The engine centres ``I_REF`` on the currents that the two cells draw at their clamped levels (23.75 uA at ``tt_27``), and the ``neighbours`` bench takes its cells 2 uA from ``I_REF`` at their clamped levels.
+     - ``tests/test_neighbours.py`` at three corners
+   * - N5
+     - With the follower clamp, the LRS bitline at ``ss_125`` sits 32.5 mV below 0.2 V before mismatch, and 3 sigma of replica and clamp mismatch (10.5 mV) takes it to 0.157 V, under the clamp row. Cell pairs of smaller ratio reach 41.0 mV at best, and a 20 um follower (34 to 36 mV) makes the slice 200.8 um2.
+     - high
+     - Open. The plan's next step is a regulated clamp. A first five-transistor prototype on the schematic held both bitlines near 0.18 V (its load's drain voltages differ by 0.2 V), and longer loads left the loop unsettled within the read and moved the offset by 2 to 9 uA. It needs its own design and review.
+     - the engine's clamp error; ``clamp`` bench, not built yet; listed in ``signoff/pending``
 
 Review of the changed slice
 ---------------------------
@@ -217,3 +227,43 @@ Two defects of the first slice were found at review on the RC-extracted netlist 
      - medium
      - ``MN_CLAMP`` has 12 fingers in the sizes, as drawn, and the replica takes the clamp's sizes. The extracted LRS bitline at ``ss_125`` is 0.1665 V, 1.7 mV below the schematic's.
      - ``python -m akaread trip`` (bitline at ``SAE``), run once outside CI; ``clamp`` bench not built yet
+
+Review of the changed reference distribution
+--------------------------------------------
+
+The energy of the first slice forced a change to how the reference reaches the slices, and the changed plan was reviewed once more. The findings and the plan's fixes are those of the plan's review record. The last column names what covers each in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - A 0.22 pJ read assumed a 1.45 ns window, but the slice needs 1.6 ns of settle alone. With the real window, k = 1/4 and a finger at ``I_REF``/8, the LRS read at ``ff_m40`` still comes to about 0.31 pJ before extraction.
+     - high
+     - The read ends at ``SAE`` plus the engine's resolve time at ``ss_125`` (0.64 ns). ``EN`` and ``WL`` fall then, and the drain switches ``MP_DRAIN_X`` and ``MP_DRAIN_Y`` hold the copies off ``X`` and ``Y``. The engine predicts the energy per window. The row is still open: the settle of ``VPREF`` sets a 3.64 ns window, and the read costs 0.439 pJ at ``ff_m40`` on the schematic and 0.508 pJ extracted. A shorter settle, a lower cell pair and k = 1/4 were each tried and stay above 0.37 pJ on the schematic.
+     - ``energy`` bench against the engine's prediction at ``tt_27`` and ``ff_m40`` (``test_energy_against_a_supply_integration``); ``doc/energy_attempts.py``; the energy row stays in ``signoff/pending``
+   * - D2
+     - At k = 1/4 the transimpedance halves, so the latch's offset needs about 0.7 mV sigma or a much longer integration. Reducing k where the energy is over pushes the offset out of reach.
+     - high
+     - k is fixed at 1/2, because no preamplifier divides the latch offset. The share, latch width and integration are chosen in one sweep in which the offset and the energy are both predicted, and k = 1/4 is shown to take the offset sigma from 1.15 to 2.10 uA.
+     - the engine's offset budget; one 40-sample Monte Carlo outside CI (sigma 0.80 uA schematic, 1.04 uA extracted, against 1.15 uA predicted); the test against the sign-off Monte Carlo comes with the offset row
+   * - D3
+     - At ``I_REF``/8 per finger ``VPREF`` is about eight times softer, and seven HRS neighbours lift it by about 0.1 V through the copies' gate-drain overlap while a slice near its trip is still regenerating.
+     - medium
+     - Drain switches isolate the copies from ``X`` and ``Y`` at the end of the read. The finger share is the engine's choice (1/4, the only one within the area target). ``VPREF`` is recorded at ``PRE`` falling and from ``SAE`` to the end of the read. With seven HRS neighbours it swings about 60 mV after ``SAE``, and a cell 2 uA from ``I_REF`` is read correctly at every corner.
+     - ``tests/test_neighbours.py`` at three corners, which records ``VPREF``
+   * - D4
+     - In a one-row interdigitated group only one device can have an odd unit count, and 13 units with dummies add about 5 um of row against 12.5 um2 of area margin.
+     - medium
+     - The engine's unit counts (4, 2, 1 and 2 with two dummies) leave one odd count, and it refuses counts with two. Its area estimate of every candidate is held against the 180 um2 target before one is accepted, and within 10% of the drawn outline.
+     - ``test_mirror_group_allows_a_centred_row`` and ``test_two_odd_unit_counts_are_refused``; the area test in ``tests/test_layout.py``; ``slice_area`` row; the centroid check comes with the common-centroid layout
+   * - D5
+     - ``VPREF`` follows the average of eight local supplies, so a per-slice finger does not make the reference pair local. At about 1 ohm per slice pitch an all-LRS row spreads the copies by -0.25 to +0.15 uA.
+     - low
+     - The offset budget carries a rail term, -0.34 uA for the slice nearest the feed and +0.20 uA for the farthest at 1 ohm per pitch, against -0.34 and +0.18 uA from a one-off simulation. The ``neighbours`` bench runs on a rail of 1 ohm per slice with the read slice at the far end. The group's own ``VDD`` strap comes with the common-centroid layout.
+     - the engine's offset budget; ``tests/test_neighbours.py``

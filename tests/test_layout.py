@@ -45,8 +45,12 @@ def test_wrong_body_fails(tmp_path):
 def test_tcl_draws_every_device_once(tmp_path):
     netlist_path = tmp_path / "csa_slice.spice"
     netlist_path.write_text(render.render_cell())
-    gds, _ = layout.build(netlist_path, gds_dir=tmp_path / "gds", runs=tmp_path / "layout")
+    gds, outline = layout.build(netlist_path, gds_dir=tmp_path / "gds", runs=tmp_path / "layout")
     assert gds.stat().st_size > 0
+    # The engine's area estimate is held against the drawn outline.
+    from akaread import sizes, sizing
+    drawn = (outline[2] - outline[0]) * (outline[3] - outline[1]) / 1e6
+    assert abs(sizing.slice_area(sizes.load_sizes()) / drawn - 1) < 0.1
     script = (tmp_path / "layout" / layout.CELL / "slice" / f"{layout.CELL}.tcl").read_text()
     drawn = re.findall(r"^\s*device (\S+) ", script, re.M)
     wanted = [device.name for device in layout.parse_netlist(netlist_path).devices]

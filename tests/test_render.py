@@ -21,9 +21,11 @@ def test_missing_size_key_fails():
 
 
 def test_device_missing_from_sizes_fails(tmp_path):
-    table = (sizes.HAND_SIZES).read_text().replace("MN_CLAMP = ", "# MN_CLAMP = ")
-    path = tmp_path / "sizes.toml"
-    path.write_text(table)
+    import json
+    table = sizes.load_sizing()
+    del table["device"]["MN_CLAMP"]
+    path = tmp_path / "csa_slice.json"
+    path.write_text(json.dumps(table))
     with pytest.raises(render.RenderError, match="MN_CLAMP"):
         render.render_cell(sizes_path=path)
 

@@ -8,8 +8,9 @@ from akaread.layout import logical_lines, spice_value
 
 EXTRACTED = BUILD / "signoff" / "readpath" / "netlists" / "csa_slice.spice"
 TARGETS = ("x", "y")
-# Each net on the X side and the net that plays its part on the Y side.
-TWINS = {"xbuf": "ybuf", "out": "outb", "xsrc": "ysrc", "gcell": "vpref", "cellsrc": "refsrc"}
+# Each net on the X side and the net that plays its part on the Y side. The cell diode's source (cellsrc)
+# has no twin, because the reference finger is smaller than the cell diode, so it must load X and Y alike.
+TWINS = {"xbuf": "ybuf", "out": "outb", "xsrc": "ysrc", "xdrn": "ydrn", "gcell": "vpref"}
 # Supplies and bias lines, which hold still during a read: the clamp gate, the bitline hold level, the
 # reference diode line and the source of the always-on reference finger. Their rows are printed, not judged.
 STATIC = ("vdd", "vss", "vclamp", "vbl", "vpref", "refsrc")

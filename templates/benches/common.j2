@@ -10,11 +10,11 @@ XMN_REPLICA vclamp vclamp repsrc 0 sg13_lv_nmos w={{ device.MN_CLAMP.w }}u l={{ 
 {%- endmacro %}
 
 {%- macro wordline(name, start, at) -%}
-V{{ name|upper }} {{ name }} 0 pwl(0 0 {{ start }}n 0 {{ start + at.edge }}n {vdd} {{ start - at.en + at.off }}n {vdd} {{ start - at.en + at.off + at.edge }}n 0)
+V{{ name|upper }} {{ name }} 0 pwl(0 0 {{ start }}n 0 {{ start + at.edge }}n {vdd} {{ start - at.en + at.end }}n {vdd} {{ start - at.en + at.end + at.edge }}n 0)
 {%- endmacro %}
 
 {%- macro controls(at) -%}
-VEN en 0 pulse(0 {vdd} {{ at.en }}n {{ at.edge }}n {{ at.edge }}n {{ at.off - at.en }}n {{ at.period }}n)
+VEN en 0 pulse(0 {vdd} {{ at.en }}n {{ at.edge }}n {{ at.edge }}n {{ at.end - at.en }}n {{ at.period }}n)
 VPRE pre 0 pulse({vdd} 0 {{ at.pre }}n {{ at.edge }}n {{ at.edge }}n {{ at.off - at.pre }}n {{ at.period }}n)
 VSAE sae 0 pulse(0 {vdd} {{ at.sae }}n {{ at.edge }}n {{ at.edge }}n {{ at.off - at.sae }}n {{ at.period }}n)
 {%- endmacro %}

@@ -1,0 +1,209 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from akaread import kit, ngspice, render, results, sim, sizes, sizing, tables, trip
+
+CASES = Path(__file__).parent / "cases"
+# Every prediction must lie within this ratio of the simulation, which a factor of 2 breaks.
+RATIO = 1.5
+
+
+@pytest.fixture(scope="module")
+def built():
+    return sizes.load_sizing()
+
+
+def within(predicted, simulated, ratio=RATIO):
+    return 1 / ratio < predicted / simulated < ratio
+
+
+# PREDICTIONS AGAINST FRESH SIMULATIONS
+@pytest.mark.parametrize("name, kind", [("MP_CELL", "pmos"), ("MN_CLAMP", "nmos")])
+def test_gm_and_vdsat_against_the_operating_point(built, tmp_path, name, kind):
+    point = built["predictions"]["operating_points"][name]
+    size = built["device"][name]
+    found = tables.operating_point(kind, kit.corners()["tt_27"], size["w"], size["l"], size["ng"], point["vgs_v"], tmp_path)
+    assert within(found["ids"], point["current_a"], 1.2)
+    assert within(point["gm_s"], found["gm"], 1.2)
+    assert within(point["vdsat_v"], found["vdss"], 1.2)
+
+
+def test_bitline_of_both_states_against_the_trip_bench(built, tmp_path):
+    schematic = tmp_path / "csa_slice.spice"
+    schematic.write_text(render.render_cell())
+    levels = built["predictions"]["clamp"]["levels"]["tt_27"]
+    for state in ("lrs", "hrs"):
+        read = trip.read_once("tt_27", built["column"][f"{state}_l"], schematic, tmp_path / state)
+        assert read["state"] == state
+        # The distance from vbl keeps its sign and is held within the ratio.
+        assert within(levels[f"{state}_v"] - 0.2, read["bl_v"] - 0.2)
+
+
+def test_delay_with_the_wiring_allowance_against_the_schematic_with_that_wiring(built, tmp_path):
+    # The engine's delay stands for the extracted slice; the second simulation draws the same allowance
+    # as capacitors on X and Y of the schematic.
+    wired = render.render_cell().replace(".ends", f"C_WIRE_X X VSS {sizing.WIRING_X}\nC_WIRE_Y Y VSS {sizing.WIRING_X}\n"
+                                                  f"C_WIRE_XY X Y {sizing.WIRING_XY}\n.ends")
+    assert wired.count("C_WIRE_") == 3
+    netlist = tmp_path / "csa_slice.spice"
+    netlist.write_text(wired)
+    deck = render.render_bench("delay", sizes.load_sizes(), standalone=True, corner=sim.corner("ss_125"), cell_netlist=netlist)
+    lrs, _ = results.parse_figures(ngspice.run_deck(deck, tmp_path), ["delay_ns"])["delay_ns"]
+    assert within(built["predictions"]["delay_ss_125"]["delay_ns"], lrs)
+
+
+@pytest.mark.parametrize("corner_name", ["tt_27", "ff_m40"])
+def test_energy_against_a_supply_integration(built, tmp_path, corner_name):
+    lrs, hrs = sim.run_bench("energy", corner_name, tmp_path, ["energy_pj"])["energy_pj"]
+    predicted = built["predictions"][f"energy_{corner_name}"]
+    assert within(predicted["lrs"]["energy_pj"], lrs)
+    assert within(predicted["hrs"]["energy_pj"], hrs)
+    assert lrs > hrs
+
+
+def test_mirroring_window_of_both_polarities_is_reported_and_pmos_picked(built):
+    windows = built["predictions"]["mirroring_window"]
+    assert set(windows) == {"tt_27", "ss_125", "ff_m40"}
+    assert all(row["pmos_mv"] > 0 and row["nmos_mv"] > 0 for row in windows.values())
+    assert built["choices"]["mirror"] == "pmos" and "grounded" in built["choices"]["mirror_reason"]
+
+
+def test_headroom_is_left_at_every_corner_and_the_slow_cold_crossing(built):
+    headroom = built["predictions"]["headroom_mv"]
+    assert set(headroom) == {"tt_27", "ss_125", "ff_m40", "ss_m40"}
+    assert min(headroom.values()) >= 50
+
+
+def test_mirror_group_allows_a_centred_row(built):
+    group = built["predictions"]["mirror_group"]
+    assert len(group["odd"]) <= 1 and group["dummies"] == 2
+
+
+# SPECIFICATIONS THAT MUST FAIL
+def test_missing_key_fails():
+    with pytest.raises(sizing.SizingError, match="has no vbl"):
+        sizing.load_spec(CASES / "spec_missing_vbl.toml")
+
+
+def test_garbled_spec_fails():
+    with pytest.raises(sizing.SizingError, match="spec_garbled.toml"):
+        sizing.load_spec(CASES / "spec_garbled.toml")
+
+
+def test_missing_spec_fails(tmp_path):
+    with pytest.raises(sizing.SizingError, match="is missing"):
+        sizing.load_spec(tmp_path / "readpath.toml")
+
+
+def test_target_just_past_its_limit_fails():
+    with pytest.raises(sizing.SizingError, match="energy_pj = 0.301 is past the energy_per_read limit of 0.3"):
+        sizing.load_spec(CASES / "spec_energy_past_limit.toml")
+
+
+def test_target_at_its_limit_is_taken():
+    assert sizing.load_spec(CASES / "spec_energy_at_limit.toml")["target"]["energy_pj"] == pytest.approx(0.3)
+
+
+def test_pair_off_the_window_fails():
+    with pytest.raises(sizing.SizingError, match="does not keep the 28 uA window"):
+        sizing.load_spec(CASES / "spec_broken_window.toml")
+
+
+def test_unknown_target_fails():
+    with pytest.raises(sizing.SizingError, match="unknown target speed_ns"):
+        sizing.load_spec(CASES / "spec_unknown_target.toml")
+
+
+def test_open_row_without_a_reason_fails():
+    with pytest.raises(sizing.SizingError, match=r"\[open\] energy_pj needs a written reason"):
+        sizing.load_spec(CASES / "spec_open_garbled.toml")
+
+
+def test_unmet_clamp_target_is_refused_with_the_best_figure(tmp_path):
+    with pytest.raises(sizing.SizingError, match=r"bitline_clamp: best \d+\.\d mV with .* against the 32 mV target"):
+        sizing.size(sizing.load_spec(CASES / "spec_no_open.toml"), runs=tmp_path)
+
+
+def test_unmet_energy_target_is_refused_with_the_best_figure(tmp_path):
+    with pytest.raises(sizing.SizingError, match=r"energy_per_read: best 0\.\d+ pJ at ff_m40 against the 0.24 pJ"):
+        sizing.size(sizing.load_spec(CASES / "spec_energy_not_open.toml"), runs=tmp_path)
+
+
+# PICKS
+@pytest.mark.parametrize("values, expected", [({"a": 3.0, "b": 1.0}, "b"), ({"b": 1.0, "a": 3.0}, "b"),
+                                              ({"a": 1.0, "b": 1.0}, "a"), ({"b": 1.0, "a": 1.0}, "b")])
+def test_least_picks_the_smallest_in_either_order(values, expected):
+    assert sizing.least(values) == expected
+
+
+def test_least_of_nothing_fails():
+    with pytest.raises(sizing.SizingError):
+        sizing.least({})
+
+
+@pytest.mark.parametrize("values, expected", [({"a": 3.0, "b": 1.0}, "a"), ({"b": 1.0, "a": 3.0}, "a"),
+                                              ({"a": 1.0, "b": 1.0}, "a"), ({"b": 1.0, "a": 1.0}, "b")])
+def test_greatest_picks_the_largest_in_either_order(values, expected):
+    assert sizing.greatest(values) == expected
+
+
+def test_greatest_of_nothing_fails():
+    with pytest.raises(sizing.SizingError):
+        sizing.greatest({})
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_clamp_error_is_the_largest_of_every_corner_and_state(monkeypatch, tmp_path, swap):
+    # Unequal bitline errors at two corners, in both orders: the clamp must be judged at the larger.
+    corners = {"tt_27": kit.corners()["tt_27"], "ss_125": kit.corners()["ss_125"]}
+    away = {"tt_27": 0.02, "ss_125": 0.035}
+    if swap:
+        away = {"tt_27": 0.035, "ss_125": 0.02}
+
+    def levels(corner, clamps, lengths, folder, vbl):
+        return [{"lrs_v": vbl - away[corner["name"]], "hrs_v": vbl + 0.001} for _ in clamps]
+
+    monkeypatch.setattr(sizing, "clamp_levels", levels)
+    options = sizing.clamp_options({"vbl": 0.2}, {}, corners, {"nmos": {"a_vt": 0.0}}, tmp_path)
+    assert all(option["spread_mv"] == pytest.approx(35.0) for option in options)
+    assert options[0]["worst"] == ("tt_27 lrs" if swap else "ss_125 lrs")
+
+
+def test_two_odd_unit_counts_are_refused(monkeypatch):
+    monkeypatch.setattr(sizing, "CELL_UNITS", 3)
+    with pytest.raises(sizing.SizingError, match="odd unit counts"):
+        sizing.mirror_group(1)
+
+
+def test_rail_shift_against_a_hand_calculation():
+    # 78 uA per reading slice; the far slice's drop is 28 segment currents, the average 17.5.
+    rail = sizing.rail_terms({"lrs": 40e-6, "ref": 24e-6}, 1)
+    assert rail["near_ua"] == pytest.approx(-0.25 * 17.5 * 78e-3, rel=1e-6)
+    assert rail["far_ua"] == pytest.approx(0.25 * 10.5 * 78e-3, rel=1e-6)
+    assert rail["worst_ua"] == rail["near_ua"]
+
+
+def test_area_estimate_grows_with_a_longer_row():
+    device = sizing.device_sizes(1, {"w": 10.0, "l": 0.25}, 2.0)
+    wider = dict(device, MN_CLAMP={"w": 20.0, "l": 0.25, "ng": 20})
+    assert sizing.slice_area(wider) > sizing.slice_area(device)
+
+
+def test_clamp_levels_against_the_follower_model(built, tmp_path):
+    # The simulated stack and the table's follower must agree on which side of vbl each state sits.
+    corner = kit.corners()["ss_125"]
+    size = built["device"]["MN_CLAMP"]
+    currents = {key: value * 1e-6 for key, value in built["currents_ua"]["ss_125"].items()}
+    simulated = sizing.clamp_levels(corner, [size], built["column"], tmp_path, 0.2)[0]
+    for state in ("lrs", "hrs"):
+        modelled = sizing.follower_bitline(corner, size["w"], currents[state], currents["replica"], 0.2)
+        assert within(modelled - 0.2, simulated[f"{state}_v"] - 0.2)
+
+
+def test_clamp_level_follows_the_current():
+    corner = kit.corners()["tt_27"]
+    low = sizing.follower_bitline(corner, 10.0, 40e-6, 22e-6, 0.2)
+    high = sizing.follower_bitline(corner, 10.0, 12e-6, 22e-6, 0.2)
+    assert low < 0.2 < high

@@ -1,6 +1,6 @@
 # Akaread
 
-Akaread sizes, draws and signs off the read path of a resistive memory column on IHP SG13G2. The read path has two blocks: a current-mirror current sense amplifier slice (`csa_slice`), one per bitline, and a sub-1 V bandgap reference that feeds the slices. Only the slice exists so far, with hand sizes (`specs/csa_slice.hand.toml`). The device tables and Pelgrom coefficients are built (`doc/device_tables.md`). The sizing engine and the reference block follow.
+Akaread sizes, draws and signs off the read path of a resistive memory column on IHP SG13G2. The read path has two blocks: a current-mirror current sense amplifier slice (`csa_slice`), one per bitline, and a sub-1 V bandgap reference that feeds the slices. Only the slice exists so far. The device tables and Pelgrom coefficients are built (`doc/device_tables.md`), and the sizing engine sizes the slice from our design targets in `specs/readpath.toml` (`doc/sizing.md`). The reference block follows.
 
 ## Set-up and use
 
@@ -11,7 +11,7 @@ make          # venv, netlists and benches, layout, then signoff run signoff/rea
 make test     # the project's own tests
 ```
 
-`make` creates `.venv` from `requirements.txt`, generates the device tables into `build/tables/`, renders the slice netlist and benches into `build/`, draws the layout with Magic into `build/gds/`, runs the sign-off, and then checks that every switching net of the extracted slice loads `X` and `Y` alike (`python -m akaread coupling`). Single steps are `make tables`, `make render`, `make layout` and `make signoff`. `make test` builds the tables first, because the prediction tests read them. One bench on the schematic at one corner, with our own ngspice runner:
+`make` creates `.venv` from `requirements.txt`, generates the device tables into `build/tables/`, sizes the slice into `build/sizing/csa_slice.json`, renders the slice netlist and benches into `build/`, draws the layout with Magic into `build/gds/`, runs the sign-off, and then checks that every switching net of the extracted slice loads `X` and `Y` alike (`python -m akaread coupling`). Single steps are `make tables`, `make size`, `make render`, `make layout` and `make signoff`. `make size` (`python -m akaread size`) prints the sizes and every prediction. `make test` builds the tables and the sizes first, because the prediction tests read them. One bench on the schematic at one corner, with our own ngspice runner:
 
 ```
 .venv/bin/python -m akaread sim delay --corner ss_125
@@ -40,7 +40,7 @@ The requirements name spicelib for running simulations. We use a thin runner of 
 |---|---|
 | `akaread/` | the package |
 | `templates/` | Jinja2 templates of the cells and benches |
-| `specs/` | design point, hand sizes and the bench column |
+| `specs/` | design point and targets, the bench column and cycle, the crossings |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs that we wrote, `tests/fixtures/` files from elsewhere |
 | `doc/` | design notes, the design review table and the CI time budget |

@@ -1,6 +1,6 @@
 # Sense amplifier slice
 
-`csa_slice` is the current-mirror current sense amplifier of one bitline. The cell current is taken by a diode-connected PMOS (`MP_CELL`), the reference current by a per-slice finger of the shared reference diode (`MP_REF`), and both are copied at half size into the two sides of an integrating differential stage. A cross-coupled latch strobed by `SAE` regenerates the difference, and two matched buffers drive `OUT` and `OUTB`. The sizes are a first hand calculation in `specs/csa_slice.hand.toml`. The sizing engine will replace them.
+`csa_slice` is the current-mirror current sense amplifier of one bitline. The cell current is taken by a diode-connected PMOS (`MP_CELL`), the reference current by a per-slice finger of the shared reference diode (`MP_REF`), and both are copied at half size into the two sides of an integrating differential stage. A cross-coupled latch strobed by `SAE` regenerates the difference, and two matched buffers drive `OUT` and `OUTB`. Every size and the read timing come from the sizing engine (see the sizing note).
 
 ## Pins
 
@@ -21,36 +21,46 @@
 
 While `EN` is low, the source switch of `MP_CELL` (`MP_READ`, the read switch) is open and a transmission gate (`MP_TIE`, `MN_TIE`) ties the cell-side gate line (`gcell`) to `VPREF`. `MP_CELL` carries no current in this state, so the tie costs the reference nothing. `MN_BL_HOLD` holds the bitline at `VBL`, and `MN_BL_SW` disconnects the clamp's source from the bitline so that the clamp cannot draw current from the tie. `PRE` is high and holds the two integrating nodes `X` and `Y` at `VSS`, so both outputs are low.
 
-A read starts when `WL` and `EN` rise together. The read switch and the clamp's source switch close, the tie and the bitline hold open, and the cell current flows from `VDD` through `MP_READ`, `MP_CELL`, the clamp `MN_CLAMP` and `MN_BL_SW` into the bitline. Because `gcell` starts from the reference level, only the difference between cell and reference current has to settle. The copy `MP_CELL_COPY` feeds `X` and `MP_REF_COPY` feeds `Y`, each through its own `EN`-gated source switch. When `PRE` falls, the two copied currents charge the matched nodes `X` and `Y`, and their difference integrates into a voltage difference. `SAE` then turns on both tails of the latch, which regenerates. `X` rises for an LRS cell and `Y` for an HRS cell, and exactly one output rises on every read. `EN` falls 0.7 ns after `SAE`, which is after the output has crossed at `ss_125`.
+A read starts when `WL` and `EN` rise together. The read switch and the clamp's source switch close, the tie and the bitline hold open, and the cell current flows from `VDD` through `MP_READ`, `MP_CELL`, the clamp `MN_CLAMP` and `MN_BL_SW` into the bitline. Because `gcell` starts from the reference level, only the difference between cell and reference current has to settle. The copy `MP_CELL_COPY` feeds `X` and `MP_REF_COPY` feeds `Y`, each through its own `EN`-gated source switch and an `EN`-gated drain switch (`MP_DRAIN_X`, `MP_DRAIN_Y`). When `PRE` falls, the two copied currents charge the matched nodes `X` and `Y`, and their difference integrates into a voltage difference. `SAE` then turns on both tails of the latch, which regenerates. `X` rises for an LRS cell and `Y` for an HRS cell, and exactly one output rises on every read. The read ends when the latch has resolved at `ss_125`, the engine's resolve time after `SAE` (0.64 ns). `EN` and `WL` then fall, so the cell, the read switch and both copies stop drawing current, and the drain switches hold the copies off `X` and `Y` while the latch keeps its state until `PRE` rises.
 
-The wordline edge couples about 0.1 V onto the bitline through the selected access device, so at the start of a read the cell must first pull the bitline back down to the clamp level. Meanwhile `gcell` drifts up by about 0.12 V because `MP_CELL` has no load. It then settles with a time constant of about 0.23 ns at `tt_27`. `PRE` therefore falls 1.6 ns after `EN`. A one-off run of a modified copy of the delay deck put a compliance-limited current source in place of the first cell's `rppd` and stepped the current in 1 uA steps. With 1.0 ns the trip sat 3.5 uA above `I_REF` at `tt_27` and more than 4.8 uA above at `ss_125`. With 1.6 ns it lies between 26 and 27 uA at `tt_27` (`I_REF` 26.0 uA) and near 24 uA at `ss_125` (`I_REF` 23.2 uA). The offset bench will measure this properly.
+The wordline edge couples about 0.1 V onto the bitline through the selected access device, so at the start of a read the cell must first pull the bitline back down to the clamp level. Meanwhile `gcell` drifts away from the reference level because `MP_CELL` has no load, and the copy switches kick both gate lines as they close. `PRE` therefore falls once the copied difference has settled to 0.5 uA at `ss_125`, 2.75 ns after `EN` in the present sizing. The sizing note (Settle) gives the model and the sweep it was fitted to.
 
-Every mirror leg has a PMOS switch in its source, sized in proportion to its mirror device, so the four legs see the same drop. `MP_REF` has one as well, with its gate tied to `VSS`. We moved the read switch to the source of `MP_CELL` after an NMOS switch inside the diode loop failed (see the design review table, finding N1). The bitline hold and the clamp's source switch answer finding F2 of the review of the changed design.
+Every mirror leg has a PMOS switch in its source, sized in proportion to its mirror device, so the four legs see the same drop. The two drain switches are sized like the copies' source switches. `MP_REF` has one as well, with its gate tied to `VSS`. We moved the read switch to the source of `MP_CELL` after an NMOS switch inside the diode loop failed (see the design review table, finding N1). The bitline hold and the clamp's source switch answer finding F2 of the review of the changed design.
 
 ## Bench column
 
-The delay bench reads an `sg13_lv_nmos` access device (W = 4 um, L = 0.13 um) in series with an `rppd` of width 0.5 um. The lengths in `specs/column.toml` were set from the sheet resistance, trimmed once and checked with a DC operating point at `tt_27` with 0.2 V across the cell.
+The benches read an `sg13_lv_nmos` access device (W = 4 um, L = 0.13 um) in series with an `rppd` of width 0.5 um. The engine trims each length by DC operating points at `tt_27` with 0.2 V across the cell, and the reference stand-in to the centre of the window that the cells give at their clamped levels (see the sizing note, Design point).
 
 | Cell | rppd length (um) | Current at 0.2 V |
 |---|---|---|
 | LRS | 9.13 | 40.0 uA |
-| HRS | 32.1 | 12.0 uA |
-| Reference stand-in | 14.87 | 26.0 uA |
-| Clamp replica stand-in | 17.7 | 21.9 uA |
+| HRS | 32.10 | 12.0 uA |
+| Reference stand-in | 16.31 | 23.75 uA |
+| Clamp replica stand-in | 17.70 | 21.9 uA |
 
 The access device drops 224 ohm at 40 uA, which is 4.5% of the LRS cell resistance. The column carries eight cells (cell 0 LRS, cell 1 HRS, the rest alternating and unselected) and 20 fF of wire. Until the reference block exists, the bench makes `I_REF` and the replica current from an `rppd` at 0.2 V through a current-controlled source, so both follow the resistor corner as the bandgap's outputs will. `VCLAMP` comes from a diode-connected replica of `MN_CLAMP` with its source held at 0.2 V. That 0.2 V source also serves as `VBL`.
 
 ## Neighbours
 
-The `neighbours` bench puts eight slices on one `VPREF` line, with eight reference fingers fed by eight times the stand-in current. Slice 0 first reads a cell 4.5 uA below `I_REF` beside seven HRS cells, then a cell 4.5 uA above `I_REF` beside seven LRS cells (both at 0.2 V). `tests/test_neighbours.py` runs it at all three corners and requires slice 0 to follow its own cell both times. `VPREF` moves by 1.2 mV between the two neighbour patterns at `ss_125`.
+The `neighbours` bench puts eight slices on one `VPREF` line, with eight reference fingers fed by eight times the stand-in's share, and on one supply rail with 1 ohm between slices. The supply enters at slice 7, so slice 0, the one read, sits at the far end. Slice 0 first reads a cell 2 uA below `I_REF` beside seven HRS cells, then a cell 2 uA above `I_REF` beside seven LRS cells, both currents taken at the cells' clamped levels. `tests/test_neighbours.py` runs it at all three corners and requires slice 0 to follow its own cell both times. The bench also records `VPREF` at `PRE` falling and its swing from `SAE` to the end of the read.
 
-## Hand sizes
+| Corner | Reads | `VPREF` at `PRE`, HRS and LRS neighbours | Swing after `SAE`, HRS and LRS neighbours |
+|---|---|---|---|
+| `tt_27` | both | 0.6430, 0.6422 V | 61.0, 9.1 mV |
+| `ss_125` | both | 0.6436, 0.6427 V | 62.7, 7.3 mV |
+| `ff_m40` | both | 0.6710, 0.6701 V | 60.6, 11.2 mV |
 
-- `MP_CELL` and `MP_REF`: W/L = 8/0.5 in four fingers. The kit notes give 0.607 V of source-gate voltage at 40 uA (`tt_27`) and 0.659 V at the slow and cold crossing, which leaves about 0.34 V for the clamp and the read switch above 0.2 V of bitline.
-- Copies at half size (k = 1/2), so the differential stage integrates 7 uA of difference at the nominal currents.
-- `MN_CLAMP`: W/L = 10/0.25 in 12 fingers of 0.83 um, which is how the layout draws it (the NMOS row takes fingers of at most 1 um). The clamp replica of the bench takes the same sizes, so replica and clamp keep one finger width after extraction.
-- Latch: W/L = 2/0.25 for both pairs, tails of 4/0.13. The integration window is 0.25 ns.
-- Buffers: 1/1 um (NMOS/PMOS widths) then 1/2 um, into 5 fF.
+With seven HRS neighbours `VPREF` swings by about 60 mV after `SAE`, as their `Y` nodes rise. The drain switches keep that from reaching `Y` through the copies' overlap until the read ends, and slice 0 has decided by then.
+
+## Sizes
+
+The engine's rules are in the sizing note. In short:
+
+- `MP_CELL` 8/0.5 um in four fingers, the copies 4/0.5 um (k = 1/2), and the reference finger 2/0.5 um, one quarter of `I_REF` in every slice.
+- Source and drain switches of 1 um per mirror finger at L = 0.13 um.
+- `MN_CLAMP` 10/0.25 um in 10 fingers of 1 um, as the layout draws it. The clamp replica of the benches takes the same sizes.
+- Latch pairs 2/0.25 um, tails 4/0.13 um. The integration window is 0.25 ns.
+- Buffers 1/1 um (NMOS/PMOS widths) then 1/2 um, into 5 fF.
 
 ## Delay
 
@@ -58,34 +68,34 @@ The `neighbours` bench puts eight slices on one `VPREF` line, with eight referen
 
 | Corner | LRS (OUT) | HRS (OUTB) | Bitline, LRS and HRS |
 |---|---|---|---|
-| `tt_27` | 0.235 ns | 0.228 ns | 0.171, 0.223 V |
-| `ss_125` | 0.300 ns | 0.281 ns | 0.168, 0.228 V |
-| `ff_m40` | 0.181 ns | 0.182 ns | 0.174, 0.221 V |
+| `tt_27` | 0.219 ns | 0.237 ns | 0.1703, 0.2224 V |
+| `ss_125` | 0.278 ns | 0.293 ns | 0.1676, 0.2272 V |
+| `ff_m40` | 0.171 ns | 0.189 ns | 0.1735, 0.2209 V |
 
-After Magic's RC extraction, `signoff run signoff/readpath.toml` on the layout of 187.45 um2 gives (`build/signoff/readpath/spec/values.csv` of the run that closed the repair of the extracted trip):
+After Magic's RC extraction, `signoff run signoff/readpath.toml` on the layout of 180.29 um2 gives (`build/signoff/readpath/spec/values.csv` of the run that closed the sizing engine), with the trip bench's bitline on the extracted netlist:
 
-| Corner | LRS (OUT) | HRS (OUTB) |
-|---|---|---|
-| `tt_27` | 0.474 ns | 0.449 ns |
-| `ss_125` | 0.605 ns | 0.559 ns |
-| `ff_m40` | 0.364 ns | 0.352 ns |
+| Corner | LRS (OUT) | HRS (OUTB) | Bitline, LRS and HRS |
+|---|---|---|---|
+| `tt_27` | 0.435 ns | 0.457 ns | 0.1688, 0.2208 V |
+| `ss_125` | 0.552 ns | 0.568 ns | 0.1660, 0.2254 V |
+| `ff_m40` | 0.337 ns | 0.358 ns | 0.1720, 0.2196 V |
 
-The first layout gave 0.331/0.370, 0.422/0.457 and 0.255/0.293 ns. The rerouting that balanced the loads of `X` and `Y` (see Layout) raised their wiring from 12.8 and 13.1 fF to 21.2 fF each, 7.4 fF of it between `X` and `Y`, which counts twice against the latch's differential swing. This is why the extracted slice is now slower, and why reads near the trip take longer to resolve (see Trip and bitline after extraction).
+`X` and `Y` carry 20.1 fF of wiring each, 6.5 fF of it between them, which counts twice against the latch's differential swing. This is why the extracted slice is about twice as slow as the schematic.
 
 ### Crossings
 
-`specs/crossings.toml` lists the crossings of the specification's ranges that the locked corners leave out: slow and cold, fast and hot, each process corner against the other passive corner, and sf and fs at 27 C. The supply is fixed at 1.2 V, so it does not cross. `python -m akaread sim delay --corner NAME` on the schematic gives:
+`specs/crossings.toml` lists the crossings of the specification's ranges that the locked corners leave out: slow and cold, fast and hot, each process corner against the other passive corner, and sf and fs at 27 C. The supply is fixed at 1.2 V, so it does not cross. On the schematic:
 
 | Crossing | LRS delay | HRS delay | Bitline, LRS and HRS | Neighbours bench |
 |---|---|---|---|---|
-| `ss_m40` | 0.298 ns | 0.280 ns | 0.170, 0.214 V | reads both cells |
-| `ff_125` | 0.187 ns | 0.189 ns | 0.176, 0.238 V | reads both cells |
-| `ss_125_bcs` | 0.280 ns | 0.263 ns | 0.166, 0.227 V | reads both cells |
-| `ff_m40_wcs` | 0.194 ns | 0.193 ns | 0.177, 0.222 V | reads both cells |
-| `sf_27` | 0.235 ns | 0.227 ns | 0.172, 0.223 V | reads both cells |
-| `fs_27` | 0.231 ns | 0.227 ns | 0.172, 0.223 V | reads both cells |
+| `ss_m40` | 0.279 ns | 0.290 ns | 0.1683, 0.2134 V | reads both cells |
+| `ff_125` | 0.179 ns | 0.202 ns | 0.1742, 0.2364 V | reads both cells |
+| `ss_125_bcs` | 0.259 ns | 0.273 ns | 0.1642, 0.2260 V | reads both cells |
+| `ff_m40_wcs` | 0.185 ns | 0.201 ns | 0.1761, 0.2214 V | reads both cells |
+| `sf_27` | 0.224 ns | 0.239 ns | 0.1701, 0.2220 V | reads both cells |
+| `fs_27` | 0.215 ns | 0.234 ns | 0.1707, 0.2227 V | reads both cells |
 
-The bitline comes within 2 mV of the clamp's upper limit at `ff_125` and within 6 mV of the lower limit at `ss_125_bcs`, which the clamp bench must watch.
+The bitline comes within 4.2 mV of the clamp's lower limit at `ss_125_bcs` and within 3.6 mV of its upper limit at `ff_125`, before mismatch, which the clamp bench must watch.
 
 ### Hand estimate
 
@@ -98,13 +108,13 @@ The bitline comes within 2 mV of the clamp's upper limit at `ff_125` and within 
 
 Note that PSP reports `cgg` without the overlaps, so the gate capacitance is `cgg + cgsol + cgdol` (an AC check of a 2/0.25 um NMOS gave 4.9 fF, against 2.5 fF of `cgg` alone). The overlaps of the cross-coupled pair count twice against a differential swing and not at all in common mode.
 
-At `tt_27` the estimate gives C_X = 24 fF, tau = 72 ps and 0.238 ns in all, against 0.234 ns simulated on the schematic. `tests/test_delay.py` holds the two within a factor of 1.4 on every run, which a factor of 2 in either direction breaks. After extraction the LRS delay at `tt_27` is 0.474 ns, twice the estimate, which leaves out the wiring (21.2 fF on `X`, 7.4 fF of it to `Y`).
+At `tt_27` the estimate gives C_X = 22 fF, tau = 67 ps and 0.208 ns in all, against 0.219 ns simulated on the schematic. `tests/test_delay.py` holds the two within a factor of 1.4 on every run, which a factor of 2 in either direction breaks. The sizing engine adds the extracted wiring of `X` and `Y` to the same estimate (see the sizing note, Delay).
 
 ## Layout
 
-`akaread.layout` reads the rendered netlist and writes a Magic Tcl script that draws every device with the kit's generators, one cell per device, in a PMOS row above an NMOS row. A closed ptap ring runs around the whole slice and a closed ntap ring around the n-well of the PMOS row, tied to `VSS` and `VDD`. Neighbours in a row that share an end net and a finger width are drawn on one diffusion. The `Y` half of the differential stage, latch and buffers is the mirror image of the `X` half, and so is the reference side of the mirror row (`MP_REF_COPY`, `MP_REF`, `MP_REF_SW`, `MP_REF_COPY_SW`) of its cell side. Every net runs on a Metal3 track above the rows, with tracks sharing a row where their spans allow. Columns leave the PMOS row in Metal2 and the NMOS row in Metal4 above a via stack.
+`akaread.layout` reads the rendered netlist and writes a Magic Tcl script that draws every device with the kit's generators, one cell per device, in a PMOS row above an NMOS row. A closed ptap ring runs around the whole slice and a closed ntap ring around the n-well of the PMOS row, tied to `VSS` and `VDD`. Neighbours in a row that share an end net and a finger width are drawn on one diffusion. The `Y` half of the differential stage, latch and buffers is the mirror image of the `X` half. The PMOS row holds, from the left, the `EN` inverter, the tie, the read switch, `MP_CELL`, the cell copy and its switch, the two drain switches in the middle, then the reference copy and its switch, `MP_REF` and its switch, so that the copies and their switches mirror about the centre. Every net runs on a Metal3 track above the rows, with tracks sharing a row where their spans allow. Columns leave the PMOS row in Metal2 and the NMOS row in Metal4 above a via stack.
 
-- The slice measures 187.45 um2 (bounding box, from `signoff`), against 200 um2.
+- The slice measures 180.29 um2 (bounding box, from `signoff`), against 200 um2.
 - Each gate stays 330 nm from its ring, because Magic trims or grows pSD by 30 nm at a ring and the rules need 300 nm of pSD around a gate.
 - The ptap ring's implant reaches 30 nm beyond the bounding box, so slices placed side by side must overlap by 30 nm for their ring sides to merge.
 - `tests/faults/latch_outputs_shorted.patch` makes the generator draw a Metal3 bar from the `X` track to the `Y` track. It is a `[[fault]]` of the sign-off configuration, and LVS catches it on every run.
@@ -114,40 +124,29 @@ At `tt_27` the estimate gives C_X = 24 fF, tau = 72 ps and 0.238 ns in all, agai
 The latch decides on a few tens of millivolts between `X` and `Y`, so every net that moves during a read must load `X` and `Y` alike, and each must see its own twin of every other net. The first layout had equal totals (12.8 and 13.1 fF) but `SAE`, `saeb` and `PRE` coupled several times more onto `X` than onto `Y`, and its extracted trip lay 5 uA below `I_REF` (design review, E1). The generator now places and routes the two nets as follows.
 
 - `X` and `Y` take adjacent track rows on one common span, clear above the Metal1 of the PMOS row, so that both see the same device strips below them.
-- The copy sources (`xsrc`, `ysrc`) take the row below `X` and the row above `Y`, lengthened over the whole span. They hold still from the start of a read to its end, and they shield `X` and `Y` from every track further out. Every other twin pair goes below, in the lowest free rows, and every other net at least two rows away.
+- The copy sources (`xsrc`, `ysrc`) take the row below `X` and the row above `Y`, lengthened over the whole span. They hold still from the start of a read to its end, and they shield `X` and `Y` from every track further out. Every other twin pair, the copy drains (`xdrn`, `ydrn`) among them, goes below, in the lowest free rows, and every other net at least two rows away.
 - Every column of a switching net near the centre runs through both the `X` and the `Y` track, and a twin's column runs on to its twin's track, so that a wire which crosses one centre net crosses the other too. The columns of `X` and `Y` themselves run through both facing rows. Twin pairs with columns away from the centre keep them all below it.
 - The centre tracks run 0.6 um past the outermost buffer column on each side, so that the buffer wires of both latch halves cross them alike.
 - Two twins whose gate wires would leave one from a supply strip and the other through a neighbour's gate bar both leave from a supply strip (the `PRE` wires of `MN_RST_X` and `MN_RST_Y`), and a tail between two twins takes its gate wire from both middle supply strips (`MN_TAIL`). The tail weighs 100 times as much as any other device when the NMOS row is aligned to the PMOS row, so that the two latch halves mirror about close axes (0.36 um apart with `MN_TAIL` at 4 um).
 - The gate of the always-on reference switch (`MP_REF_SW`, on `VSS`) is tied straight up to the top side of the ptap ring, because every NMOS `VSS` strip now carries a gate wire.
 
-`python -m akaread coupling` reads the netlist that `signoff run` extracts and prints, for every net, its coupling onto `X` and the coupling of its twin (or of itself, where it has none) onto `Y`. It fails where a switching net differs by more than 10% of the larger value or 0.05 fF, whichever is larger. Supplies and bias lines (`VDD`, `VSS`, `VCLAMP`, `VBL`, `VPREF`, and `refsrc`, the source of the always-on reference finger) are printed and not judged. `make` runs it after the sign-off. In the run that closed the repair, the largest difference was 0.034 fF (`OUTB` onto `X` against `OUT` onto `Y`), and `SAE`, `saeb` and `PRE` differed by 0.003, 0.003 and 0.000 fF.
+`python -m akaread coupling` reads the netlist that `signoff run` extracts and prints, for every net, its coupling onto `X` and the coupling of its twin (or of itself, where it has none) onto `Y`. It fails where a switching net differs by more than 10% of the larger value or 0.05 fF, whichever is larger. Supplies and bias lines (`VDD`, `VSS`, `VCLAMP`, `VBL`, `VPREF`, and `refsrc`, the source of the always-on reference finger) are printed and not judged. `make` runs it after the sign-off. In the run that closed the sizing engine, the largest difference of a switching net was 0.035 fF (`gcell` onto `X` against `VPREF` onto `Y`), and `SAE`, `saeb` and `PRE` differed by 0.003, 0.003 and 0.001 fF.
 
-The price is load. `X` and `Y` now carry 21.2 fF of wiring each (7.4 fF between them, 4.7 fF to the copy sources), against 12.8 and 13.1 fF before.
+The price is load. `X` and `Y` now carry 20.1 fF of wiring each (6.5 fF between them, 4.0 fF to the copy sources), against 12.8 and 13.1 fF in the first layout.
 
 ## Trip and bitline after extraction
 
 `python -m akaread trip` steps the `rppd` length of one read cell by bisection (two ends and nine steps, bounded by count) on the schematic and on the extracted netlist that `signoff run` writes, at `tt_27` and `ss_125`, with the bench column, timing and reference stand-in of the `delay` bench (`templates/benches/trip.sp.j2`). A read counts as LRS when only `OUT` is above half the supply as `EN` falls, as HRS when only `OUTB` is, and as unresolved otherwise. The script finds the least in-read cell current that still reads LRS and the greatest that still reads HRS, and reports the trip as their mean. The in-read current is the cell current averaged from `PRE` falling to `SAE` rising.
 
-After the repair (one run of `python -m akaread trip` on the extracted netlist of the run above):
+With the engine's sizes (one run of `python -m akaread trip` on the extracted netlist of the sign-off run above):
 
 | Corner | Netlist | HRS edge | LRS edge | Trip | I_REF | Trip less the schematic's |
 |---|---|---|---|---|---|---|
-| `tt_27` | schematic | 26.00 uA | 26.00 uA | 26.00 uA | 26.00 uA | |
-| `tt_27` | extracted | 24.31 uA | 26.95 uA | 25.63 uA | 26.00 uA | -0.37 uA |
-| `ss_125` | schematic | 23.41 uA | 23.52 uA | 23.46 uA | 23.25 uA | |
-| `ss_125` | extracted | 19.13 uA | 27.03 uA | 23.08 uA | 23.25 uA | -0.38 uA |
+| `tt_27` | schematic | 23.68 uA | 23.68 uA | 23.68 uA | 23.75 uA | |
+| `tt_27` | extracted | 23.17 uA | 23.30 uA | 23.24 uA | 23.75 uA | -0.44 uA |
+| `ss_125` | schematic | 21.22 uA | 21.22 uA | 21.22 uA | 21.22 uA | |
+| `ss_125` | extracted | 20.58 uA | 21.34 uA | 20.96 uA | 21.22 uA | -0.26 uA |
 
-The same script on the first layout (its commit checked out beside the repaired one) gave an extracted trip of 21.08 uA at `tt_27` and 19.30 uA at `ss_125`, 4.9 and 4.2 uA below the schematic's.
+The same script on the first layout (its commit checked out beside the repaired one) gave an extracted trip of 21.08 uA at `tt_27` and 19.30 uA at `ss_125`, 4.9 and 4.2 uA below the schematic's. After the repair of `X` and `Y`, with the hand sizes, the extracted slice left reads within a band 2.6 uA wide at `tt_27` and 7.9 uA wide at `ss_125` unresolved when `EN` fell, because the latch starts from a common mode near 0.1 V, where only its PMOS half works, and the wiring of `X` and `Y` slows that phase. With the engine's sizes and timing, the band between the two edges is 0.13 uA wide at `tt_27` and 0.76 uA at `ss_125`.
 
-The extracted trip now lies within 0.4 uA of the schematic's. Between the two edges, however, the extracted slice has not resolved by the time `EN` falls: 2.6 uA wide at `tt_27` and 7.9 uA wide at `ss_125`, where the schematic's is 0.1 uA. The latch starts regenerating from a common mode near 0.1 V, so at first only its PMOS half works, and the larger differential load of `X` and `Y` slows that phase. With no mismatch, a cell 4 uA below `I_REF` at `ss_125` (19.25 uA) is therefore not read in time, while one 4 uA above has 0.2 uA to spare. This stays open (`akaread:near_trip_read` in `signoff/pending`) until the sizing engine sizes the latch for the extracted load.
-
-The LRS bitline of the first layout sat 10 to 13 mV below the schematic's after extraction, at 0.158 V at `ss_125`, under the clamp row's 0.16 V. The cause was the clamp's finger width. The layout draws `MN_CLAMP` in 12 fingers of 0.83 um, while the schematic and the bench's clamp replica had 4 fingers of 2.5 um, and the narrow fingers need a larger gate-source voltage at the same current. Replica and clamp therefore no longer matched after extraction. With both at 12 fingers the trip bench's bitline at `SAE` reads:
-
-| Corner | Netlist | LRS | HRS |
-|---|---|---|---|
-| `tt_27` | schematic | 0.1709 V | 0.2228 V |
-| `tt_27` | extracted | 0.1694 V | 0.2213 V |
-| `ss_125` | schematic | 0.1682 V | 0.2280 V |
-| `ss_125` | extracted | 0.1665 V | 0.2265 V |
-
-The extracted LRS bitline at `ss_125` is 1.7 mV below the schematic's, inside the row's 0.16 to 0.24 V. The `clamp` bench that judges the row is not built yet.
+The LRS bitline of the first layout sat 10 to 13 mV below the schematic's after extraction, at 0.158 V at `ss_125`, under the clamp row's 0.16 V. The cause was the clamp's finger width. The layout draws `MN_CLAMP` in 12 fingers of 0.83 um, while the schematic and the bench's clamp replica had 4 fingers of 2.5 um, and the narrow fingers need a larger gate-source voltage at the same current. Replica and clamp therefore no longer matched after extraction. With the clamp drawn as its replica, in fingers of one width, the extracted bitline follows the schematic's within 1.8 mV (see Delay for the present figures). The `clamp` bench that judges the row is not built yet, and the sizing note (Clamp) shows that with 3 sigma of mismatch the follower can leave the row at `ss_125`.

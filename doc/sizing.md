@@ -1,0 +1,130 @@
+# Sizing engine
+
+`python -m akaread size` sizes `csa_slice` from our design targets in `specs/readpath.toml`, the gm/ID tables and the Pelgrom fit, and writes every device, the column, the read timing and its predictions to `build/sizing/csa_slice.json`. The netlist, the benches and the layout are rendered from that file, and `make` runs the engine before rendering. Every size comes from a rule in `akaread/sizing.py`, so that changing one line of a rule moves the netlist and the layout together. The run that wrote the figures below took 19.3 s on one core.
+
+The targets sit inside the locked limits, to leave room for extraction and for the sampling error of a 40-run Monte Carlo. A target that the present architecture cannot reach is listed under `[open]` with its reason. The engine then keeps its best figure, prints the row as missed, and the row stays in `signoff/pending`. Without that entry it refuses the specification and names the row and the best figure it found. A target past its locked limit, an unknown target, a garbled file or a missing key is refused as well.
+
+## Rules
+
+| Quantity | Rule | Chosen |
+|---|---|---|
+| Mirror unit | W/L = 2/0.5 um, one finger | |
+| `MP_CELL` | 4 units | 8/0.5 |
+| Copies (k) | half of `MP_CELL`, never below 1/2, because no preamplifier divides the latch offset | 4/0.5 each |
+| Reference finger per slice | 1, 2 or 4 units, so 1/4, 1/2 or all of `I_REF` | 1 unit (1/4) |
+| Source and drain switches | 1 um of PMOS per unit of their leg, L = 0.13 um, fingers up to 2 um | |
+| `MN_CLAMP` | 5, 10 or 20 um at L = 0.25 um, fingers of 1 um (see Clamp) | 10 um |
+| Latch | both pairs 1, 2, 3 or 4 um at L = 0.25 um, tails twice as wide | 2 um |
+| Integration | 0.25 to 0.5 ns | 0.25 ns |
+| Settle (`EN` to `PRE` falling) | the slower gate line settles to 0.5 uA at `ss_125` | 2.75 ns |
+| Resolve (`SAE` to the end of the read) | the LRS sensing delay at `ss_125` with the wiring allowance | 0.64 ns |
+
+For every share, latch width and integration the engine predicts area, offset, delay and energy. It drops every candidate above the 180 um2 area target, and every one that lifts `X` or `Y` above 0.45 V before `SAE` at `ff_m40`, because the first buffers must stay low until the latch decides. It then narrows the rest by offset, area and delay in turn, each to its target where some candidate meets it and else to within 10% of the best one inside the limit. Energy decides last. Of the 27 candidates, only the one-unit finger with a 2 um latch fits the area, so the offset, delay and energy of the others did not decide.
+
+## Design point
+
+The cells stay at the baseline 40 and 12 uA at `tt_27` with 0.2 V across the cell. `I_REF` is centred on the window that the two cells give at their clamped bitline levels, because the clamp holds an LRS cell below 0.2 V and an HRS cell above it. A DC operating point of each cell at its clamped level gives 34.15 and 13.34 uA, so `I_REF` is 23.74 uA, trimmed into the reference stand-in's `rppd` (16.31 um). A first engine run centred `I_REF` at 0.2 V (26.0 uA), and the `neighbours` bench then read a cell 2 uA above it as HRS at `ss_125`.
+
+## Clamp
+
+The bitline error of the follower clamp is the largest distance of either state from 0.2 V over the three corners, plus 3 sigma of replica and clamp mismatch, plus the offset of the replica loop. The engine takes the levels from a DC operating point of the full stack (read switch, `MP_CELL`, clamp, bitline switch, access device and `rppd`) against a diode replica at 0.2 V (`templates/sizing/clamp_op.sp.j2`). The drain of each clamp sits where `MP_CELL` puts it, so the drain-voltage difference to the replica is part of the levels. The benches' replica is a diode fed by a copied current and has no amplifier, so its loop offset is zero until the reference block supplies `VCLAMP`.
+
+Where the error passes the 32 mV target, the engine tries the next pair toward a smaller LRS to HRS ratio, then needs a regulated clamp. `python -m akaread size` found:
+
+| Pair (uA) | 5 um | 10 um | 20 um |
+|---|---|---|---|
+| 40/12 | 52.6 mV | 43.0 mV | 35.5 mV |
+| 44/16 | 50.7 mV | 41.7 mV | 34.5 mV |
+| 48/20 | 49.6 mV | 41.0 mV | 34.2 mV |
+
+The worst point is the LRS read at `ss_125` in every case. The 20 um follower alone makes the slice 200.8 um2, over the area row. No follower meets the target, and the regulated clamp is not designed yet, so the row is open. The engine keeps the baseline pair, because the others raise every current and the offset with it, and the 10 um follower, which holds the bitline between 0.1675 and 0.2272 V at every corner before mismatch. With 3 sigma of mismatch the LRS bitline at `ss_125` can reach 0.157 V, under the row's 0.16 V.
+
+We tried a five-transistor regulated clamp once, on the schematic: a PMOS pair comparing `BL` with `VBL`, an NMOS mirror load, a tail biased from `VPREF` and switched by `EN`, and the clamp gate tied to `VCLAMP` between reads. With a 1/0.5 um load it held both bitlines near 0.18 V, 9 mV apart, because the load's drain voltages differ by about 0.2 V. Longer loads moved the bitlines to 0.20 to 0.34 V within the read and the offset by 2 to 9 uA. The clamp needs a loop designed for the read's 2.75 ns, and it will have its own review.
+
+## Offset
+
+The input-referred offset sigma is the sum, as independent terms, of the cell pair (`MP_CELL` against `MP_CELL_COPY`), the reference pair (the column's eight fingers, which average as one diode, against `MP_REF_COPY`) and the latch. Each pair's current error is (gm/ID)·sigma(dVT) and the beta term from the kit's Pelgrom fit, at the real gate areas. The latch's voltage offset is referred to the input through k·t/C, with t the integration plus the time until the latch commits (the `SAE` inverter and two regeneration time constants) and C the differential load of `X` with the wiring allowance.
+
+| Part | Sigma |
+|---|---|
+| Cell pair | 0.45 uA |
+| Reference pair | 0.41 uA |
+| Latch (6.4 mV through 6.5 mV/uA) | 0.97 uA |
+| Total | 1.15 uA |
+
+The systematic mean is budgeted apart, as the settle error left when `PRE` falls (0.5 uA) plus the rail term. `VPREF` follows the average of the eight slices' local supplies, so with every slice reading LRS at 1 ohm per slice pitch, the slice nearest the supply feed sits 1.37 mV above that average and the farthest 0.82 mV below it. At 0.25 uA/mV this moves their trips by -0.34 and +0.20 uA, against -0.34 and +0.18 uA that a one-off simulation of the hand-sized column gave. The mean can therefore reach 0.84 uA, over our 0.5 uA target.
+
+A 40-sample Monte Carlo of the offset bench at `tt_27`, run once outside CI with seeds 1 to 40, gave a mean of -0.17 uA and a sigma of 0.80 uA on the schematic, and -0.18 and 1.04 uA on the extracted netlist of the sign-off run. The prediction of 1.15 uA misses our 0.9 uA target and stays inside the row's 1.33 uA. The mismatch Monte Carlo of the sign-off command comes with the offset bench's row.
+
+## Settle
+
+`PRE` falls once the copied difference has settled to 0.5 uA at `ss_125`. The slower of the two gate lines sets the time. `gcell` is held by `MP_CELL` and `VPREF` by its share of the reference diode, and each time constant is the gate capacitance on the line, with its extracted wiring (9.1 fF on `VPREF`, 14.8 fF on `gcell`), over the gm of its diode. The settle is the bitline's recovery from the wordline edge plus that time constant times the log of the start error over 0.5 uA. Two figures are fitted to a sweep of `PRE` at `ss_125`, run once on the slice as it was sized before the fit and before `I_REF` was centred. The error decayed with a time constant of 0.58 ns against 0.71 ns from the model, and it started near 1.6 copy currents, because the copies' switches kick the gate lines as they close.
+
+| `PRE` after `EN` | 2.06 ns | 2.40 ns | 2.70 ns | 3.00 ns | 3.40 ns |
+|---|---|---|---|---|---|
+| Offset at `ss_125`, schematic | +0.38 uA | +0.11 uA | 0.00 uA | -0.06 uA | -0.08 uA |
+| Offset at `ss_125`, extracted | +1.35 uA | +0.71 uA | +0.38 uA | +0.19 uA | +0.04 uA |
+
+With the fit the engine sets 2.75 ns, and the nominal offset bench gives +0.04 uA at `ss_125` on the schematic and +0.48 uA on the extracted netlist.
+
+## Delay
+
+The LRS delay at `ss_125` is estimated with the extracted wiring of `X` (13.8 fF to other nets, 7.4 fF to `Y`) as in the sense amplifier slice note (Delay). The engine predicts 0.635 ns, and the extracted slice gives 0.552 ns. The regeneration time constant is 164 ps, against a 60 ps target. A wider latch regenerates faster, but at 3 um the slice is estimated at 190 um2, so the target is missed while the delay row holds with a wide margin. The resolve time is the same estimate, so the read ends at `SAE` plus 0.64 ns.
+
+## Energy
+
+The energy of one read is the supply charge of four parts. The cell carries its current at its clamped level through the settle, integration and resolve windows, and both copies carry k times the cell and reference currents over the same windows. The slice's reference finger conducts for the whole 5 ns cycle, and the switched nodes (the rising latch node, the buffers, `saeb` and `enb`) are charged once, with 30% added for crowbar current. At `ff_m40` the engine predicts:
+
+| State | Cell | Copies | Finger | Switching | Total |
+|---|---|---|---|---|---|
+| LRS | 0.169 pJ | 0.142 pJ | 0.040 pJ | 0.119 pJ | 0.470 pJ |
+| HRS | 0.065 pJ | 0.090 pJ | 0.040 pJ | 0.119 pJ | 0.314 pJ |
+
+The `energy` bench integrates the slice supply over one cycle from the rise of `EN`. In the run that closed this work it gave, in pJ for LRS and HRS:
+
+| Corner | Schematic | Extracted |
+|---|---|---|
+| `tt_27` | 0.401, 0.282 | 0.471, 0.349 |
+| `ss_125` | 0.367, 0.266 | 0.441, 0.334 |
+| `ff_m40` | 0.439, 0.305 | 0.508, 0.370 |
+
+The energy row is 0.3 pJ and our target 0.24 pJ. The read window is 3.64 ns, and at `ff_m40` the LRS cell and its copies alone draw about 72 uA through it, which is 0.31 pJ before anything switches. Because the window is set by the settle of `VPREF`, the energy can only come down with a faster gate line, a shorter window that leaves a larger settle error, or smaller currents. `doc/energy_attempts.py` rebuilds three variants of the engine's slice, runs them on the schematic and writes the results, with the sensing delay, to `doc/energy_attempts.md`:
+
+| Variant | Energy at `ff_m40` (pJ) | Offset at `tt_27`, `ss_125`, `ff_m40` | Offset sigma, engine's budget |
+|---|---|---|---|
+| The engine's slice | 0.439, 0.305 | -0.08, +0.04, -0.13 uA | 1.15 uA |
+| `PRE` 2.06 ns after `EN` | 0.380, 0.276 | +0.09, +0.49, -0.08 uA | 1.15 uA |
+| Cells at 34 and 6 uA, `I_REF` centred again | 0.374, 0.237 | +0.01, +0.22, -0.05 uA | 1.10 uA |
+| k = 1/4 | 0.375, 0.254 | -0.08, -0.05, -0.09 uA | 2.10 uA |
+
+Extraction adds about 0.07 pJ, so none of them reaches 0.3 pJ on the extracted slice, and k = 1/4 breaks the offset row (3 sigma of 6.3 uA against 4 uA). Before the engine, one-off variants of the hand-sized slice (finger shares of 1/8 to 1, cascoded and plain drain switches, settles of 0.8 to 2.0 ns, lower cell pairs) reached 0.23 pJ on the schematic only with offsets of several uA at `ss_125`. The lowest that kept the nominal offset within 1 uA at all three corners took 0.28 pJ, about 0.35 pJ once extraction is added. The row stays open at 0.508 pJ with the plan's architecture. It needs a reference line that settles several times faster, or copies that are not switched at every read, and either changes the slice's topology.
+
+## Mirroring window and headroom
+
+The engine reports the mirroring window of the phase-transition sense amplifier paper (section V), the gate-voltage separation that `I_LRS` and `I_HRS` make at a diode of the chosen size, for both polarities. The source line of the array is grounded, so the cell current must be sourced into the bitline and only the PMOS input can be used. The engine picks PMOS and says so.
+
+| Corner | PMOS window | NMOS window | Headroom |
+|---|---|---|---|
+| `tt_27` | 122 mV | 77 mV | 296 mV |
+| `ss_125` | 140 mV | 98 mV | 268 mV |
+| `ff_m40` | 111 mV | 66 mV | 341 mV |
+| `ss_m40` (crossing) | | | 264 mV |
+
+The headroom is what the stack of read switch, `MP_CELL` at the LRS current, clamp saturation, bitline switch and bitline leaves of the supply, and it must be at least 50 mV.
+
+The mirror group holds 4 + 2 + 1 + 2 units and two dummies. Only `MP_REF` has an odd count, so the group can be centred in one row.
+
+## Predictions against simulation
+
+`tests/test_sizing.py` holds each prediction against a fresh simulation on every run, within a ratio of 1.5, which a factor of 2 breaks.
+
+| Prediction | Engine | Simulation | Test |
+|---|---|---|---|
+| gm, VDSAT of `MP_CELL` at `I_REF` | from the table | DC operating point | `test_gm_and_vdsat_against_the_operating_point` |
+| gm, VDSAT of `MN_CLAMP` at `I_LRS` | from the table | DC operating point | same |
+| Bitline of both states at `tt_27` | 0.1703, 0.2224 V | trip bench at `SAE` | `test_bitline_of_both_states_against_the_trip_bench` |
+| Clamp levels at `ss_125` | stack operating point | follower model of the table | `test_clamp_levels_against_the_follower_model` |
+| LRS delay at `ss_125` with the wiring | 0.635 ns | schematic with the allowance as capacitors | `test_delay_with_the_wiring_allowance_against_the_schematic_with_that_wiring` |
+| Energy at `tt_27` and `ff_m40` | 0.425 and 0.470 pJ (LRS) | `energy` bench | `test_energy_against_a_supply_integration` |
+
+The offset prediction is held against the 40-run Monte Carlo of the sign-off run once the offset bench is in the sign-off configuration.
