@@ -4,6 +4,7 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/readpath.toml
 TABLES := build/tables/pelgrom.json
 SIZING := build/sizing/csa_slice.json
+REPORT := build/signoff/readpath/report.json
 
 .PHONY: all tables size render layout signoff test clean
 
@@ -34,7 +35,12 @@ signoff: layout
 	signoff run $(CONFIG)
 	$(PY) -m akaread coupling
 
-test: $(VENV)/ready $(SIZING)
+# The offset prediction test reads the Monte Carlo of the last sign-off run, so a stale or missing run is
+# made again first.
+$(REPORT): $(SIZING) $(CONFIG) $(wildcard akaread/*.py akaread/checks/*.py templates/*/*.j2 specs/*.toml)
+	$(MAKE) signoff
+
+test: $(VENV)/ready $(SIZING) $(REPORT)
 	$(PY) -m pytest -q tests
 
 clean:

@@ -5,7 +5,7 @@ import jinja2
 from akaread import BUILD, TEMPLATES, kit, sizes
 
 CELLS = ("csa_slice",)
-BENCHES = ("delay", "energy", "neighbours", "offset")
+BENCHES = ("delay", "energy", "neighbours", "offset", "clamp", "kickback", "margin")
 
 
 class RenderError(RuntimeError):
@@ -30,7 +30,7 @@ def render(template, **values):
 def bench_values(device, column_path=sizes.ROOT / "specs" / "column.toml", sizing_path=sizes.SIZING):
     """Values of every bench template: the fixed column and cycle settings, and the engine's choices."""
     column = sizes.load_toml(column_path)
-    tables = {name: column.pop(name, None) for name in ("timing", "offset")}
+    tables = {name: column.pop(name, None) for name in ("timing", "offset", "margin")}
     for name, table in tables.items():
         if table is None:
             raise RenderError(f"{column_path} has no [{name}] table")
@@ -47,7 +47,7 @@ def bench_values(device, column_path=sizes.ROOT / "specs" / "column.toml", sizin
     schedule["end"] = schedule["sae"] + timing["resolve_ns"]
     schedule["off"] = schedule["sae"] + timing["hold_ns"]
     return {"device": device, "column": column, "load_ff": timing["load_ff"], "at": schedule, "timing": timing,
-            "offset": offset, "neighbours": sizing["neighbours"]}
+            "offset": offset, "margin": tables["margin"], "neighbours": sizing["neighbours"]}
 
 
 def render_cell(cell="csa_slice", sizes_path=sizes.SIZING):

@@ -34,7 +34,7 @@ Ordinary operation
      - A patch of generated sizing output stops applying, and a halved reference copy moves the trip outside a narrow search.
      - medium
      - The fault patches one line of the sizing rule. The offset search runs from 0 to 3·I_REF and prints the range edge.
-     - offset bench and its fault, not built yet
+     - ``offset`` bench (0 to 3·I_REF, ``range_edge`` printed) and the fault ``mirror_ref_half_width`` in ``signoff/readpath.toml``, caught by ``spec:offset_3sigma``
    * - O5
      - Magic writes ``rppd`` without EXTBlock, so the kit's LVS sees no resistor; without ``bar 0`` CntB.h1 fails.
      - medium
@@ -62,7 +62,7 @@ Limits, errors and mode changes
      - The cell-side gate line slews from a collapsed level for about 1 ns, so ``SAE`` must wait 2.6 ns and energy passes the limit at ``ff_m40``.
      - high
      - ``gcell`` is tied to ``VPREF`` while ``EN`` is low, with ``MP_CELL`` switched off at its source, so a read starts from the reference level and only the difference settles.
-     - ``delay`` bench (1 ns from ``EN`` to ``PRE`` falling); ``energy`` bench not built yet
+     - ``delay`` bench; ``energy`` bench in the sign-off at three corners, where the row is still open
    * - L3
      - The bandgap taps halve the amplifier input, so its offset moves the clamp centre by 24 mV.
      - medium
@@ -72,12 +72,12 @@ Limits, errors and mode changes
      - A DC current source in place of the cell drives the bitline to -0.55 V while ``EN`` is low.
      - medium
      - The offset bench keeps the access device and its ``WL`` pulse and steps a current source in place of the ``rppd`` only.
-     - ``offset`` bench, not built yet
+     - ``offset`` bench, 40 mismatch samples in the sign-off
    * - L5
      - ``EN`` falling while ``WL`` is high discharges the bitline by 200 mV inside any kickback window.
      - medium
-     - ``kick_mv`` is the difference between a run with ``SAE`` pulsed and one with ``SAE`` held low. ``EN`` falls 1 ns after ``SAE``.
-     - ``kickback`` bench, not built yet
+     - ``kick_mv`` is the largest bitline difference between a slice strobed by ``SAE`` and one whose ``SAE`` stays low, from ``SAE`` to the end of the read. ``EN`` falls at the engine's resolve time after ``SAE``, once the output has crossed at ``ss_125``.
+     - ``kickback`` bench in the sign-off at three corners (at most 1.3 mV extracted)
 
 Budgets
 -------
@@ -95,17 +95,17 @@ Budgets
      - A per-slice reference diode pulled to 0 V between reads recharges on every read, for 0.31 pJ at ``ff_m40``.
      - high
      - The reference diode is always on. Since the second review (R2) it is split into one finger per slice, each always on, and the slice keeps only its ``EN``-gated copy.
-     - ``energy`` bench, not built yet
+     - ``energy`` bench in the sign-off at three corners, where the row is still open
    * - B2
      - At ``ss_125`` the clamp error passes 40 mV while the switch criterion tests the follower spread alone.
      - medium
      - The clamp criterion is the sum of centre shift, spread, 3-sigma mismatch and loop offset.
-     - ``clamp`` bench and an engine test, not built yet
+     - ``clamp`` bench in the sign-off at three corners; ``test_clamp_error_is_the_largest_of_every_corner_and_state`` and ``test_unmet_clamp_target_is_refused_with_the_best_figure``
    * - B3
      - With the real copy area and all mismatch terms, mean plus 3 sigma reaches 3.9 uA.
      - medium
      - Real copy area, all four terms, stage and latch referred by 1/k, target sigma 0.9 uA.
-     - offset prediction test, not built yet
+     - ``test_offset_prediction_against_the_signoff_monte_carlo`` in ``tests/test_montecarlo.py`` (1.15 uA predicted, 0.98 uA over 40 samples)
    * - B4
      - About 1440 transients of offset Monte Carlo and array start-up cannot be shown to end within 60 minutes on 2 cores.
      - medium
@@ -161,7 +161,7 @@ Findings from design work
      - The bitline idles near 0.31 V, so a read first discharges it to the clamp level while ``MP_CELL`` has no load and ``gcell`` drifts 0.12 V above the reference level. With 1 ns from ``EN`` to ``PRE`` falling, a one-slice current sweep put the trip 3 uA above ``I_REF`` at ``tt_27`` and 6 uA above at ``ss_125``, and the ``neighbours`` bench read a cell 4.5 uA above ``I_REF`` as HRS at ``ss_125``.
      - medium
      - ``PRE`` falls 1.6 ns after ``EN`` and ``EN`` falls 0.7 ns after ``SAE``. The trip is then within 1 uA of ``I_REF`` at both corners. The longer read costs energy, which the energy bench must show.
-     - ``neighbours`` bench at three corners; ``offset`` and ``energy`` benches not built yet
+     - ``neighbours`` bench at three corners; ``offset`` and ``energy`` benches in the sign-off
    * - N3
      - A lone PMOS tie with its gate at 0 V passes a level near 0.6 V badly, because its source sits 0.6 V below its body. The clamp pulled ``gcell`` down to 0.35 to 0.43 V between reads at ``tt_27`` instead of holding it at ``VPREF``.
      - medium
@@ -176,7 +176,7 @@ Findings from design work
      - With the follower clamp, the LRS bitline at ``ss_125`` sits 32.5 mV below 0.2 V before mismatch, and 3 sigma of replica and clamp mismatch (10.5 mV) takes it to 0.157 V, under the clamp row. Cell pairs of smaller ratio reach 41.0 mV at best, and a 20 um follower (34 to 36 mV) makes the slice 200.8 um2.
      - high
      - Open. The plan's next step is a regulated clamp. A first five-transistor prototype on the schematic held both bitlines near 0.18 V (its load's drain voltages differ by 0.2 V), and longer loads left the loop unsettled within the read and moved the offset by 2 to 9 uA. It needs its own design and review.
-     - the engine's clamp error; ``clamp`` bench, not built yet; listed in ``signoff/pending``
+     - the engine's clamp error; ``clamp`` bench in the sign-off (0.1634 V at ``ss_125`` before mismatch); ``akaread:regulated_clamp`` in ``signoff/pending``
 
 Review of the changed slice
 ---------------------------
@@ -196,12 +196,12 @@ The slice departs from the plan (read switch, tie, reference fingers, integratin
      - With one reference finger at full ``I_REF`` in every slice (R2), the always-on finger alone takes 0.186 pJ of a 5 ns cycle at ``ff_m40``. The slice supply integrated over one cycle of the delay deck gave 0.451 pJ (LRS) and 0.363 pJ (HRS) at ``ff_m40``, against 0.3 pJ. With ``PRE`` at 1.6 ns and the bitline hold (F2) the same integration gives 0.488 and 0.384 pJ.
      - high
      - Still open. Fingers at ``I_REF``/8 leave ``VPREF`` with one eighth of the transconductance, and a trial showed the copies' source switches then kick ``VPREF`` by 0.1 V at every read, and 1 ns later it was still 39 mV off. The fix needs a stiffer ``VPREF`` from the reference block or copies that are not switched, and goes with the sizing engine and the energy bench.
-     - ``energy`` bench, not built yet; listed in ``signoff/pending``
+     - ``energy`` bench in the sign-off; listed in ``signoff/pending``
    * - F2
      - With the wordline low, the clamp charges the floating bitline through the tie, to 0.5 V after a long idle. The first read then starts with the clamp off, ``gcell`` slews 0.18 V above the reference level, and the first-read trip sat 11 uA above ``I_REF`` at ``tt_27`` with a current source in place of the cell.
      - high
      - ``MN_BL_HOLD`` holds the bitline at ``VBL`` (0.2 V) while ``EN`` is low, and ``MN_BL_SW`` between the clamp and the bitline keeps the clamp from drawing current from the tie. With ``PRE`` falling 1.6 ns after ``EN``, a first read from idle trips within 1 uA of ``I_REF`` at ``tt_27`` and ``ss_125``.
-     - ``delay`` bench (its first read starts from idle); ``offset`` bench not built yet
+     - ``delay`` bench (its first read starts from idle); ``offset`` bench in the sign-off
 
 Review of the extracted slice
 -----------------------------
@@ -226,7 +226,7 @@ Two defects of the first slice were found at review on the RC-extracted netlist 
      - The extracted LRS bitline at ``SAE`` read 0.1587 V at ``ss_125``, below the clamp row's 0.16 V, against 0.169 V on the schematic. The layout draws ``MN_CLAMP`` in 12 fingers of 0.83 um, while the schematic and the bench's clamp replica had 4 fingers of 2.5 um. The narrow fingers need more gate-source voltage at the same current, so clamp and replica no longer matched after extraction, and both states fell by 10 to 13 mV.
      - medium
      - ``MN_CLAMP`` has 12 fingers in the sizes, as drawn, and the replica takes the clamp's sizes. The extracted LRS bitline at ``ss_125`` is 0.1665 V, 1.7 mV below the schematic's.
-     - ``python -m akaread trip`` (bitline at ``SAE``), run once outside CI; ``clamp`` bench not built yet
+     - ``python -m akaread trip`` (bitline at ``SAE``), run once outside CI; ``clamp`` bench in the sign-off
 
 Review of the changed reference distribution
 --------------------------------------------

@@ -1,12 +1,12 @@
-{%- macro stand_in(column, device, share) -%}
-VREFSET refset 0 dc {{ column.vbl }}
-XRREF refset 0 0 rppd w={{ column.rppd_w }}u l={{ column.ref_l }}u b=0
-FREF 0 vpref VREFSET {{ share }}
-VREPSET repset 0 dc {{ column.vbl }}
-XRREP repset 0 0 rppd w={{ column.rppd_w }}u l={{ column.replica_l }}u b=0
-FREP vclamp vdd VREPSET 1
-VREPSRC repsrc 0 dc {{ column.vbl }}
-XMN_REPLICA vclamp vclamp repsrc 0 sg13_lv_nmos w={{ device.MN_CLAMP.w }}u l={{ device.MN_CLAMP.l }}u ng={{ device.MN_CLAMP.ng }}
+{%- macro stand_in(column, device, share, suffix="") -%}
+VREFSET{{ suffix }} refset{{ suffix }} 0 dc {{ column.vbl }}
+XRREF{{ suffix }} refset{{ suffix }} 0 0 rppd w={{ column.rppd_w }}u l={{ column.ref_l }}u b=0
+FREF{{ suffix }} 0 vpref{{ suffix }} VREFSET{{ suffix }} {{ share }}
+VREPSET{{ suffix }} repset{{ suffix }} 0 dc {{ column.vbl }}
+XRREP{{ suffix }} repset{{ suffix }} 0 0 rppd w={{ column.rppd_w }}u l={{ column.replica_l }}u b=0
+FREP{{ suffix }} vclamp{{ suffix }} vdd VREPSET{{ suffix }} 1
+VREPSRC{{ suffix }} repsrc{{ suffix }} 0 dc {{ column.vbl }}
+XMN_REPLICA{{ suffix }} vclamp{{ suffix }} vclamp{{ suffix }} repsrc{{ suffix }} 0 sg13_lv_nmos w={{ device.MN_CLAMP.w }}u l={{ device.MN_CLAMP.l }}u ng={{ device.MN_CLAMP.ng }}
 {%- endmacro %}
 
 {%- macro wordline(name, start, at) -%}

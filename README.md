@@ -11,7 +11,7 @@ make          # venv, netlists and benches, layout, then signoff run signoff/rea
 make test     # the project's own tests
 ```
 
-`make` creates `.venv` from `requirements.txt`, generates the device tables into `build/tables/`, sizes the slice into `build/sizing/csa_slice.json`, renders the slice netlist and benches into `build/`, draws the layout with Magic into `build/gds/`, runs the sign-off, and then checks that every switching net of the extracted slice loads `X` and `Y` alike (`python -m akaread coupling`). Single steps are `make tables`, `make size`, `make render`, `make layout` and `make signoff`. `make size` (`python -m akaread size`) prints the sizes and every prediction. `make test` builds the tables and the sizes first, because the prediction tests read them. One bench on the schematic at one corner, with our own ngspice runner:
+`make` creates `.venv` from `requirements.txt`, generates the device tables into `build/tables/`, sizes the slice into `build/sizing/csa_slice.json`, renders the slice netlist and benches into `build/`, draws the layout with Magic into `build/gds/`, runs the sign-off, and then checks that every switching net of the extracted slice loads `X` and `Y` alike (`python -m akaread coupling`). Single steps are `make tables`, `make size`, `make render`, `make layout` and `make signoff`. `make size` (`python -m akaread size`) prints the sizes and every prediction. `make test` builds the tables and the sizes first, because the prediction tests read them, and it runs the sign-off again when its report is missing or older than the sources, because the offset prediction test reads the sign-off's Monte Carlo. One bench on the schematic at one corner, with our own ngspice runner:
 
 ```
 .venv/bin/python -m akaread sim delay --corner ss_125
@@ -30,7 +30,7 @@ After a sign-off, `.venv/bin/python -m akaread trip` finds the trip current of t
 | `signoff` | the project's sign-off command, installed on the machine |
 | IHP SG13G2 under `$PDK_ROOT` | models, Magic technology and device generators, DRC and LVS decks |
 
-`signoff run signoff/readpath.toml` runs the kit's DRC and LVS, extracts the layout, runs the benches on the extracted netlist at every corner of the locked table and holds each figure against the specification. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
+`signoff run signoff/readpath.toml` runs the kit's DRC and LVS, extracts the layout, runs the benches (`delay`, `energy`, `offset` over 40 mismatch samples, `clamp`, `kickback` and our own `margin`) on the extracted netlist at every corner of the locked table and holds each figure against the specification. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 The requirements name spicelib for running simulations. We use a thin runner of our own (`akaread.ngspice`) instead, because every run needs the kit's `.spiceinit` copied beside the deck and `PDK=ihp-sg13g2` in its environment, and the runner is a few lines. spicelib is therefore not installed. scipy is not installed either until a module imports it.
 

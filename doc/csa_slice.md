@@ -95,7 +95,7 @@ After Magic's RC extraction, `signoff run signoff/readpath.toml` on the layout o
 | `sf_27` | 0.224 ns | 0.239 ns | 0.1701, 0.2220 V | reads both cells |
 | `fs_27` | 0.215 ns | 0.234 ns | 0.1707, 0.2227 V | reads both cells |
 
-The bitline comes within 4.2 mV of the clamp's lower limit at `ss_125_bcs` and within 3.6 mV of its upper limit at `ff_125`, before mismatch, which the clamp bench must watch.
+The bitline comes within 4.2 mV of the clamp's lower limit at `ss_125_bcs` and within 3.6 mV of its upper limit at `ff_125`, before mismatch. These crossings are not in the sign-off.
 
 ### Hand estimate
 
@@ -109,6 +109,36 @@ The bitline comes within 4.2 mV of the clamp's lower limit at `ss_125_bcs` and w
 Note that PSP reports `cgg` without the overlaps, so the gate capacitance is `cgg + cgsol + cgdol` (an AC check of a 2/0.25 um NMOS gave 4.9 fF, against 2.5 fF of `cgg` alone). The overlaps of the cross-coupled pair count twice against a differential swing and not at all in common mode.
 
 At `tt_27` the estimate gives C_X = 22 fF, tau = 67 ps and 0.208 ns in all, against 0.219 ns simulated on the schematic. `tests/test_delay.py` holds the two within a factor of 1.4 on every run, which a factor of 2 in either direction breaks. The sizing engine adds the extracted wiring of `X` and `Y` to the same estimate (see the sizing note, Delay).
+
+## Benches
+
+Every bench is a Jinja2 template in `templates/benches/`, rendered with the engine's sizes into `build/benches/`. Until the reference block exists, each one stands it in as the delay bench does. `signoff run signoff/readpath.toml` runs them on the extracted slice at `tt_27`, `ss_125` and `ff_m40`, and the offset bench over 40 mismatch samples at `tt_27`.
+
+| Bench | What it does | Prints |
+|---|---|---|
+| `delay` | an LRS read, then an HRS read, one cycle apart | `delay_ns`, 50% of `SAE` to 50% of `OUT` or `OUTB` |
+| `energy` | the same two reads with the slice on its own supply, integrated over each 5 ns cycle from the rise of `EN` | `energy_pj` per state |
+| `offset` | the access device and its wordline pulse stay, and a current source in place of the `rppd` is bisected in 10 steps between 0 and 3·I_REF, keeping the run's mismatch | `offset_ua` (trip less the measured `I_REF`), `range_edge` |
+| `clamp` | the two reads of the delay bench | `vbl_v`, the least and greatest bitline level from `PRE` falling to the end of each read |
+| `kickback` | two slices on their own columns, one strobed by `SAE` and one with `SAE` held low | `kick_mv`, the largest bitline difference from `SAE` to the end of each read |
+| `margin` | the column's LRS and HRS cells read once, then the cell length bisected in 9 steps | `margin_ua`, each state's in-read current from the trip found with resistive cells |
+
+The margin is our own figure, because the offset bench's current source does not see how the clamp moves a resistive cell's current. It is printed as a stretch row and held to the offset limit of 4 uA by a `[[goal]]`. The `offset` bench's planted fault, `tests/faults/mirror_ref_half_width.patch`, halves the units of the reference copy in the sizing rule, so the netlist and the layout follow, and the offset row catches it.
+
+In the sign-off run that closed the benches (`build/signoff/readpath/spec/values.csv`), the extracted slice gave:
+
+| Row | `tt_27` | `ss_125` | `ff_m40` | Limit |
+|---|---|---|---|---|
+| Sensing delay, LRS and HRS | 0.435, 0.457 ns | 0.552, 0.568 ns | 0.337, 0.358 ns | 1 ns |
+| Energy per read, LRS and HRS | 0.471, 0.349 pJ | 0.441, 0.334 pJ | 0.508, 0.370 pJ | 0.3 pJ, open |
+| Bitline, LRS | 0.1661 to 0.1707 V | 0.1634 to 0.1676 V | 0.1692 to 0.1735 V | 0.16 to 0.24 V |
+| Bitline, HRS | 0.2186 to 0.2226 V | 0.2234 to 0.2271 V | 0.2172 to 0.2211 V | 0.16 to 0.24 V |
+| Kickback, LRS and HRS | 1.28, 0.95 mV | 0.73, 0.95 mV | 1.23, 0.97 mV | 20 mV |
+| Read margin, LRS and HRS | 10.36, 10.12 uA | 8.15, 9.36 uA | 12.41, 11.19 uA | 4 uA (goal) |
+
+Over the 40 samples the offset had a mean of -0.28 uA and a sigma of 0.98 uA, so mean and 3 sigma span -3.23 to +2.67 uA against 4 uA. The engine predicted 1.15 uA, and `tests/test_montecarlo.py` holds the prediction against these samples on every run.
+
+The bitline's least level in an LRS read at `ss_125` is 0.1634 V, 3.4 mV inside the row, as `SAE` pulls it down while the latch regenerates. Mismatch of the clamp and its replica (3 sigma of 10.5 mV) is not in that figure, and it can take the bitline out of the row (see the sizing note, Clamp).
 
 ## Layout
 
@@ -149,4 +179,4 @@ With the engine's sizes (one run of `python -m akaread trip` on the extracted ne
 
 The same script on the first layout (its commit checked out beside the repaired one) gave an extracted trip of 21.08 uA at `tt_27` and 19.30 uA at `ss_125`, 4.9 and 4.2 uA below the schematic's. After the repair of `X` and `Y`, with the hand sizes, the extracted slice left reads within a band 2.6 uA wide at `tt_27` and 7.9 uA wide at `ss_125` unresolved when `EN` fell, because the latch starts from a common mode near 0.1 V, where only its PMOS half works, and the wiring of `X` and `Y` slows that phase. With the engine's sizes and timing, the band between the two edges is 0.13 uA wide at `tt_27` and 0.76 uA at `ss_125`.
 
-The LRS bitline of the first layout sat 10 to 13 mV below the schematic's after extraction, at 0.158 V at `ss_125`, under the clamp row's 0.16 V. The cause was the clamp's finger width. The layout draws `MN_CLAMP` in 12 fingers of 0.83 um, while the schematic and the bench's clamp replica had 4 fingers of 2.5 um, and the narrow fingers need a larger gate-source voltage at the same current. Replica and clamp therefore no longer matched after extraction. With the clamp drawn as its replica, in fingers of one width, the extracted bitline follows the schematic's within 1.8 mV (see Delay for the present figures). The `clamp` bench that judges the row is not built yet, and the sizing note (Clamp) shows that with 3 sigma of mismatch the follower can leave the row at `ss_125`.
+The LRS bitline of the first layout sat 10 to 13 mV below the schematic's after extraction, at 0.158 V at `ss_125`, under the clamp row's 0.16 V. The cause was the clamp's finger width. The layout draws `MN_CLAMP` in 12 fingers of 0.83 um, while the schematic and the bench's clamp replica had 4 fingers of 2.5 um, and the narrow fingers need a larger gate-source voltage at the same current. Replica and clamp therefore no longer matched after extraction. With the clamp drawn as its replica, in fingers of one width, the extracted bitline follows the schematic's within 1.8 mV (see Delay for the present figures). The `clamp` bench now judges the row (see Benches), and the sizing note (Clamp) shows that with 3 sigma of mismatch the follower can leave the row at `ss_125`.

@@ -37,7 +37,7 @@ Where the error passes the 32 mV target, the engine tries the next pair toward a
 | 44/16 | 50.7 mV | 41.7 mV | 34.5 mV |
 | 48/20 | 49.6 mV | 41.0 mV | 34.2 mV |
 
-The worst point is the LRS read at `ss_125` in every case. The 20 um follower alone makes the slice 200.8 um2, over the area row. No follower meets the target, and the regulated clamp is not designed yet, so the row is open. The engine keeps the baseline pair, because the others raise every current and the offset with it, and the 10 um follower, which holds the bitline between 0.1675 and 0.2272 V at every corner before mismatch. With 3 sigma of mismatch the LRS bitline at `ss_125` can reach 0.157 V, under the row's 0.16 V.
+The worst point is the LRS read at `ss_125` in every case. The 20 um follower alone makes the slice 200.8 um2, over the area row. No follower meets the target, and the regulated clamp is not designed yet, so the row is open. The engine keeps the baseline pair, because the others raise every current and the offset with it, and the 10 um follower, which holds the bitline between 0.1675 and 0.2272 V at every corner before mismatch. The `clamp` bench of the sign-off finds the extracted LRS bitline as low as 0.1634 V at `ss_125`, as `SAE` pulls it down while the latch regenerates, so with 3 sigma of mismatch it can reach 0.153 V, under the row's 0.16 V.
 
 We tried a five-transistor regulated clamp once, on the schematic: a PMOS pair comparing `BL` with `VBL`, an NMOS mirror load, a tail biased from `VPREF` and switched by `EN`, and the clamp gate tied to `VCLAMP` between reads. With a 1/0.5 um load it held both bitlines near 0.18 V, 9 mV apart, because the load's drain voltages differ by about 0.2 V. Longer loads moved the bitlines to 0.20 to 0.34 V within the read and the offset by 2 to 9 uA. The clamp needs a loop designed for the read's 2.75 ns, and it will have its own review.
 
@@ -54,7 +54,7 @@ The input-referred offset sigma is the sum, as independent terms, of the cell pa
 
 The systematic mean is budgeted apart, as the settle error left when `PRE` falls (0.5 uA) plus the rail term. `VPREF` follows the average of the eight slices' local supplies, so with every slice reading LRS at 1 ohm per slice pitch, the slice nearest the supply feed sits 1.37 mV above that average and the farthest 0.82 mV below it. At 0.25 uA/mV this moves their trips by -0.34 and +0.20 uA, against -0.34 and +0.18 uA that a one-off simulation of the hand-sized column gave. The mean can therefore reach 0.84 uA, over our 0.5 uA target.
 
-A 40-sample Monte Carlo of the offset bench at `tt_27`, run once outside CI with seeds 1 to 40, gave a mean of -0.17 uA and a sigma of 0.80 uA on the schematic, and -0.18 and 1.04 uA on the extracted netlist of the sign-off run. The prediction of 1.15 uA misses our 0.9 uA target and stays inside the row's 1.33 uA. The mismatch Monte Carlo of the sign-off command comes with the offset bench's row.
+The sign-off runs the offset bench on the extracted slice over 40 mismatch samples at `tt_27`. In the run that closed the benches they gave a mean of -0.28 uA and a sigma of 0.98 uA, and `tests/test_montecarlo.py` holds the prediction of 1.15 uA against them. A separate 40-sample run of ours, with seeds 1 to 40, gave a sigma of 0.80 uA on the schematic and 1.04 uA on the extracted netlist. The prediction misses our 0.9 uA target and stays inside the row's 1.33 uA.
 
 ## Settle
 
@@ -127,4 +127,4 @@ The mirror group holds 4 + 2 + 1 + 2 units and two dummies. Only `MP_REF` has an
 | LRS delay at `ss_125` with the wiring | 0.635 ns | schematic with the allowance as capacitors | `test_delay_with_the_wiring_allowance_against_the_schematic_with_that_wiring` |
 | Energy at `tt_27` and `ff_m40` | 0.425 and 0.470 pJ (LRS) | `energy` bench | `test_energy_against_a_supply_integration` |
 
-The offset prediction is held against the 40-run Monte Carlo of the sign-off run once the offset bench is in the sign-off configuration.
+The offset sigma (1.15 uA) is held against the 40 samples of the last sign-off run, read from its run folders (`test_offset_prediction_against_the_signoff_monte_carlo`, 0.98 uA).
