@@ -6,7 +6,7 @@ TABLES := build/tables/pelgrom.json
 SIZING := build/sizing/csa_slice.json
 REPORT := build/signoff/readpath/report.json
 
-.PHONY: all tables size render layout signoff test clean
+.PHONY: all tables size render layout check signoff test clean
 
 all: signoff
 
@@ -31,13 +31,17 @@ render: $(VENV)/ready $(SIZING)
 layout: render
 	$(PY) -m akaread layout
 
-signoff: layout
+# Our own layout checks (common-centroid groups, EXTBlock, LU.b, wide-line spacing) on every built layout.
+check: layout
+	$(PY) -m akaread check
+
+signoff: check
 	signoff run $(CONFIG)
 	$(PY) -m akaread coupling
 
 # The offset prediction test reads the Monte Carlo of the last sign-off run, so a stale or missing run is
 # made again first.
-$(REPORT): $(SIZING) $(CONFIG) $(wildcard akaread/*.py akaread/checks/*.py templates/*/*.j2 specs/*.toml)
+$(REPORT): $(SIZING) $(CONFIG) $(wildcard akaread/*.py akaread/checks/*.py akaread/layout/*.py templates/*/*.j2 specs/*.toml specs/layout/*.toml)
 	$(MAKE) signoff
 
 test: $(VENV)/ready $(SIZING) $(REPORT)

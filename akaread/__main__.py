@@ -35,16 +35,33 @@ def command_tables(arguments):
 
 def command_coupling(arguments):
     from akaread.checks import coupling
-    rows, failed = coupling.check(arguments.netlist)
+    rows, failed, total = coupling.check(arguments.netlist)
     print(f"coupling onto X and Y in {arguments.netlist}")
     print(coupling.report(rows))
+    print(f"total on X {total.onto_x * 1e15:.2f} fF, on Y {total.onto_y * 1e15:.2f} fF, {total.difference:.1%} apart "
+          f"(limit {coupling.TOTAL_RELATIVE:.0%}): {'pass' if total.passed else 'FAIL'}")
+    # The copy drains join X and Y through the drain switches while the read lasts. Their totals are
+    # printed only, because the offset bench of the sign-off judges what they do.
+    drains = coupling.totals(coupling.read_couplings(arguments.netlist), ("xdrn", "ydrn"))
+    print(f"total on xdrn {drains.onto_x * 1e15:.2f} fF, on ydrn {drains.onto_y * 1e15:.2f} fF, "
+          f"{drains.difference:.1%} apart (printed only)")
+    status = 0
     if failed:
         worst = coupling.worst(failed)
         print(f"coupling: {len(failed)} switching nets load X and Y unequally; worst {worst.net}, "
               f"{worst.difference * 1e15:+.3f} fF against {worst.limit * 1e15:.3f} fF", file=sys.stderr)
-        return 1
-    print("coupling: every switching net loads X and Y within its limit")
-    return 0
+        status = 1
+    if not total.passed:
+        print(f"coupling: the totals on X and Y are {total.difference:.1%} apart", file=sys.stderr)
+        status = 1
+    if not status:
+        print("coupling: every switching net loads X and Y within its limit, and so do the totals")
+    return status
+
+
+def command_check(arguments):
+    from akaread.checks import layout_check
+    return layout_check.cli(arguments.rest)
 
 
 def command_trip(arguments):
@@ -69,6 +86,10 @@ def sizing_spec():
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["check"]:
+        # The layout checks keep their own options (akaread check --help).
+        return command_check(argparse.Namespace(rest=argv[1:]))
     parser = argparse.ArgumentParser(prog="akaread")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("render", help="netlists and benches into build/").set_defaults(run=command_render)
@@ -81,6 +102,10 @@ def main(argv=None):
     check = commands.add_parser("coupling", help="coupling of every net onto X and Y in the extracted slice")
     check.add_argument("netlist", nargs="?", default=str(BUILD / "signoff" / "readpath" / "netlists" / "csa_slice.spice"))
     check.set_defaults(run=command_coupling)
+    rules = commands.add_parser("check", add_help=False,
+                                help="own layout checks on every planned block (python -m akaread check --help)")
+    rules.add_argument("rest", nargs=argparse.REMAINDER)
+    rules.set_defaults(run=command_check)
     stepped = commands.add_parser("trip", help="trip current of the schematic and the extracted slice")
     stepped.add_argument("--jobs", type=int, default=None, help="pool workers, one per core by default")
     stepped.set_defaults(run=command_trip)

@@ -4,7 +4,7 @@ import jinja2
 
 from akaread import BUILD, TEMPLATES, kit, sizes
 
-CELLS = ("csa_slice",)
+CELLS = ("csa_slice", "mirror_load")
 BENCHES = ("delay", "energy", "neighbours", "offset", "clamp", "kickback", "margin")
 
 

@@ -263,7 +263,9 @@ def headroom(spec, corner, current, bitline, clamp):
     """Voltage left in the stack read switch, P_CELL, clamp, bitline switch and bitline (V)."""
     vsg = table("pmos", corner).bias(UNIT["l"], CELL_UNITS * UNIT["w"], current)["vgs"]
     vdsat = table("nmos", corner).bias(CLAMP_L, clamp["w"], current)["vdsat"]
-    read = current * switch_resistance("pmos", corner, CELL_UNITS * SWITCH["w"])
+    # The read switch carries the copies' current too, taken here as k times the cell current on each side.
+    copy_units = round(CELL_UNITS * COPY_RATIO)
+    read = current * (1 + 2 * COPY_RATIO) * switch_resistance("pmos", corner, (CELL_UNITS + 2 * copy_units) * SWITCH["w"])
     bitline_switch = current * switch_resistance("nmos", corner, CELL_UNITS * SWITCH["w"])
     return spec["vdd"] - (bitline + bitline_switch + vdsat + vsg + read)
 
@@ -305,10 +307,12 @@ def device_sizes(finger_units, clamp, latch_w):
         "MP_CELL_COPY": mirror(copy_units),
         "MP_REF": mirror(finger_units),
         "MP_REF_COPY": mirror(copy_units),
-        "MP_READ": switch(CELL_UNITS),
-        "MP_CELL_COPY_SW": switch(copy_units),
+        # The cell diode and both copies share the read switch, so at the trip it carries as much current per
+        # um as the reference finger's switch.
+        "MP_READ": switch(CELL_UNITS + 2 * copy_units),
         "MP_REF_SW": switch(finger_units),
-        "MP_REF_COPY_SW": switch(copy_units),
+        "MP_DUMMY_L": mirror(1),
+        "MP_DUMMY_R": mirror(1),
         "MP_DRAIN_X": switch(copy_units),
         "MP_DRAIN_Y": switch(copy_units),
         "MN_CLAMP": {"w": clamp["w"], "l": clamp["l"], "ng": clamp_fingers},
@@ -345,20 +349,69 @@ def device_sizes(finger_units, clamp, latch_w):
 # AREA
 # A device of n fingers of length L spans about ROW_BASE + n (ROW_FINGER + L) of its row, and devices on
 # separate diffusions sit ROW_GAP apart on average. Fitted to the rows of the first layout drawn from the engine's sizes.
-ROW_BASE, ROW_FINGER, ROW_GAP = 0.30, 0.38, 0.15  # um
+ROW_BASE, ROW_FINGER, ROW_GAP = 0.30, 0.38, 0.21  # um; the gap is the diffusion spacing
 ROW_INSET = 0.9  # um, cell edge to the first device on each side
 CELL_HEIGHT = 6.4  # um, both rows, rings and tracks
 UPPER_FINGER = 2.0  # widest finger that the PMOS row draws (um)
 
 
+# Group devices whose units share msrc, so that neighbouring units of them share one diffusion.
+SHARED_SOURCE = ("MP_CELL", "MP_CELL_COPY", "MP_REF_COPY")
+
+
+def plan_groups():
+    """The common-centroid groups of the slice's placement plan, which the layout draws."""
+    from akaread.layout import plan as plans
+    from akaread.layout.rules import LayoutError
+
+    try:
+        return plans.for_cell("csa_slice").groups
+    except LayoutError as error:
+        raise SizingError(str(error)) from None
+
+
+def group_counts(device, group):
+    missing = [name for name in group.outward + group.dummies if name not in device]
+    if missing:
+        raise SizingError(f"group {group.name}: the sizes have no {', '.join(missing)}")
+    return {name: device[name]["ng"] for name in group.outward}
+
+
+def group_islands(device, group):
+    """Diffusions of a group, each as its number of unit fingers, in the layout's arrangement."""
+    from akaread.layout.plan import arrangement
+    from akaread.layout.rules import LayoutError
+
+    try:
+        order = arrangement(group, group_counts(device, group))
+    except LayoutError as error:
+        raise SizingError(str(error)) from None
+    islands = [[order[0]]]
+    for previous, unit in zip(order, order[1:]):
+        joined = unit != "DUMMY" and (unit == previous or {unit, previous} <= set(SHARED_SOURCE))
+        if joined:
+            islands[-1].append(unit)
+        else:
+            islands.append([unit])
+    return [len(island) for island in islands]
+
+
 def slice_area(device):
-    """Estimated bounding box of the slice (um2), from the longer of its two rows."""
+    """Estimated bounding box of the slice (um2), from the longer of its two rows. The mirror group is
+    counted as the diffusions that the layout draws it in."""
     rows = {"pmos": [], "nmos": []}
+    groups = plan_groups()
+    grouped = {name for group in groups for name in group.outward + group.dummies}
     for name, size in device.items():
+        if name in grouped:
+            continue
         kind = "pmos" if name.startswith("MP") else "nmos"
         widest = UPPER_FINGER if kind == "pmos" else NMOS_FINGER
         fingers = size["ng"] * fingers_for(size["w"] / size["ng"], widest)
         rows[kind].append(ROW_BASE + fingers * (ROW_FINGER + size["l"]))
+    for group in groups:
+        unit_l = device[group.outward[0]]["l"]
+        rows["pmos"] += [ROW_BASE + count * (ROW_FINGER + unit_l) for count in group_islands(device, group)]
     length = max(sum(widths) + ROW_GAP * (len(widths) - 1) for widths in rows.values())
     return (length + 2 * ROW_INSET) * CELL_HEIGHT
 
@@ -448,8 +501,7 @@ def switched_capacitance(corner, device, common):
     def drains(*names):
         return sum(device[name]["w"] for name in names) * DRAIN_PER_UM
 
-    enb = (gate("MP_READ", "pmos") + gate("MP_CELL_COPY_SW", "pmos") + gate("MP_REF_COPY_SW", "pmos")
-           + gate("MP_DRAIN_X", "pmos") + gate("MP_DRAIN_Y", "pmos") + gate("MN_BL_HOLD", "nmos")
+    enb = (gate("MP_READ", "pmos") + gate("MP_DRAIN_X", "pmos") + gate("MP_DRAIN_Y", "pmos") + gate("MN_BL_HOLD", "nmos")
            + gate("MN_TIE", "nmos") + drains("MP_EN_INV", "MN_EN_INV"))
     saeb = gate("MP_TAIL", "pmos") + drains("MP_SAE_INV", "MN_SAE_INV")
     xbuf = gate("MP_BUF_X2", "pmos") + gate("MN_BUF_X2", "nmos") + drains("MP_BUF_X1", "MN_BUF_X1")
@@ -685,7 +737,7 @@ def size(spec=None, runs=RUNS):
             "energy_tt_27": energy_tt,
             "operating_points": operating,
             "mirroring_window": mirroring_window({name: locked[name] for name in locked}, currents),
-            "mirror_group": mirror_group(chosen["finger_units"]),
+            "mirror_group": mirror_group(chosen["device"]),
             "area_um2": chosen["area_um2"],
         },
         "choices": {
@@ -734,15 +786,17 @@ def neighbour_lengths(spec, currents, clamp, runs):
     return {"below_l": round(lengths[0], 4), "above_l": round(lengths[1], 4)}
 
 
-def mirror_group(finger_units):
-    """Unit counts of the mirror row, and whether they allow a centred one-row group."""
-    copy_units = round(CELL_UNITS * COPY_RATIO)
-    counts = {"MP_CELL": CELL_UNITS, "MP_CELL_COPY": copy_units, "MP_REF": finger_units, "MP_REF_COPY": copy_units}
-    odd = [name for name, count in counts.items() if count % 2]
-    if len(odd) > 1:
-        raise SizingError(f"mirror group: {', '.join(odd)} have odd unit counts, so no one-row group is centred")
-    units = sum(counts.values()) + 2
-    return {"counts": counts, "dummies": 2, "units": units, "odd": odd}
+def mirror_group(device):
+    """Unit counts of each group of the plan, and whether they allow a centred one-row group."""
+    found = {}
+    for group in plan_groups():
+        counts = group_counts(device, group)
+        odd = [name for name, count in counts.items() if count % 2]
+        if len(odd) > 1:
+            raise SizingError(f"group {group.name}: {', '.join(odd)} have odd unit counts, so no one-row group is centred")
+        found[group.name] = {"counts": counts, "dummies": len(group.dummies),
+                             "units": sum(counts.values()) + len(group.dummies), "odd": odd}
+    return found
 
 
 def write(result, path=OUT):

@@ -260,10 +260,60 @@ The energy of the first slice forced a change to how the reference reaches the s
    * - D4
      - In a one-row interdigitated group only one device can have an odd unit count, and 13 units with dummies add about 5 um of row against 12.5 um2 of area margin.
      - medium
-     - The engine's unit counts (4, 2, 1 and 2 with two dummies) leave one odd count, and it refuses counts with two. Its area estimate of every candidate is held against the 180 um2 target before one is accepted, and within 10% of the drawn outline.
-     - ``test_mirror_group_allows_a_centred_row`` and ``test_two_odd_unit_counts_are_refused``; the area test in ``tests/test_layout.py``; ``slice_area`` row; the centroid check comes with the common-centroid layout
+     - The engine's unit counts (4, 2, 1 and 2 with two dummies) leave one odd count, and it refuses counts with two. Its area estimate of every candidate is held against the area target before one is accepted (197 um2 since the group is drawn, see G5), and within 10% of the drawn outline.
+     - ``test_mirror_group_allows_a_centred_row`` and ``test_two_odd_unit_counts_are_refused``; the area test in ``tests/test_layout.py``; ``slice_area`` row; ``python -m akaread check`` on the ``MIRROR`` group before every sign-off (``make``)
    * - D5
      - ``VPREF`` follows the average of eight local supplies, so a per-slice finger does not make the reference pair local. At about 1 ohm per slice pitch an all-LRS row spreads the copies by -0.25 to +0.15 uA.
      - low
      - The offset budget carries a rail term, -0.34 uA for the slice nearest the feed and +0.20 uA for the farthest at 1 ohm per pitch, against -0.34 and +0.18 uA from a one-off simulation. The ``neighbours`` bench runs on a rail of 1 ohm per slice with the read slice at the far end. The group's own ``VDD`` strap comes with the common-centroid layout.
      - the engine's offset budget; ``tests/test_neighbours.py``
+
+Review of the shared-source mirror group
+----------------------------------------
+
+Drawing the four mirror devices as one common-centroid group changed the slice. ``P_CELL`` and both copies now share one source node (``msrc``) behind a single read switch, the copies' own source switches are gone, and a dummy finger with every terminal on ``VDD`` closes each end of the group. The changed plan was reviewed once more by a review that had only the requirements and the changed plan. G1 to G5 are its findings. G6 came up while the group was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - G1
+     - The reference block of the plan sinks one ``I_REF`` from ``VPREF``, but eight fingers at the engine's share each carry the current of one ``P_CELL`` unit at the trip. With one ``I_REF`` shared by eight fingers of one unit, each finger carries ``I_REF``/8 and the trip moves away from ``I_REF``.
+     - high
+     - Not a fault of the slice as built, whose benches stand the reference in per slice with the finger's own share. At the engine's share of 1/4 the column's fingers need 2 ``I_REF`` in all (eight fingers of ``I_REF``/4), so the reference block must sink 8 times the share times ``I_REF``. This is carried to the reference block.
+     - ``akaread:bandgap`` in ``signoff/pending``; the reference block's sizing
+   * - G2
+     - With the copies behind the read switch, the switch carries the cell current and both copy currents. Sized for the cell diode alone, its drop at the trip is larger than that of the finger's switch, so ``msrc`` and the finger's source sit at different levels and the copies no longer copy at ratio ``k``.
+     - high
+     - The read switch is sized for the sum of the units behind it (8 units of 1 um), and the finger's switch gets 1 um per unit, so every switch carries the same current per um at the trip.
+     - ``test_read_switch_covers_the_shared_units`` in ``tests/test_sizing.py``; ``offset`` bench in the sign-off
+   * - G3
+     - If ``EN`` opens the read switch before or after the bitline switch at the end of the read, the bitline or ``gcell`` is left driven for part of the resolve time and kicks the latch.
+     - medium
+     - ``EN``, the read switch and the bitline switch fall together at ``SAE`` plus the resolve time, and the drain switches hold the copies off ``X`` and ``Y`` from then on.
+     - ``kickback`` bench in the sign-off
+   * - G4
+     - The copy drains (``xdrn``, ``ydrn``) leave the group at different places, so their wires differ in length, and the difference loads ``X`` and ``Y`` unequally through the drain switches.
+     - medium
+     - The plan pairs ``xdrn`` with ``ydrn``, so their tracks are drawn equally long. The extracted totals on ``X`` and ``Y`` are held within 5% of each other and printed by the coupling check.
+     - ``python -m akaread coupling`` after every sign-off; the layout section of the slice's design note
+   * - G5
+     - Thirteen units with two dummies lengthen the PMOS row, and the slice may not fit in 200 um2.
+     - medium
+     - The engine models the group's islands in its area estimate and chose the share of 1/4 against a 197 um2 target. The row orders of the plan were searched for the smallest outline that also passes the coupling check.
+     - ``slice_area`` row; the area comparison in ``test_tcl_draws_every_device_once`` (``tests/test_layout.py``)
+   * - G6
+     - The coupling check compared the cell diode's gate (``gcell``) onto ``X`` with ``VPREF`` onto ``Y``, as twins. ``VPREF`` is held during a read, so it puts no charge on ``Y``, and the comparison said nothing about the charge that ``gcell`` puts on ``X`` against ``Y``. In the group both gate lines run under both tracks, and a layout in which ``gcell`` loaded ``X`` 0.05 fF more than ``Y`` could pass.
+     - low
+     - A switching net whose twin is static is compared with itself, onto ``X`` against onto ``Y``. The limits are unchanged.
+     - ``test_switching_net_with_a_static_twin_is_held_against_itself`` and the case just past its limit in ``tests/test_coupling.py``
+   * - G7
+     - With the group drawn and every switching net within the coupling check's limits, the extracted offset still moved with the order of the NMOS row. The trip found with resistive cells at ``tt_27`` (``python -m akaread trip``) lay between -0.64 and +3.56 uA from ``I_REF`` over 14 orders that fit in 200 um2, against -0.15 uA on the schematic, and the first order kept gave a mean offset of +0.73 uA over the 40 samples, which took mean plus 3 sigma to 4.23 uA. Trial extractions with the capacitors of one net group left out showed the cause. The copy drains and the two gate lines are loaded unequally (``xdrn`` 15.1 fF against ``ydrn`` 12.2 fF, ``gcell`` 23 fF against ``VPREF`` 11 fF), and the nets that move while the read integrates (``PRE``, the copy drains) kick ``gcell`` and ``VPREF`` by different fractions of their swing. Without the capacitors on the copy drains the trip moved by -1.5 uA, and without those on ``gcell`` by +1.0 uA.
+     - high
+     - The plan keeps a row order that passes the coupling check and keeps the offset row, chosen by drawing, extracting and running the offset bench. The sign-off gave a mean of +0.85 uA and a sigma of 1.03 uA, so mean plus 3 sigma is 3.92 uA against 4 uA, with little margin. The coupling check prints the totals of the copy drains but does not judge them, because the offset bench judges what they do. Balancing the gate lines and the copy drains by construction is still open.
+     - ``offset`` bench in the sign-off; ``akaread:offset_margin`` in ``signoff/pending``

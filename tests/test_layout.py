@@ -6,6 +6,7 @@ import pytest
 from akaread import layout, render
 
 CASES = Path(__file__).parent / "cases"
+PLAN = layout.for_cell("csa_slice")
 
 
 def test_parser_reads_devices_and_ports():
@@ -51,10 +52,19 @@ def test_tcl_draws_every_device_once(tmp_path):
     from akaread import sizes, sizing
     drawn = (outline[2] - outline[0]) * (outline[3] - outline[1]) / 1e6
     assert abs(sizing.slice_area(sizes.load_sizes()) / drawn - 1) < 0.1
-    script = (tmp_path / "layout" / layout.CELL / "slice" / f"{layout.CELL}.tcl").read_text()
-    drawn = re.findall(r"^\s*device (\S+) ", script, re.M)
-    wanted = [device.name for device in layout.parse_netlist(netlist_path).devices]
-    assert sorted(drawn) == sorted(wanted)
+    script = (tmp_path / "layout" / layout.CELL / "draw" / f"{layout.CELL}.tcl").read_text()
+    # A group device is drawn as one cell per unit finger, and the dummies of a group are numbered in turn.
+    dummies = {group.name: group.dummies for group in PLAN.groups}
+    drawn = {}
+    for name in re.findall(r"^\s*device (\S+) ", script, re.M):
+        unit = re.fullmatch(r"_(\w+?)__(\w+)__u(\d+)", name)
+        if unit:
+            name = dummies[unit[1]][int(unit[3])] if unit[2] == "DUMMY" else unit[2]
+        drawn[name] = drawn.get(name, 0) + 1
+    grouped = {name for group in PLAN.groups for name in group.outward}
+    wanted = {device.name: device.ng if device.name in grouped else 1
+              for device in layout.parse_netlist(netlist_path).devices}
+    assert drawn == wanted
 
 
 def ring_box(script, layer):
@@ -74,7 +84,7 @@ def test_rings_are_closed_and_hold_their_devices(tmp_path):
     netlist_path = tmp_path / "csa_slice.spice"
     netlist_path.write_text(render.render_cell())
     layout.build(netlist_path, gds_dir=tmp_path / "gds", runs=tmp_path / "layout")
-    script = (tmp_path / "layout" / layout.CELL / "slice" / f"{layout.CELL}.tcl").read_text()
+    script = (tmp_path / "layout" / layout.CELL / "draw" / f"{layout.CELL}.tcl").read_text()
     ptap, ntap = ring_box(script, "psd"), ring_box(script, "nsd")
     found = re.search(r"^\s*r nwell (\S+) (\S+) (\S+) (\S+)$", script, re.M)
     well = [round(float(value) * 1000) for value in found.groups()]
@@ -215,7 +225,7 @@ def placed(name, drain, gate, source, count, length, width=1000):
 def test_latch_halves_share_the_tail_diffusion_as_mirror_images():
     items = [placed("MN_LAT_X", "X", "Y", "ntail", 2, 250), placed("MN_TAIL", "ntail", "SAE", "VSS", 4, 130),
              placed("MN_LAT_Y", "Y", "X", "ntail", 2, 250)]
-    layout.chain(items)
+    layout.chain(items, PLAN)
     assert [item.shared for item in items] == [[False, True], [True, True], [True, False]]
     assert items[0].strip_nets() == ["ntail", "X", "ntail"] and items[2].strip_nets() == ["ntail", "Y", "ntail"]
     assert items[0].gate_x < items[0].print.strips[0][0] and items[2].gate_x > items[2].print.strips[-1][0]
@@ -225,7 +235,7 @@ def test_latch_halves_share_the_tail_diffusion_as_mirror_images():
 
 def test_different_finger_widths_keep_their_own_diffusions():
     items = [placed("MN_A", "n1", "g1", "VSS", 1, 130, 1000), placed("MN_B", "n2", "g2", "n1", 1, 130, 500)]
-    layout.chain(items)
+    layout.chain(items, PLAN)
     assert not items[1].shared[0]
     layout.place_row(items)
     assert items[1].extent("diffusion")[0] - items[0].extent("diffusion")[2] >= layout.DIFF_GAP
@@ -234,7 +244,7 @@ def test_different_finger_widths_keep_their_own_diffusions():
 def test_devices_with_one_gate_share_the_bar():
     items = [placed("MN_RST_X", "X", "PRE", "VSS", 1, 130), placed("MN_EQ", "X", "PRE", "Y", 1, 130),
              placed("MN_RST_Y", "Y", "PRE", "VSS", 1, 130)]
-    layout.chain(items)
+    layout.chain(items, PLAN)
     assert [item.device.name for item in items if item.shared[0]] == ["MN_EQ", "MN_RST_Y"]
     assert items[1].link == "left" and items[1].gate_x is None and items[1].bridge is None
 
@@ -242,7 +252,7 @@ def test_devices_with_one_gate_share_the_bar():
 def test_twin_of_a_device_with_a_gate_wire_keeps_its_own():
     items = [placed("MN_RST_X", "X", "PRE", "VSS", 1, 130), placed("MN_EQ", "X", "PRE", "Y", 1, 130),
              placed("MN_RST_Y", "Y", "PRE", "VSS", 1, 130)]
-    layout.chain(items)
+    layout.chain(items, PLAN)
     first, _, last = items
     assert layout.on_supply_strip(first) and layout.on_supply_strip(last)
     assert first.gate_x - first.print.strips[-1][0] == -(last.gate_x - last.print.strips[0][0])
@@ -251,10 +261,10 @@ def test_twin_of_a_device_with_a_gate_wire_keeps_its_own():
 def test_failed_layout_fails_the_command(monkeypatch):
     from akaread import __main__ as command
 
-    def broken():
+    def broken(**keywords):
         raise layout.LayoutError("no room")
 
-    monkeypatch.setattr(layout, "build", broken)
+    monkeypatch.setattr(layout.generate, "build", broken)
     assert command.main(["layout"]) == 1
 
 
@@ -277,34 +287,39 @@ def test_tab_is_dropped_beside_a_neighbour_with_the_same_gate():
     buffer = lambda: placed("MN_BUF_X1", "xbuf", "X", "VSS", 1, 130)
     latch = lambda: placed("MN_LAT_Y", "Y", "X", "ntail", 1, 250)
     left, right = buffer(), latch()
-    layout.chain([left, right])
+    layout.chain([left, right], PLAN)
     assert right.link == "left" and right.gate_x is None and left.gate_x is not None
     left, right = latch(), buffer()
-    layout.chain([left, right])
+    layout.chain([left, right], PLAN)
     assert left.link == "right" and left.gate_x is None and right.gate_x is not None
 
 
 def test_tab_stays_beside_a_neighbour_with_another_gate():
     items = [placed("MN_BUF_Y1", "ybuf", "Y", "VSS", 1, 130), placed("MN_LAT_Y", "Y", "X", "ntail", 1, 250)]
-    layout.chain(items)
+    layout.chain(items, PLAN)
     assert items[1].link is None and layout.has_tab(items[1])
 
 
 def test_twin_names_map_both_ways():
-    assert layout.twin_name("MP_LAT_X") == "MP_LAT_Y"
-    assert layout.twin_name("MP_LAT_Y") == "MP_LAT_X"
-    assert layout.twin_name("MP_TAIL") is None
+    assert layout.twin_name("MP_LAT_X", PLAN) == "MP_LAT_Y"
+    assert layout.twin_name("MP_LAT_Y", PLAN) == "MP_LAT_X"
+    assert layout.twin_name("MP_TAIL", PLAN) is None
 
 
-def test_mirror_group_devices_are_twins():
-    assert layout.twin_name("MP_CELL_COPY") == "MP_REF_COPY"
-    assert layout.twin_name("MP_REF_SW") == "MP_READ"
+def test_mirror_group_is_a_mirror_image_about_its_middle_unit():
+    from akaread.layout import plan as plans
+
+    group = PLAN.groups[0]
+    order = plans.arrangement(group, {"MP_REF": 1, "MP_REF_COPY": 2, "MP_CELL": 4, "MP_CELL_COPY": 2})
+    assert order == order[::-1] and order[len(order) // 2] == "MP_REF"
+    assert order[0] == order[-1] == "DUMMY" and len(order) == 11
+    assert layout.twin_name("MP_CELL_COPY", PLAN) is None
 
 
 def test_tail_between_twins_takes_its_gate_from_both_middle_strips():
     items = [placed("MN_LAT_Y", "Y", "X", "ntail", 2, 250), placed("MN_TAIL", "ntail", "SAE", "VSS", 4, 130),
              placed("MN_LAT_X", "X", "Y", "ntail", 2, 250)]
-    layout.chain(items)
+    layout.chain(items, PLAN)
     tail = items[1]
     assert tail.centred and tail.second_gate_x is not None
     assert tail.gate_x + tail.second_gate_x == tail.print.strips[0][0] + tail.print.strips[-1][0]
@@ -329,3 +344,59 @@ def test_ring_side_too_short_for_contacts_fails():
     shortest = 2 * layout.RING_CORNER + layout.RING_CONTACT
     with pytest.raises(layout.LayoutError, match="too short"):
         ring_drawing((0, 0, 5000, shortest - 5))
+
+
+# RESISTOR ROW
+@pytest.fixture(scope="module")
+def mirror_load(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("mirror_load")
+    netlist_path = folder / "mirror_load.spice"
+    netlist_path.write_text(render.render_cell("mirror_load"))
+    gds, _ = layout.build(netlist_path, gds_dir=folder / "gds", runs=folder / "layout", cell="mirror_load")
+    return gds, (folder / "layout" / "mirror_load" / "draw" / "mirror_load.tcl").read_text()
+
+
+def test_rppd_is_drawn_without_bar_contacts(mirror_load):
+    _, script = mirror_load
+    found = re.search(r"^\s*device R_LOAD rppd \{(.*)\} \S+ \S+$", script, re.M)
+    assert found and re.search(r"\bbar 0\b", found[1]) and re.search(r"\bw 0\.500 l 4\.000\b", found[1])
+
+
+def test_rppd_body_is_under_extblock(mirror_load):
+    from akaread.checks import gds as gds_files, layout_rules
+
+    cover = layout_rules.extblock_cover(*gds_files.load(mirror_load[0], "mirror_load"))
+    assert len(cover.bodies) == 1 and cover.passed
+    assert cover.bodies[0].area == pytest.approx(0.5 * 4.0)
+
+
+def resistor_plan(tmp_path, devices):
+    text = (layout.plan.PLANS / "mirror_load.toml").read_text()
+    path = tmp_path / "mirror_load.toml"
+    path.write_text(text.replace('devices = ["R_LOAD"]', f"devices = {devices}"))
+    return layout.load(path)
+
+
+@pytest.mark.parametrize("devices, cut, message", [
+    ('["MN_IN"]', False, "names MN_IN, which the netlist has as no rppd"),
+    ("[]", True, "holds no rppd device"),
+])
+def test_resistor_row_without_rppd_fails(tmp_path, devices, cut, message):
+    text = render.render_cell("mirror_load")
+    if cut:
+        text = re.sub(r"^XR_LOAD .*\n", "", text, flags=re.M)
+    netlist_path = tmp_path / "mirror_load.spice"
+    netlist_path.write_text(text)
+    netlist = layout.parse_netlist(netlist_path, "mirror_load")
+    with pytest.raises(layout.LayoutError, match=message):
+        layout.arrange(netlist, resistor_plan(tmp_path, devices))
+
+
+@pytest.mark.parametrize("size", ["w=0.5u", "l=4.0u"])
+def test_rppd_without_a_size_fails(tmp_path, size):
+    text = render.render_cell("mirror_load").replace("w=0.5u l=4.0u", size)
+    netlist_path = tmp_path / "mirror_load.spice"
+    netlist_path.write_text(text)
+    missing = "l" if size.startswith("w") else "w"
+    with pytest.raises(layout.LayoutError, match=rf"XR_LOAD has no {missing}; an rppd needs both w and l"):
+        layout.parse_netlist(netlist_path, "mirror_load")

@@ -77,8 +77,17 @@ def test_headroom_is_left_at_every_corner_and_the_slow_cold_crossing(built):
 
 
 def test_mirror_group_allows_a_centred_row(built):
-    group = built["predictions"]["mirror_group"]
+    group = built["predictions"]["mirror_group"]["MIRROR"]
     assert len(group["odd"]) <= 1 and group["dummies"] == 2
+    assert group["counts"] == {name: built["device"][name]["ng"] for name in group["counts"]}
+
+
+@pytest.mark.parametrize("finger_units", sizing.FINGER_UNITS)
+def test_read_switch_covers_the_shared_units(finger_units):
+    device = sizing.device_sizes(finger_units, {"w": 10.0, "l": 0.25}, 2.0)
+    behind = sum(device[name]["ng"] for name in ("MP_CELL", "MP_CELL_COPY", "MP_REF_COPY"))
+    assert device["MP_READ"]["w"] / behind == pytest.approx(device["MP_REF_SW"]["w"] / device["MP_REF"]["ng"])
+    assert device["MP_READ"]["w"] == pytest.approx(8 * sizing.SWITCH["w"])
 
 
 # SPECIFICATIONS THAT MUST FAIL
@@ -173,8 +182,18 @@ def test_clamp_error_is_the_largest_of_every_corner_and_state(monkeypatch, tmp_p
 
 def test_two_odd_unit_counts_are_refused(monkeypatch):
     monkeypatch.setattr(sizing, "CELL_UNITS", 3)
+    device = sizing.device_sizes(1, {"w": 10.0, "l": 0.25}, 2.0)
     with pytest.raises(sizing.SizingError, match="odd unit counts"):
-        sizing.mirror_group(1)
+        sizing.mirror_group(device)
+    with pytest.raises(sizing.SizingError, match="odd unit counts"):
+        sizing.slice_area(device)
+
+
+def test_group_member_missing_from_the_sizes_fails():
+    device = sizing.device_sizes(1, {"w": 10.0, "l": 0.25}, 2.0)
+    del device["MP_DUMMY_R"]
+    with pytest.raises(sizing.SizingError, match="no MP_DUMMY_R"):
+        sizing.mirror_group(device)
 
 
 def test_rail_shift_against_a_hand_calculation():

@@ -8,14 +8,15 @@ from akaread.layout import logical_lines, spice_value
 
 EXTRACTED = BUILD / "signoff" / "readpath" / "netlists" / "csa_slice.spice"
 TARGETS = ("x", "y")
-# Each net on the X side and the net that plays its part on the Y side. The cell diode's source (cellsrc)
-# has no twin, because the reference finger is smaller than the cell diode, so it must load X and Y alike.
-TWINS = {"xbuf": "ybuf", "out": "outb", "xsrc": "ysrc", "xdrn": "ydrn", "gcell": "vpref"}
+# Each net on the X side and the net that plays its part on the Y side. The shared source of the mirror
+# group (msrc) has no twin: it feeds the cell diode and both copies, so it must load X and Y alike.
+TWINS = {"xbuf": "ybuf", "out": "outb", "xdrn": "ydrn", "gcell": "vpref"}
 # Supplies and bias lines, which hold still during a read: the clamp gate, the bitline hold level, the
 # reference diode line and the source of the always-on reference finger. Their rows are printed, not judged.
 STATIC = ("vdd", "vss", "vclamp", "vbl", "vpref", "refsrc")
 RELATIVE = 0.10
 ABSOLUTE = 0.05e-15  # F
+TOTAL_RELATIVE = 0.05  # X and Y totals; their difference reads as offset
 
 
 @dataclass
@@ -93,7 +94,11 @@ def coupling(couplings, first, second):
 
 
 def balance(couplings, targets=TARGETS, twins=TWINS, static=STATIC):
-    """One row per switching net: its coupling onto X against its twin's (or its own) coupling onto Y."""
+    """One row per switching net: its coupling onto X against its twin's (or its own) coupling onto Y.
+
+    A twin stands in only while it switches too. The charge that a net puts on X and Y is its own step times
+    its own coupling to each, so a switching net whose twin is a static line (the cell diode's gate, whose
+    twin is the held reference line) must load X and Y alike by itself."""
     x, y = targets
     nets = {net for pair in couplings for net in pair}
     missing = [net for net in targets if net not in nets]
@@ -104,6 +109,8 @@ def balance(couplings, targets=TARGETS, twins=TWINS, static=STATIC):
     rows = []
     for net in sorted(nets - set(targets)):
         other = partner.get(net, net)
+        if other in static and net not in static:
+            other = net
         rows.append(Row(net, other, coupling(couplings, net, x), coupling(couplings, other, y), net not in static))
     return rows
 
@@ -124,6 +131,31 @@ def report(rows):
     return "\n".join(lines)
 
 
+@dataclass
+class Totals:
+    onto_x: float
+    onto_y: float
+
+    @property
+    def difference(self):
+        """Relative difference of the two totals, against the larger."""
+        return abs(self.onto_x - self.onto_y) / max(self.onto_x, self.onto_y)
+
+    @property
+    def passed(self):
+        return self.difference <= TOTAL_RELATIVE
+
+
+def totals(couplings, targets=TARGETS):
+    """Whole capacitance on X and on Y: every capacitor with one end on the net, to any other net."""
+    x, y = targets
+    found = [sum(value for pair, value in couplings.items() if net in pair) for net in (x, y)]
+    if not all(found):
+        raise CheckError(f"no capacitance on {', '.join(net for net, value in zip(targets, found) if not value)}")
+    return Totals(*found)
+
+
 def check(path=EXTRACTED):
-    rows = balance(read_couplings(path))
-    return rows, [row for row in rows if not row.passed]
+    couplings = read_couplings(path)
+    rows = balance(couplings)
+    return rows, [row for row in rows if not row.passed], totals(couplings)

@@ -13,7 +13,7 @@ energy_pj = 0.24         # per read at ff_m40 on the schematic, worse state
 delay_ns = 0.5           # sensing delay at ss_125 with the wiring allowance
 clamp_error_mv = 32.0    # bitline error about vbl, both states, every corner
 headroom_mv = 50.0       # left over in the cell stack at every corner and the slow and cold crossing
-area_um2 = 180.0         # slice
+area_um2 = 197.0         # slice, as in specs/readpath.toml
 regeneration_ps = 60.0   # latch time constant at ss_125 with the wiring allowance
 settle_error_ua = 0.5    # error of the copied cell current left when PRE falls, at ss_125
 

@@ -1,0 +1,5 @@
+import sys
+
+from akaread.layout.generate import main
+
+sys.exit(main())

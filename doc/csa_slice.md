@@ -21,11 +21,11 @@
 
 While `EN` is low, the source switch of `MP_CELL` (`MP_READ`, the read switch) is open and a transmission gate (`MP_TIE`, `MN_TIE`) ties the cell-side gate line (`gcell`) to `VPREF`. `MP_CELL` carries no current in this state, so the tie costs the reference nothing. `MN_BL_HOLD` holds the bitline at `VBL`, and `MN_BL_SW` disconnects the clamp's source from the bitline so that the clamp cannot draw current from the tie. `PRE` is high and holds the two integrating nodes `X` and `Y` at `VSS`, so both outputs are low.
 
-A read starts when `WL` and `EN` rise together. The read switch and the clamp's source switch close, the tie and the bitline hold open, and the cell current flows from `VDD` through `MP_READ`, `MP_CELL`, the clamp `MN_CLAMP` and `MN_BL_SW` into the bitline. Because `gcell` starts from the reference level, only the difference between cell and reference current has to settle. The copy `MP_CELL_COPY` feeds `X` and `MP_REF_COPY` feeds `Y`, each through its own `EN`-gated source switch and an `EN`-gated drain switch (`MP_DRAIN_X`, `MP_DRAIN_Y`). When `PRE` falls, the two copied currents charge the matched nodes `X` and `Y`, and their difference integrates into a voltage difference. `SAE` then turns on both tails of the latch, which regenerates. `X` rises for an LRS cell and `Y` for an HRS cell, and exactly one output rises on every read. The read ends when the latch has resolved at `ss_125`, the engine's resolve time after `SAE` (0.64 ns). `EN` and `WL` then fall, so the cell, the read switch and both copies stop drawing current, and the drain switches hold the copies off `X` and `Y` while the latch keeps its state until `PRE` rises.
+A read starts when `WL` and `EN` rise together. The read switch and the clamp's source switch close, the tie and the bitline hold open, and the cell current flows from `VDD` through `MP_READ`, `MP_CELL`, the clamp `MN_CLAMP` and `MN_BL_SW` into the bitline. Because `gcell` starts from the reference level, only the difference between cell and reference current has to settle. The copy `MP_CELL_COPY` feeds `X` and `MP_REF_COPY` feeds `Y`, each through an `EN`-gated drain switch (`MP_DRAIN_X`, `MP_DRAIN_Y`). Both copies share their source (`msrc`) with `MP_CELL`, behind the one read switch. When `PRE` falls, the two copied currents charge the matched nodes `X` and `Y`, and their difference integrates into a voltage difference. `SAE` then turns on both tails of the latch, which regenerates. `X` rises for an LRS cell and `Y` for an HRS cell, and exactly one output rises on every read. The read ends when the latch has resolved at `ss_125`, the engine's resolve time after `SAE` (0.64 ns). `EN` and `WL` then fall, so the cell, the read switch and both copies stop drawing current, and the drain switches hold the copies off `X` and `Y` while the latch keeps its state until `PRE` rises.
 
 The wordline edge couples about 0.1 V onto the bitline through the selected access device, so at the start of a read the cell must first pull the bitline back down to the clamp level. Meanwhile `gcell` drifts away from the reference level because `MP_CELL` has no load, and the copy switches kick both gate lines as they close. `PRE` therefore falls once the copied difference has settled to 0.5 uA at `ss_125`, 2.75 ns after `EN` in the present sizing. The sizing note (Settle) gives the model and the sweep it was fitted to.
 
-Every mirror leg has a PMOS switch in its source, sized in proportion to its mirror device, so the four legs see the same drop. The two drain switches are sized like the copies' source switches. `MP_REF` has one as well, with its gate tied to `VSS`. We moved the read switch to the source of `MP_CELL` after an NMOS switch inside the diode loop failed (see the design review table, finding N1). The bitline hold and the clamp's source switch answer finding F2 of the review of the changed design.
+`MP_CELL` and both copies sit behind the read switch, which is sized for the sum of their units (8 units of 1 um). `MP_REF` has its own source switch of 1 um per unit, with its gate tied to `VSS`. At the trip every unit carries the same current, so `msrc` and the finger's source see the same drop. The two drain switches are 1 um per copy unit. The four mirror devices are drawn as one common-centroid group of 2/0.5 um unit fingers, closed at each end by a dummy finger (`MP_DUMMY_L`, `MP_DUMMY_R`) with gate, drain and source on `VDD`. We moved the read switch to the source of `MP_CELL` after an NMOS switch inside the diode loop failed (see the design review table, finding N1). The bitline hold and the clamp's source switch answer finding F2 of the review of the changed design.
 
 ## Bench column
 
@@ -57,7 +57,8 @@ With seven HRS neighbours `VPREF` swings by about 60 mV after `SAE`, as their `Y
 The engine's rules are in the sizing note. In short:
 
 - `MP_CELL` 8/0.5 um in four fingers, the copies 4/0.5 um (k = 1/2), and the reference finger 2/0.5 um, one quarter of `I_REF` in every slice.
-- Source and drain switches of 1 um per mirror finger at L = 0.13 um.
+- The read switch 8/0.13 um for the eight units behind it, the finger's source switch and the drain switches 1 um per unit at L = 0.13 um.
+- Two dummy fingers of 2/0.5 um, one at each end of the mirror group.
 - `MN_CLAMP` 10/0.25 um in 10 fingers of 1 um, as the layout draws it. The clamp replica of the benches takes the same sizes.
 - Latch pairs 2/0.25 um, tails 4/0.13 um. The integration window is 0.25 ns.
 - Buffers 1/1 um (NMOS/PMOS widths) then 1/2 um, into 5 fF.
@@ -72,15 +73,15 @@ The engine's rules are in the sizing note. In short:
 | `ss_125` | 0.278 ns | 0.293 ns | 0.1676, 0.2272 V |
 | `ff_m40` | 0.171 ns | 0.189 ns | 0.1735, 0.2209 V |
 
-After Magic's RC extraction, `signoff run signoff/readpath.toml` on the layout of 180.29 um2 gives (`build/signoff/readpath/spec/values.csv` of the run that closed the sizing engine), with the trip bench's bitline on the extracted netlist:
+After Magic's RC extraction, `signoff run signoff/readpath.toml` on the layout of 198.23 um2 gives (`build/signoff/readpath/spec/values.csv` of the `make all` run that preceded the commit of the mirror group), with the `clamp` bench's least and greatest bitline of each state:
 
 | Corner | LRS (OUT) | HRS (OUTB) | Bitline, LRS and HRS |
 |---|---|---|---|
-| `tt_27` | 0.435 ns | 0.457 ns | 0.1688, 0.2208 V |
-| `ss_125` | 0.552 ns | 0.568 ns | 0.1660, 0.2254 V |
-| `ff_m40` | 0.337 ns | 0.358 ns | 0.1720, 0.2196 V |
+| `tt_27` | 0.448 ns | 0.443 ns | 0.1656 to 0.1738, 0.2179 to 0.2246 V |
+| `ss_125` | 0.564 ns | 0.550 ns | 0.1629 to 0.1694, 0.2226 to 0.2293 V |
+| `ff_m40` | 0.347 ns | 0.349 ns | 0.1688 to 0.1768, 0.2166 to 0.2232 V |
 
-`X` and `Y` carry 20.1 fF of wiring each, 6.5 fF of it between them, which counts twice against the latch's differential swing. This is why the extracted slice is about twice as slow as the schematic.
+`X` and `Y` carry about 24.5 fF each, 8.4 fF of it between them, which counts twice against the latch's differential swing. This is why the extracted slice is about twice as slow as the schematic.
 
 ### Crossings
 
@@ -125,58 +126,111 @@ Every bench is a Jinja2 template in `templates/benches/`, rendered with the engi
 
 The margin is our own figure, because the offset bench's current source does not see how the clamp moves a resistive cell's current. It is printed as a stretch row and held to the offset limit of 4 uA by a `[[goal]]`. The `offset` bench's planted fault, `tests/faults/mirror_ref_half_width.patch`, halves the units of the reference copy in the sizing rule, so the netlist and the layout follow, and the offset row catches it.
 
-In the sign-off run that closed the benches (`build/signoff/readpath/spec/values.csv`), the extracted slice gave:
+In the `make all` run that preceded the commit of the mirror group (`build/signoff/readpath/spec/values.csv`), the extracted slice gave:
 
 | Row | `tt_27` | `ss_125` | `ff_m40` | Limit |
 |---|---|---|---|---|
-| Sensing delay, LRS and HRS | 0.435, 0.457 ns | 0.552, 0.568 ns | 0.337, 0.358 ns | 1 ns |
-| Energy per read, LRS and HRS | 0.471, 0.349 pJ | 0.441, 0.334 pJ | 0.508, 0.370 pJ | 0.3 pJ, open |
-| Bitline, LRS | 0.1661 to 0.1707 V | 0.1634 to 0.1676 V | 0.1692 to 0.1735 V | 0.16 to 0.24 V |
-| Bitline, HRS | 0.2186 to 0.2226 V | 0.2234 to 0.2271 V | 0.2172 to 0.2211 V | 0.16 to 0.24 V |
-| Kickback, LRS and HRS | 1.28, 0.95 mV | 0.73, 0.95 mV | 1.23, 0.97 mV | 20 mV |
-| Read margin, LRS and HRS | 10.36, 10.12 uA | 8.15, 9.36 uA | 12.41, 11.19 uA | 4 uA (goal) |
+| Sensing delay, LRS and HRS | 0.448, 0.443 ns | 0.564, 0.550 ns | 0.347, 0.349 ns | 1 ns |
+| Energy per read, LRS and HRS | 0.473, 0.361 pJ | 0.441, 0.346 pJ | 0.514, 0.381 pJ | 0.3 pJ, open |
+| Bitline, LRS | 0.1656 to 0.1738 V | 0.1629 to 0.1694 V | 0.1688 to 0.1768 V | 0.16 to 0.24 V |
+| Bitline, HRS | 0.2179 to 0.2246 V | 0.2226 to 0.2293 V | 0.2166 to 0.2232 V | 0.16 to 0.24 V |
+| Kickback, LRS and HRS | 3.91, 2.20 mV | 2.09, 2.23 mV | 4.06, 2.20 mV | 20 mV |
+| Read margin, LRS and HRS | 9.45, 11.08 uA | 7.47, 10.08 uA | 11.32, 12.34 uA | 4 uA (goal) |
 
-Over the 40 samples the offset had a mean of -0.28 uA and a sigma of 0.98 uA, so mean and 3 sigma span -3.23 to +2.67 uA against 4 uA. The engine predicted 1.15 uA, and `tests/test_montecarlo.py` holds the prediction against these samples on every run.
+Over the 40 samples the offset had a mean of +0.85 uA and a sigma of 1.03 uA, so mean and 3 sigma span -2.23 to +3.92 uA against 4 uA. The engine predicted a sigma of 1.15 uA, and `tests/test_montecarlo.py` holds the prediction against these samples on every run. The mean comes from the layout (see Offset and layout below).
 
-The bitline's least level in an LRS read at `ss_125` is 0.1634 V, 3.4 mV inside the row, as `SAE` pulls it down while the latch regenerates. Mismatch of the clamp and its replica (3 sigma of 10.5 mV) is not in that figure, and it can take the bitline out of the row (see the sizing note, Clamp).
+The bitline's least level in an LRS read at `ss_125` is 0.1629 V, 2.9 mV inside the row, as `SAE` pulls it down while the latch regenerates. Mismatch of the clamp and its replica (3 sigma of 10.5 mV) is not in that figure, and it can take the bitline out of the row (see the sizing note, Clamp).
 
 ## Layout
 
-`akaread.layout` reads the rendered netlist and writes a Magic Tcl script that draws every device with the kit's generators, one cell per device, in a PMOS row above an NMOS row. A closed ptap ring runs around the whole slice and a closed ntap ring around the n-well of the PMOS row, tied to `VSS` and `VDD`. Neighbours in a row that share an end net and a finger width are drawn on one diffusion. The `Y` half of the differential stage, latch and buffers is the mirror image of the `X` half. The PMOS row holds, from the left, the `EN` inverter, the tie, the read switch, `MP_CELL`, the cell copy and its switch, the two drain switches in the middle, then the reference copy and its switch, `MP_REF` and its switch, so that the copies and their switches mirror about the centre. Every net runs on a Metal3 track above the rows, with tracks sharing a row where their spans allow. Columns leave the PMOS row in Metal2 and the NMOS row in Metal4 above a via stack.
+`akaread.layout` draws every block from its rendered netlist and its placement plan (`specs/layout/csa_slice.toml` for the slice). The package reads the netlist (`netlist.py`), draws and measures each device with the kit's Magic generators (`devices.py`), places the rows (`placement.py`, `planner.py`), routes the tracks (`routing.py`) and writes one Magic Tcl script per cell (`magic.py`). The plan holds what is particular to a block: the order of each row, the common-centroid groups with their dummies, the mirror twins and track pairs, and the nets that must load `X` and `Y` alike. A new block needs a plan and a netlist, not new code.
 
-- The slice measures 180.29 um2 (bounding box, from `signoff`), against 200 um2.
+The slice is a PMOS row above an NMOS row. A closed ptap ring runs around the whole slice and a closed ntap ring around the n-well of the PMOS row, tied to `VSS` and `VDD`. Neighbours in a row that share an end net and a finger width are drawn on one diffusion. The `Y` half of the latch and buffers is the mirror image of the `X` half. The PMOS row holds, from the left, the `EN` inverter, the drain switch of `X`, the read switch, the drain switch of `Y`, the tie, the mirror group and the finger's switch, then the buffers and the latch. The NMOS row holds the bitline hold and switch, the clamp, the resets and the equaliser, the tie and the `EN` inverter, then the buffers and the latch. Every net runs on a Metal3 track above the rows, with tracks sharing a row where their spans allow. Columns leave the PMOS row in Metal2 and the NMOS row in Metal4 above a via stack. The row orders were chosen by drawing and extracting the orders of the devices left of the group and left of the latch, and keeping one with the smallest outline that passes the coupling check below and keeps the offset row (see Offset and layout).
+
+### Mirror group
+
+The four mirror devices are drawn as 9 unit fingers of 2/0.5 um with a dummy at each end, in one diffusion inside the n-well ring. `MP_REF` (one unit) sits in the middle, and each other device is split in halves placed mirror-wise about it, in the order `MP_REF_COPY`, `MP_CELL`, `MP_CELL_COPY` outwards. The unit counts are the engine's sizes, and the engine takes the group's members from the same plan, so the two cannot disagree.
+
+![Mirror group of csa_slice: D CC C C RC R RC C C CC D](figures/mirror_group.png)
+
+The picture shows the front-end layers and Metal1 of the group (C `MP_CELL`, CC `MP_CELL_COPY`, R `MP_REF`, RC `MP_REF_COPY`, D dummy). `doc/mirror_group_png.py` draws it from `build/gds/csa_slice.gds` with KLayout in batch and the kit's layer properties.
+
+### Checks
+
+`python -m akaread check` reads the GDS of every planned block with the `klayout` Python package and prints one table per cell. `make` runs it after the layout and before the sign-off, and it fails on any violation or on a check that cannot run.
+
+| Check | What is measured | Limit |
+|---|---|---|
+| Common centroid | each device's centroid (mean of its unit gate centres) from the group's centre, along the row; a dummy at each end | 10 nm |
+| EXTBlock | EXTBlock (111/0) over every `rppd` body | whole body |
+| LU.b | largest distance from any N+ active outside an n-well to a substrate tie | 20 um |
+| Wide-line spacing | Metal1 wider than 0.3 um: 0.22 um over a run above 1 um; Metal2 to Metal5 wider than 0.39 um: 0.24 um; 0.6 um where width and run pass 10 um; TopMetal2 wider than 5 um: 5 um over a run above 50 um | as given |
+
+Figures of the slice, from `python -m akaread check` in the `make all` run that preceded the commit of the mirror group:
+
+| Check | Figure |
+|---|---|
+| `MP_CELL`, `MP_CELL_COPY`, `MP_REF`, `MP_REF_COPY` centroids | +0.0 nm each, dummies at both ends |
+| LU.b | 1.330 um (0.05 um grid, at most 0.035 um more) |
+| EXTBlock | no `rppd` in the slice |
+| Wide-line spacing | no Metal1 wider than 0.3 um, no Metal2 to Metal4 wider than 0.39 um, no Metal5 or TopMetal2 |
+
+Each check is held in `tests/test_layout_rules.py` and `tests/test_centroid.py` against a hand measurement on small layouts that the tests write (an N+ area 12 by 13 um from its tie, a Metal1 line 0.08 um past its space, a half-covered `rppd` body, a group with its centroids 1 um off), besides the cases just inside and just past each limit.
+
+- The slice measures 198.23 um2 (bounding box, from `signoff`), against 200 um2.
 - Each gate stays 330 nm from its ring, because Magic trims or grows pSD by 30 nm at a ring and the rules need 300 nm of pSD around a gate.
 - The ptap ring's implant reaches 30 nm beyond the bounding box, so slices placed side by side must overlap by 30 nm for their ring sides to merge.
-- `tests/faults/latch_outputs_shorted.patch` makes the generator draw a Metal3 bar from the `X` track to the `Y` track. It is a `[[fault]]` of the sign-off configuration, and LVS catches it on every run.
+- `tests/faults/latch_outputs_shorted.patch` makes the generator draw a Metal3 bar from the `X` track to the `Y` track, and LVS catches it. `tests/faults/mirror_dummy_deleted.patch` makes the generator leave out the left dummy of every group, and our check catches it. Both are `[[fault]]` entries of the sign-off configuration and run on every sign-off.
+
+### Resistor rows and other blocks
+
+Every block with a plan in `specs/layout/` is drawn by `python -m akaread layout` from its plan and its rendered netlist, with no code of its own. A plan may add a resistor row (`[rows.resistors]`, `kind = "rppd"`) below the NMOS row. The resistors stand upright in the p-substrate with their tops level, and their `bn` must be `VSS`. An end on `VSS` is drawn at the bottom and strapped to the ptap ring in Metal1. Every other end takes a column and a track like a transistor strip, the bottom one from a via stack one column aside. Each resistor is placed as far left as it can go while its columns keep a column pitch from those of the NMOS row and its body stays clear of the NMOS supply straps.
+
+- The kit's `rppd` generator is called with `bar 0` and `guard 0`, because the cell's own ptap ring ties the substrate.
+- Magic writes no EXTBlock (111/0) over an `rppd`, and without it the kit's LVS finds no resistor. The generator adds it to the GDS with KLayout over every body that our own check (`extblock_cover`) finds, enclosing the whole resistor poly by 180 nm (Rppd.d).
+- A block without centre tracks packs its tracks from the lowest row upwards, heavier nets first.
+
+`mirror_load` is the first such block: a PMOS mirror of two 2/0.5 um units per device in a common-centroid group with a dummy at each end, an NMOS input device of 2/1 um on `VBN` and an `rppd` load of 0.5/4 um from `OUT` to `VSS`. Its sizes are fixed in `templates/cells/mirror_load.spice.j2`.
+
+| Port | Use |
+|---|---|
+| `VBN` | gate of the NMOS input device, which sinks the mirror's diode current |
+| `OUT` | drain of the mirror copy and top of the load |
+| `VDD` | supply, ntap ring |
+| `VSS` | ground, ptap ring and the load's bottom end |
 
 ### X and Y
 
 The latch decides on a few tens of millivolts between `X` and `Y`, so every net that moves during a read must load `X` and `Y` alike, and each must see its own twin of every other net. The first layout had equal totals (12.8 and 13.1 fF) but `SAE`, `saeb` and `PRE` coupled several times more onto `X` than onto `Y`, and its extracted trip lay 5 uA below `I_REF` (design review, E1). The generator now places and routes the two nets as follows.
 
 - `X` and `Y` take adjacent track rows on one common span, clear above the Metal1 of the PMOS row, so that both see the same device strips below them.
-- The copy sources (`xsrc`, `ysrc`) take the row below `X` and the row above `Y`, lengthened over the whole span. They hold still from the start of a read to its end, and they shield `X` and `Y` from every track further out. Every other twin pair, the copy drains (`xdrn`, `ydrn`) among them, goes below, in the lowest free rows, and every other net at least two rows away.
+- The copy drains take the rows beside the centre, `xdrn` below `Y` and `ydrn` above `X`, lengthened over the whole span. Each is held by its drain switch and moves only with its own side, and they shield `X` and `Y` from every track further out. Every other twin pair goes below, in the lowest free rows, and every other net at least two rows away.
 - Every column of a switching net near the centre runs through both the `X` and the `Y` track, and a twin's column runs on to its twin's track, so that a wire which crosses one centre net crosses the other too. The columns of `X` and `Y` themselves run through both facing rows. Twin pairs with columns away from the centre keep them all below it.
 - The centre tracks run 0.6 um past the outermost buffer column on each side, so that the buffer wires of both latch halves cross them alike.
 - Two twins whose gate wires would leave one from a supply strip and the other through a neighbour's gate bar both leave from a supply strip (the `PRE` wires of `MN_RST_X` and `MN_RST_Y`), and a tail between two twins takes its gate wire from both middle supply strips (`MN_TAIL`). The tail weighs 100 times as much as any other device when the NMOS row is aligned to the PMOS row, so that the two latch halves mirror about close axes (0.36 um apart with `MN_TAIL` at 4 um).
 - The gate of the always-on reference switch (`MP_REF_SW`, on `VSS`) is tied straight up to the top side of the ptap ring, because every NMOS `VSS` strip now carries a gate wire.
 
-`python -m akaread coupling` reads the netlist that `signoff run` extracts and prints, for every net, its coupling onto `X` and the coupling of its twin (or of itself, where it has none) onto `Y`. It fails where a switching net differs by more than 10% of the larger value or 0.05 fF, whichever is larger. Supplies and bias lines (`VDD`, `VSS`, `VCLAMP`, `VBL`, `VPREF`, and `refsrc`, the source of the always-on reference finger) are printed and not judged. `make` runs it after the sign-off. In the run that closed the sizing engine, the largest difference of a switching net was 0.035 fF (`gcell` onto `X` against `VPREF` onto `Y`), and `SAE`, `saeb` and `PRE` differed by 0.003, 0.003 and 0.001 fF.
+`python -m akaread coupling` reads the netlist that `signoff run` extracts and prints, for every net, its coupling onto `X` and the coupling of its twin onto `Y`. A net without a twin, or whose twin is held during a read, is compared with itself. This is how the cell diode's gate (`gcell`) is judged, because its twin `VPREF` puts no charge on `Y` (design review, G6). The check fails where a switching net differs by more than 10% of the larger value or 0.05 fF, whichever is larger. Supplies and bias lines (`VDD`, `VSS`, `VCLAMP`, `VBL`, `VPREF`, and `refsrc`, the source of the always-on reference finger) are printed and not judged. It also sums every capacitance on `X` and on `Y` and fails where the two totals are more than 5% apart, because their difference shows as offset. `make` runs it after the sign-off.
 
-The price is load. `X` and `Y` now carry 20.1 fF of wiring each (6.5 fF between them, 4.0 fF to the copy sources), against 12.8 and 13.1 fF in the first layout.
+In the `make all` run that preceded the commit of the mirror group, the totals were 24.64 fF on `X` and 24.37 fF on `Y` (1.1% apart). The largest difference of a switching net was 0.036 fF (`OUT` onto `X` against `OUTB` onto `Y`), and `gcell` loaded `X` and `Y` with 0.238 and 0.224 fF. The copy drains, which join `X` and `Y` through the drain switches while the read lasts, carried 15.96 fF (`xdrn`) and 12.18 fF (`ydrn`). The check prints these and does not judge them.
+
+### Offset and layout
+
+Passing the coupling check does not make the offset small. The gate lines and the copy drains are loaded unequally by the group and its wiring, and the nets that move while the read integrates kick `gcell` and `VPREF` by different fractions of their swing. Over 14 row orders that fit in 200 um2 and were extracted, the trip found with resistive cells at `tt_27` lay between -0.64 and +3.56 uA from `I_REF`, against -0.15 uA on the schematic (design review, G7). We kept the order whose sign-off offset stays within its row. Its trip lies 0.40 uA above `I_REF` at `tt_27` and 0.32 uA above at `ss_125` (one run of `python -m akaread trip` on the netlist of the run above), and the offset bench gives a mean of +0.85 uA. Balancing the gate lines and the copy drains by construction is still open.
 
 ## Trip and bitline after extraction
 
 `python -m akaread trip` steps the `rppd` length of one read cell by bisection (two ends and nine steps, bounded by count) on the schematic and on the extracted netlist that `signoff run` writes, at `tt_27` and `ss_125`, with the bench column, timing and reference stand-in of the `delay` bench (`templates/benches/trip.sp.j2`). A read counts as LRS when only `OUT` is above half the supply as `EN` falls, as HRS when only `OUTB` is, and as unresolved otherwise. The script finds the least in-read cell current that still reads LRS and the greatest that still reads HRS, and reports the trip as their mean. The in-read current is the cell current averaged from `PRE` falling to `SAE` rising.
 
-With the engine's sizes (one run of `python -m akaread trip` on the extracted netlist of the sign-off run above):
+With the engine's sizes and the mirror group (one run of `python -m akaread trip` on the extracted netlist of the run above):
 
 | Corner | Netlist | HRS edge | LRS edge | Trip | I_REF | Trip less the schematic's |
 |---|---|---|---|---|---|---|
-| `tt_27` | schematic | 23.68 uA | 23.68 uA | 23.68 uA | 23.75 uA | |
-| `tt_27` | extracted | 23.17 uA | 23.30 uA | 23.24 uA | 23.75 uA | -0.44 uA |
-| `ss_125` | schematic | 21.22 uA | 21.22 uA | 21.22 uA | 21.22 uA | |
-| `ss_125` | extracted | 20.58 uA | 21.34 uA | 20.96 uA | 21.22 uA | -0.26 uA |
+| `tt_27` | schematic | 23.64 uA | 23.64 uA | 23.64 uA | 23.79 uA | |
+| `tt_27` | extracted | 24.10 uA | 24.27 uA | 24.19 uA | 23.79 uA | +0.55 uA |
+| `ss_125` | schematic | 21.04 uA | 21.04 uA | 21.04 uA | 21.26 uA | |
+| `ss_125` | extracted | 21.10 uA | 22.07 uA | 21.58 uA | 21.26 uA | +0.54 uA |
 
-The same script on the first layout (its commit checked out beside the repaired one) gave an extracted trip of 21.08 uA at `tt_27` and 19.30 uA at `ss_125`, 4.9 and 4.2 uA below the schematic's. After the repair of `X` and `Y`, with the hand sizes, the extracted slice left reads within a band 2.6 uA wide at `tt_27` and 7.9 uA wide at `ss_125` unresolved when `EN` fell, because the latch starts from a common mode near 0.1 V, where only its PMOS half works, and the wiring of `X` and `Y` slows that phase. With the engine's sizes and timing, the band between the two edges is 0.13 uA wide at `tt_27` and 0.76 uA at `ss_125`.
+The same script on the first layout (its commit checked out beside the repaired one) gave an extracted trip of 21.08 uA at `tt_27` and 19.30 uA at `ss_125`, 4.9 and 4.2 uA below the schematic's. After the repair of `X` and `Y`, with the hand sizes, the extracted slice left reads within a band 2.6 uA wide at `tt_27` and 7.9 uA wide at `ss_125` unresolved when `EN` fell, because the latch starts from a common mode near 0.1 V, where only its PMOS half works, and the wiring of `X` and `Y` slows that phase. With the engine's sizes, timing and the mirror group, the band between the two edges is 0.17 uA wide at `tt_27` and 0.97 uA at `ss_125`.
 
 The LRS bitline of the first layout sat 10 to 13 mV below the schematic's after extraction, at 0.158 V at `ss_125`, under the clamp row's 0.16 V. The cause was the clamp's finger width. The layout draws `MN_CLAMP` in 12 fingers of 0.83 um, while the schematic and the bench's clamp replica had 4 fingers of 2.5 um, and the narrow fingers need a larger gate-source voltage at the same current. Replica and clamp therefore no longer matched after extraction. With the clamp drawn as its replica, in fingers of one width, the extracted bitline follows the schematic's within 1.8 mV (see Delay for the present figures). The `clamp` bench now judges the row (see Benches), and the sizing note (Clamp) shows that with 3 sigma of mismatch the follower can leave the row at `ss_125`.

@@ -12,14 +12,16 @@ The targets sit inside the locked limits, to leave room for extraction and for t
 | `MP_CELL` | 4 units | 8/0.5 |
 | Copies (k) | half of `MP_CELL`, never below 1/2, because no preamplifier divides the latch offset | 4/0.5 each |
 | Reference finger per slice | 1, 2 or 4 units, so 1/4, 1/2 or all of `I_REF` | 1 unit (1/4) |
-| Source and drain switches | 1 um of PMOS per unit of their leg, L = 0.13 um, fingers up to 2 um | |
+| Read switch | 1 um of PMOS per unit behind it (`MP_CELL` and both copies share its drain), L = 0.13 um, fingers up to 2 um | 8/0.13 |
+| Finger's switch, drain switches | 1 um of PMOS per unit of their leg, L = 0.13 um | |
+| Dummies | one unit at each end of the mirror group, every terminal on `VDD` | 2 × 2/0.5 |
 | `MN_CLAMP` | 5, 10 or 20 um at L = 0.25 um, fingers of 1 um (see Clamp) | 10 um |
 | Latch | both pairs 1, 2, 3 or 4 um at L = 0.25 um, tails twice as wide | 2 um |
 | Integration | 0.25 to 0.5 ns | 0.25 ns |
 | Settle (`EN` to `PRE` falling) | the slower gate line settles to 0.5 uA at `ss_125` | 2.75 ns |
 | Resolve (`SAE` to the end of the read) | the LRS sensing delay at `ss_125` with the wiring allowance | 0.64 ns |
 
-For every share, latch width and integration the engine predicts area, offset, delay and energy. It drops every candidate above the 180 um2 area target, and every one that lifts `X` or `Y` above 0.45 V before `SAE` at `ff_m40`, because the first buffers must stay low until the latch decides. It then narrows the rest by offset, area and delay in turn, each to its target where some candidate meets it and else to within 10% of the best one inside the limit. Energy decides last. Of the 27 candidates, only the one-unit finger with a 2 um latch fits the area, so the offset, delay and energy of the others did not decide.
+For every share, latch width and integration the engine predicts area, offset, delay and energy. It drops every candidate above the 197 um2 area target (the estimate that stands for a signed-off outline under the 200 um2 row, with the mirror group drawn as the plan arranges it), and every one that lifts `X` or `Y` above 0.45 V before `SAE` at `ff_m40`, because the first buffers must stay low until the latch decides. It then narrows the rest by offset, area and delay in turn, each to its target where some candidate meets it and else to within 10% of the best one inside the limit. Energy decides last. Of the 27 candidates, only the one-unit finger with a 2 um latch fits the area, so the offset, delay and energy of the others did not decide.
 
 ## Design point
 
@@ -112,7 +114,7 @@ The engine reports the mirroring window of the phase-transition sense amplifier 
 
 The headroom is what the stack of read switch, `MP_CELL` at the LRS current, clamp saturation, bitline switch and bitline leaves of the supply, and it must be at least 50 mV.
 
-The mirror group holds 4 + 2 + 1 + 2 units and two dummies. Only `MP_REF` has an odd count, so the group can be centred in one row.
+The engine takes the mirror group from the slice's placement plan (`specs/layout/csa_slice.toml`), the members and dummies that the layout draws, and counts its units from its own sizes. With 4 + 2 + 1 + 2 units and two dummies only `MP_REF` has an odd count, so the group can be centred in one row, and the area estimate counts the diffusions of the plan's arrangement. Units that share `msrc` (`MP_CELL` and both copies) share a diffusion where they stand side by side.
 
 ## Predictions against simulation
 
