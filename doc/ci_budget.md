@@ -1,13 +1,13 @@
 # CI time budget
 
-CI must end within 60 minutes on a 2-core machine. The times below come from one run of `.ci/run` on a clean clone of the commit that put every slice bench into the sign-off, with a copy of the shared folder beside it, pinned to two cores with `taskset -c 0,1`, with an empty `HOME`. The sign-off runs first, because the offset prediction test reads its Monte Carlo.
+CI must end within 60 minutes on a 2-core machine. The times below come from one run of `.ci/run` on a clean clone of the commit that drew the mirror group (c57a1d6), with a copy of the shared folder beside it, pinned to two cores with `taskset -c 0,1`, with an empty `HOME`. The sign-off runs first, because the offset prediction test reads its Monte Carlo.
 
 | Step | Time | Notes |
 |---|---|---|
-| `make all` | 1558 s | venv and packages, `make tables` 9 s, `make size` 18 s, render, layout, `signoff run` and the coupling check |
-| `signoff run signoff/readpath.toml` | about 1520 s | spec 662 s, drc 13 s, lvs and pex 3 s, then the three planted faults 854 s |
-| `make test` | 109 s | pytest only, since the tables, sizes and sign-off report are up to date |
-| Whole `.ci/run` | 1668 s (27.8 min) | |
+| `make all` | 2063 s | venv and packages, tables, sizes, render, layout of both planned blocks, our layout check, `signoff run` and the coupling check |
+| `signoff run signoff/readpath.toml` | about 2030 s | spec 700 s, drc 17 s, lvs and pex 3 s, then the four planted faults 1302 s |
+| `make test` | 150 s | pytest only, since the tables, sizes and sign-off report are up to date |
+| Whole `.ci/run` | 2213 s (36.9 min) | |
 
 The spec step runs six benches at three corners on the extracted slice and the offset bench over 40 mismatch samples at `tt_27`. Each run has one thread. On the 8-core development machine, run one at a time beside three others, the benches took:
 
@@ -26,4 +26,4 @@ The 40 offset samples are about 17 minutes of one core, so they take most of the
 
 Within pytest, the `neighbours` bench (eight slices) takes about 9 s at each of three corners, the delay test with its estimate about 3 s, and the layout tests that run Magic a few seconds. `tests/test_sizing.py` takes about 35 s, most of it the two specifications that the engine must refuse (each a full engine run up to the refusal), the energy bench at two corners and the wired delay deck. The `delay` bench runs in about 2 s per corner on one thread.
 
-The planted deleted dummy is not built yet and will be added here with its measured time.
+The planted deleted dummy rebuilds the layout of both blocks in a copy and runs our layout check, which takes seconds. The fault step took 1302 s, against 854 s in the run before the mirror group. The time of each fault was not measured apart, so the share of the difference that each one takes is not known.
