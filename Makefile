@@ -6,7 +6,7 @@ TABLES := build/tables/pelgrom.json
 SIZING := build/sizing/csa_slice.json
 REPORT := build/signoff/readpath/report.json
 
-.PHONY: all tables size render layout check signoff test clean
+.PHONY: all tables size render layout check views signoff test clean
 
 all: signoff
 
@@ -35,13 +35,22 @@ layout: render
 check: layout
 	$(PY) -m akaread check
 
-signoff: check
+# Hand-over views of the slice into build/views/: the behavioural model and xschem views, the LEF abstract,
+# and Liberty characterised on the netlist that signoff extracts. views/ holds the committed copies, which
+# the sign-off holds equal to these.
+views: check
+	$(PY) -m akaread views model
+	$(PY) -m akaread views lef
+	signoff extract $(CONFIG) csa_slice
+	$(PY) -m akaread views liberty
+
+signoff: views
 	signoff run $(CONFIG)
 	$(PY) -m akaread coupling
 
 # The offset prediction test reads the Monte Carlo of the last sign-off run, so a stale or missing run is
 # made again first.
-$(REPORT): $(SIZING) $(CONFIG) $(wildcard akaread/*.py akaread/checks/*.py akaread/layout/*.py templates/*/*.j2 specs/*.toml specs/layout/*.toml)
+$(REPORT): $(SIZING) $(CONFIG) $(wildcard akaread/*.py akaread/checks/*.py akaread/layout/*.py akaread/views/*.py templates/*/*.j2 specs/*.toml specs/layout/*.toml)
 	$(MAKE) signoff
 
 test: $(VENV)/ready $(SIZING) $(REPORT)

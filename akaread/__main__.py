@@ -64,6 +64,11 @@ def command_check(arguments):
     return layout_check.cli(arguments.rest)
 
 
+def command_views(arguments):
+    from akaread import views
+    return views.cli(arguments.rest)
+
+
 def command_trip(arguments):
     from akaread import trip
     trip.main(jobs=arguments.jobs)
@@ -87,6 +92,9 @@ def sizing_spec():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["views"]:
+        # The views keep their own options (akaread views KIND --help).
+        return command_views(argparse.Namespace(rest=argv[1:]))
     if argv[:1] == ["check"]:
         # The layout checks keep their own options (akaread check --help).
         return command_check(argparse.Namespace(rest=argv[1:]))
@@ -106,6 +114,8 @@ def main(argv=None):
                                 help="own layout checks on every planned block (python -m akaread check --help)")
     rules.add_argument("rest", nargs=argparse.REMAINDER)
     rules.set_defaults(run=command_check)
+    commands.add_parser("views", add_help=False,
+                        help="views of csa_slice into build/views/: model (Verilog, xschem), lef, liberty")
     stepped = commands.add_parser("trip", help="trip current of the schematic and the extracted slice")
     stepped.add_argument("--jobs", type=int, default=None, help="pool workers, one per core by default")
     stepped.set_defaults(run=command_trip)

@@ -1,0 +1,5 @@
+import sys
+
+from akaread.views import cli
+
+sys.exit(cli())

@@ -11,7 +11,7 @@ make          # venv, netlists and benches, layout, then signoff run signoff/rea
 make test     # the project's own tests
 ```
 
-`make` creates `.venv` from `requirements.txt`, generates the device tables into `build/tables/`, sizes the slice into `build/sizing/csa_slice.json`, renders the slice netlist and benches into `build/`, draws the layout of every block that has a placement plan in `specs/layout/` with Magic into `build/gds/`, runs our own layout checks on it (`python -m akaread check`: common-centroid groups and their dummies, EXTBlock over every `rppd` body, the LU.b substrate-tie distance and the wide-line spacings), runs the sign-off, and then checks that every switching net of the extracted slice loads `X` and `Y` alike (`python -m akaread coupling`). Single steps are `make tables`, `make size`, `make render`, `make layout`, `make check` and `make signoff`. `make size` (`python -m akaread size`) prints the sizes and every prediction. `make test` builds the tables and the sizes first, because the prediction tests read them, and it runs the sign-off again when its report is missing or older than the sources, because the offset prediction test reads the sign-off's Monte Carlo. One bench on the schematic at one corner, with our own ngspice runner:
+`make` creates `.venv` from `requirements.txt`, generates the device tables into `build/tables/`, sizes the slice into `build/sizing/csa_slice.json`, renders the slice netlist and benches into `build/`, draws the layout of every block that has a placement plan in `specs/layout/` with Magic into `build/gds/`, runs our own layout checks on it (`python -m akaread check`: common-centroid groups and their dummies, EXTBlock over every `rppd` body, the LU.b substrate-tie distance and the wide-line spacings), writes the hand-over views of the slice into `build/views/` (`python -m akaread views model`, `lef` and `liberty`: the behavioural Verilog model and xschem symbol and testbench, the LEF abstract from the GDS, and Liberty at every locked corner characterised on the netlist that `signoff extract` writes), runs the sign-off, and then checks that every switching net of the extracted slice loads `X` and `Y` alike (`python -m akaread coupling`). Single steps are `make tables`, `make size`, `make render`, `make layout`, `make check`, `make views` and `make signoff`. `make size` (`python -m akaread size`) prints the sizes and every prediction. `make test` builds the tables and the sizes first, because the prediction tests read them, and it runs the sign-off again when its report is missing or older than the sources, because the offset prediction test reads the sign-off's Monte Carlo. One bench on the schematic at one corner, with our own ngspice runner:
 
 ```
 .venv/bin/python -m akaread sim delay --corner ss_125
@@ -26,6 +26,7 @@ After a sign-off, `.venv/bin/python -m akaread trip` finds the trip current of t
 | Python 3.11 or newer | the `akaread` package; jinja2, numpy, pytest, klayout (our layout checks and the group picture) and matplotlib (documentation plots) from PyPI |
 | ngspice 45 | batch simulation, one thread and one folder per run |
 | Magic 8.3 | layout, from Tcl that `akaread.layout` writes |
+| Icarus Verilog, OpenSTA, Yosys, xschem | tests of the Verilog model, the Liberty files and the xschem views |
 | KLayout 0.30 | the kit's DRC and LVS decks, through `signoff` |
 | `signoff` | the project's sign-off command, installed on the machine |
 | IHP SG13G2 under `$PDK_ROOT` | models, Magic technology and device generators, DRC and LVS decks |
@@ -43,7 +44,8 @@ The requirements name spicelib for running simulations. We use a thin runner of 
 | `specs/` | design point and targets, the bench column and cycle, the crossings, and each block's placement plan (`specs/layout/`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest; `tests/cases/` holds inputs that we wrote, `tests/fixtures/` files from elsewhere |
-| `doc/` | design notes, the design review table and the CI time budget |
+| `views/` | committed views of the slice (Verilog model, xschem symbol and testbench, LEF, Liberty per corner), which the sign-off holds equal to the ones just built; after a change that moves them, run `make views` and copy `build/views/*` here |
+| `doc/` | design notes, the datasheet, the design review table and the CI time budget |
 | `build/` | everything generated, never committed |
 
 `$PDK` is set to another kit on these machines, so our ngspice runs set `PDK=ihp-sg13g2` themselves.

@@ -234,3 +234,18 @@ With the engine's sizes and the mirror group (one run of `python -m akaread trip
 The same script on the first layout (its commit checked out beside the repaired one) gave an extracted trip of 21.08 uA at `tt_27` and 19.30 uA at `ss_125`, 4.9 and 4.2 uA below the schematic's. After the repair of `X` and `Y`, with the hand sizes, the extracted slice left reads within a band 2.6 uA wide at `tt_27` and 7.9 uA wide at `ss_125` unresolved when `EN` fell, because the latch starts from a common mode near 0.1 V, where only its PMOS half works, and the wiring of `X` and `Y` slows that phase. With the engine's sizes, timing and the mirror group, the band between the two edges is 0.17 uA wide at `tt_27` and 0.97 uA at `ss_125`.
 
 The LRS bitline of the first layout sat 10 to 13 mV below the schematic's after extraction, at 0.158 V at `ss_125`, under the clamp row's 0.16 V. The cause was the clamp's finger width. The layout draws `MN_CLAMP` in 12 fingers of 0.83 um, while the schematic and the bench's clamp replica had 4 fingers of 2.5 um, and the narrow fingers need a larger gate-source voltage at the same current. Replica and clamp therefore no longer matched after extraction. With the clamp drawn as its replica, in fingers of one width, the extracted bitline follows the schematic's within 1.8 mV (see Delay for the present figures). The `clamp` bench now judges the row (see Benches), and the sizing note (Clamp) shows that with 3 sigma of mismatch the follower can leave the row at `ss_125`.
+
+## Views
+
+`make views` writes the hand-over views into `build/views/`, and their committed copies are in `views/`. The sign-off's `rebuilt` check holds the two equal, and its `lef` check holds the LEF against the layout. The datasheet (`doc/datasheet_csa_slice.md`) gives the specification rows after extraction.
+
+| View | Generator | Source |
+|---|---|---|
+| `csa_slice.v`, behavioural model | `akaread.views.verilog` | the engine's sizes and its delay estimate at `tt_27` |
+| `csa_slice.sym`, `csa_slice_tb.sch` (xschem) | `akaread.views.xschem` | the rendered netlist and the pin table above |
+| `csa_slice.lef` | `akaread.views.lef` | the signed GDS and the subcircuit's ports |
+| `csa_slice_<corner>.lib` | `akaread.views.liberty` | benches on the netlist that `signoff extract` writes |
+
+The model has the ports of the subcircuit in its order, with the analogue pins as `inout wire`. The cell state is a real-valued current, not a port, so a testbench sets it by hierarchical assignment (`slice.cell_ua = 40.0`), and the model trips at `ref_ua`, `I_REF` at `tt_27` (23.787 uA), as the circuit does. A one-bit stand-in could not show a read just past the trip. While `PRE` is high both outputs are low. On the rising edge of `SAE` with `EN` high, `OUT` rises for a cell current above `ref_ua` and `OUTB` otherwise, 0.497 ns later. That delay is the engine's estimate at `tt_27` with the extracted wiring of `X` and `Y`, because the sign-off's figures are made after the views. It is 11% longer than the extracted slice's 0.448 ns. A strobe with `EN` low, or with `VDD` and `VSS` not at 1 and 0, leaves both outputs unknown.
+
+The Liberty files time `SAE` to `OUT` and `OUTB` as a rising-edge arc over three `SAE` slews (40, 100 and 200 ps) and three loads (2, 5 and 15 fF), and `PRE` to both outputs as a clear arc, which OpenSTA times only after `set sta_preset_clear_arcs_enabled 1`. Input capacitances of `EN`, `PRE` and `SAE` are the charge drawn from each pin's source over a swing, divided by the swing. The leakage figure is the idle supply current times `VDD`, which is mostly the always-on reference finger (`I_REF`/4). `tests/test_liberty.py` holds one delay against the delay bench on the same netlist (within 5%) and the `SAE` capacitance against a hand sum of its gate capacitances.
