@@ -305,7 +305,7 @@ Drawing the four mirror devices as one common-centroid group changed the slice. 
    * - G5
      - Thirteen units with two dummies lengthen the PMOS row, and the slice may not fit in 200 um2.
      - medium
-     - The engine models the group's islands in its area estimate and chose the share of 1/4 against a 197 um2 target. The row orders of the plan were searched for the smallest outline that also passes the coupling check.
+     - The engine models the group's islands in its area estimate and chose the share of 1/4 against a 197 um2 target. The row orders of the plan were searched for the smallest outline that also passes the coupling check and keeps the offset row (G7). The slice measures 198.23 um2.
      - ``slice_area`` row; the area comparison in ``test_tcl_draws_every_device_once`` (``tests/test_layout.py``)
    * - G6
      - The coupling check compared the cell diode's gate (``gcell``) onto ``X`` with ``VPREF`` onto ``Y``, as twins. ``VPREF`` is held during a read, so it puts no charge on ``Y``, and the comparison said nothing about the charge that ``gcell`` puts on ``X`` against ``Y``. In the group both gate lines run under both tracks, and a layout in which ``gcell`` loaded ``X`` 0.05 fF more than ``Y`` could pass.

@@ -82,13 +82,13 @@ The energy of one read is the supply charge of four parts. The cell carries its 
 | LRS | 0.169 pJ | 0.142 pJ | 0.040 pJ | 0.119 pJ | 0.470 pJ |
 | HRS | 0.065 pJ | 0.090 pJ | 0.040 pJ | 0.119 pJ | 0.314 pJ |
 
-The `energy` bench integrates the slice supply over one cycle from the rise of `EN`. In the run that closed this work it gave, in pJ for LRS and HRS:
+The `energy` bench integrates the slice supply over one cycle from the rise of `EN`. In the run that closed the sizing engine, before the mirror group, it gave the first two columns, in pJ for LRS and HRS. The last column is the sign-off of the `make all` run that preceded the commit of the mirror group, in which the copies share the read switch. The schematic was not run again with the group.
 
-| Corner | Schematic | Extracted |
-|---|---|---|
-| `tt_27` | 0.401, 0.282 | 0.471, 0.349 |
-| `ss_125` | 0.367, 0.266 | 0.441, 0.334 |
-| `ff_m40` | 0.439, 0.305 | 0.508, 0.370 |
+| Corner | Schematic | Extracted | Extracted, mirror group |
+|---|---|---|---|
+| `tt_27` | 0.401, 0.282 | 0.471, 0.349 | 0.473, 0.361 |
+| `ss_125` | 0.367, 0.266 | 0.441, 0.334 | 0.441, 0.346 |
+| `ff_m40` | 0.439, 0.305 | 0.508, 0.370 | 0.514, 0.381 |
 
 The energy row is 0.3 pJ and our target 0.24 pJ. The read window is 3.64 ns, and at `ff_m40` the LRS cell and its copies alone draw about 72 uA through it, which is 0.31 pJ before anything switches. Because the window is set by the settle of `VPREF`, the energy can only come down with a faster gate line, a shorter window that leaves a larger settle error, or smaller currents. `doc/energy_attempts.py` rebuilds three variants of the engine's slice, runs them on the schematic and writes the results, with the sensing delay, to `doc/energy_attempts.md`:
 
@@ -99,7 +99,7 @@ The energy row is 0.3 pJ and our target 0.24 pJ. The read window is 3.64 ns, and
 | Cells at 34 and 6 uA, `I_REF` centred again | 0.374, 0.237 | +0.01, +0.22, -0.05 uA | 1.10 uA |
 | k = 1/4 | 0.375, 0.254 | -0.08, -0.05, -0.09 uA | 2.10 uA |
 
-Extraction adds about 0.07 pJ, so none of them reaches 0.3 pJ on the extracted slice, and k = 1/4 breaks the offset row (3 sigma of 6.3 uA against 4 uA). Before the engine, one-off variants of the hand-sized slice (finger shares of 1/8 to 1, cascoded and plain drain switches, settles of 0.8 to 2.0 ns, lower cell pairs) reached 0.23 pJ on the schematic only with offsets of several uA at `ss_125`. The lowest that kept the nominal offset within 1 uA at all three corners took 0.28 pJ, about 0.35 pJ once extraction is added. The row stays open at 0.508 pJ with the plan's architecture. It needs a reference line that settles several times faster, or copies that are not switched at every read, and either changes the slice's topology.
+Extraction adds about 0.07 pJ, so none of them reaches 0.3 pJ on the extracted slice, and k = 1/4 breaks the offset row (3 sigma of 6.3 uA against 4 uA). Before the engine, one-off variants of the hand-sized slice (finger shares of 1/8 to 1, cascoded and plain drain switches, settles of 0.8 to 2.0 ns, lower cell pairs) reached 0.23 pJ on the schematic only with offsets of several uA at `ss_125`. The lowest that kept the nominal offset within 1 uA at all three corners took 0.28 pJ, about 0.35 pJ once extraction is added. The row stays open at 0.514 pJ with the plan's architecture and the mirror group. It needs a reference line that settles several times faster, or copies that are not switched at every read, and either changes the slice's topology.
 
 ## Mirroring window and headroom
 
