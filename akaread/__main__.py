@@ -35,14 +35,17 @@ def command_tables(arguments):
 
 def command_coupling(arguments):
     from akaread.checks import coupling
-    rows, failed, total = coupling.check(arguments.netlist)
+    couplings = coupling.read_couplings(arguments.netlist)
+    rows = coupling.balance(couplings)
+    failed = [row for row in rows if not row.passed]
+    total = coupling.totals(couplings)
     print(f"coupling onto X and Y in {arguments.netlist}")
     print(coupling.report(rows))
     print(f"total on X {total.onto_x * 1e15:.2f} fF, on Y {total.onto_y * 1e15:.2f} fF, {total.difference:.1%} apart "
           f"(limit {coupling.TOTAL_RELATIVE:.0%}): {'pass' if total.passed else 'FAIL'}")
     # The copy drains join X and Y through the drain switches while the read lasts. Their totals are
     # printed only, because the offset bench of the sign-off judges what they do.
-    drains = coupling.totals(coupling.read_couplings(arguments.netlist), ("xdrn", "ydrn"))
+    drains = coupling.totals(couplings, ("xdrn", "ydrn"))
     print(f"total on xdrn {drains.onto_x * 1e15:.2f} fF, on ydrn {drains.onto_y * 1e15:.2f} fF, "
           f"{drains.difference:.1%} apart (printed only)")
     status = 0

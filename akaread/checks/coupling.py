@@ -154,8 +154,3 @@ def totals(couplings, targets=TARGETS):
         raise CheckError(f"no capacitance on {', '.join(net for net, value in zip(targets, found) if not value)}")
     return Totals(*found)
 
-
-def check(path=EXTRACTED):
-    couplings = read_couplings(path)
-    rows = balance(couplings)
-    return rows, [row for row in rows if not row.passed], totals(couplings)

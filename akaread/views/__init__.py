@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 from akaread import BUILD, ROOT
@@ -17,11 +18,11 @@ def shown(path):
 
 
 def subckt_ports(netlist=NETLIST, cell=CELL):
-    """Ports of the cell in the order of its .subckt line."""
+    """Ports of the cell in the order of its .subckt line, continuation lines included."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise ViewError(f"{shown(netlist)} is missing; run python -m akaread render")
-    for line in netlist.read_text().splitlines():
+    for line in re.sub(r"\n\+", " ", netlist.read_text()).splitlines():
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
             ports = [word for word in words[2:] if "=" not in word]

@@ -6,7 +6,7 @@ import klayout.db as kdb
 
 from akaread import BUILD, ROOT, kit
 from akaread.checks import gds
-from akaread.views import ViewError
+from akaread.views import ViewError, subckt_ports
 
 CELL = "csa_slice"
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")  # the technology LEF's names
@@ -32,22 +32,6 @@ class Macro:
 
 
 # INPUTS
-def subckt_ports(netlist, cell):
-    """Port order of a subcircuit, continuation lines included."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise ViewError(f"{netlist} is missing")
-    text = re.sub(r"\n\+", " ", netlist.read_text())
-    for line in text.splitlines():
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == cell:
-            ports = [name for name in fields[2:] if "=" not in name]
-            if not ports:
-                raise ViewError(f"{netlist}: .subckt {cell} has no ports")
-            return ports
-    raise ViewError(f"{netlist} has no .subckt {cell}")
-
-
 def doc_directions(document):
     """Direction of every pin in the Pins table of a block's note."""
     document = Path(document)
