@@ -4,9 +4,10 @@ PY := $(VENV)/bin/python
 CONFIG := signoff/readpath.toml
 TABLES := build/tables/pelgrom.json
 SIZING := build/sizing/csa_slice.json
+BANDGAP := build/sizing/bandgap.json
 REPORT := build/signoff/readpath/report.json
 
-.PHONY: all tables size render layout check views signoff test clean
+.PHONY: all tables size render layout check views signoff powerup test clean
 
 all: signoff
 
@@ -23,9 +24,12 @@ tables: $(TABLES)
 $(SIZING): $(TABLES) akaread/sizing.py akaread/column.py akaread/estimate.py specs/readpath.toml $(wildcard templates/sizing/*.j2)
 	$(PY) -m akaread size
 
-size: $(SIZING)
+$(BANDGAP): $(SIZING) akaread/bandgap.py templates/cells/bandgap.spice.j2 $(wildcard templates/sizing/bandgap_*.j2)
+	$(PY) -m akaread size-bandgap
 
-render: $(VENV)/ready $(SIZING)
+size: $(SIZING) $(BANDGAP)
+
+render: $(VENV)/ready $(SIZING) $(BANDGAP)
 	$(PY) -m akaread render
 
 layout: render
@@ -50,11 +54,15 @@ signoff: views
 
 # The offset prediction test reads the Monte Carlo of the last sign-off run, so a stale or missing run is
 # made again first.
-$(REPORT): $(SIZING) $(CONFIG) $(wildcard akaread/*.py akaread/checks/*.py akaread/layout/*.py akaread/views/*.py templates/*/*.j2 specs/*.toml specs/layout/*.toml)
+$(REPORT): $(SIZING) $(BANDGAP) $(CONFIG) $(wildcard akaread/*.py akaread/checks/*.py akaread/layout/*.py akaread/views/*.py templates/*/*.j2 specs/*.toml specs/layout/*.toml)
 	$(MAKE) signoff
 
-test: $(VENV)/ready $(SIZING) $(REPORT)
+test: $(VENV)/ready $(SIZING) $(BANDGAP) $(REPORT)
 	$(PY) -m pytest -q tests
+
+# Power-up of the reference block over 40 mismatch samples at ff_m40 and ss_m40, outside CI.
+powerup: render
+	$(PY) -m akaread powerup --corners ff_m40 ss_m40 --samples 40 --jobs 2
 
 clean:
 	rm -rf build

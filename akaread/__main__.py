@@ -6,6 +6,7 @@ from akaread.checks import CheckError
 from akaread.trip import TripError
 from akaread.sizing import SizingError
 from akaread.column import ColumnError
+from akaread.bandgap import BandgapError
 
 
 def command_render(arguments):
@@ -19,6 +20,14 @@ def command_size(arguments):
     path = sizing.write(result)
     print(sizing.report(result))
     print(f"sizing: wrote {path.relative_to(BUILD.parent)}")
+
+
+def command_size_bandgap(arguments):
+    from akaread import bandgap
+    result = bandgap.size()
+    path = bandgap.write(result)
+    print(bandgap.report(result))
+    print(f"bandgap: wrote {path.relative_to(BUILD.parent)}")
 
 
 def command_tables(arguments):
@@ -95,6 +104,10 @@ def sizing_spec():
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] in (["loop"], ["powerup"]):
+        # Both keep their own options (akaread loop --help).
+        from akaread import loop, powerup
+        return {"loop": loop, "powerup": powerup}[argv[0]].main(argv[1:])
     if argv[:1] == ["views"]:
         # The views keep their own options (akaread views KIND --help).
         return command_views(argparse.Namespace(rest=argv[1:]))
@@ -107,6 +120,8 @@ def main(argv=None):
     sizer = commands.add_parser("size", help="sizes and predictions of the slice into build/sizing/")
     sizer.add_argument("--spec", default=str(sizing_spec()))
     sizer.set_defaults(run=command_size)
+    commands.add_parser("size-bandgap", help="sizes and predictions of the reference block into build/sizing/"
+                        ).set_defaults(run=command_size_bandgap)
     table = commands.add_parser("tables", help="gm/ID tables and Pelgrom fit into build/tables/")
     table.add_argument("--jobs", type=int, default=None, help="pool workers, one per core by default")
     table.set_defaults(run=command_tables)
@@ -132,7 +147,7 @@ def main(argv=None):
     try:
         status = arguments.run(arguments)
     except (kit.KitError, sizes.SizeError, render.RenderError, ngspice.SimulationError, results.ResultError,
-            tables.TableError, CheckError, TripError, SizingError, ColumnError) as error:
+            tables.TableError, CheckError, TripError, SizingError, ColumnError, BandgapError) as error:
         print(f"akaread: {error}", file=sys.stderr)
         return 1
     return status or 0

@@ -57,7 +57,8 @@ def render_cell(cell="csa_slice", sizes_path=sizes.SIZING):
     return render(f"cells/{cell}.spice.j2", device=device, sizes_source=str(source))
 
 
-def render_bench(bench, device, standalone=False, corner=None, cell_netlist=None, seed=None, sizing_path=sizes.SIZING):
+def render_bench(bench, device, standalone=False, corner=None, cell_netlist=None, seed=None, sizing_path=sizes.SIZING,
+                 bandgap_netlist=None):
     values = bench_values(device, sizing_path=sizing_path)
     values["standalone"] = standalone
     values["seed"] = seed
@@ -66,6 +67,7 @@ def render_bench(bench, device, standalone=False, corner=None, cell_netlist=None
             raise RenderError("a standalone bench needs a corner and the cell netlist")
         values["header"] = kit.corner_header(corner)
         values["cell_netlist"] = str(cell_netlist)
+        values["bandgap_netlist"] = str(bandgap_netlist or Path(cell_netlist).with_name("bandgap.spice"))
     return render(f"benches/{bench}.sp.j2", **values)
 
 
@@ -82,4 +84,6 @@ def write_all(out=BUILD, sizes_path=sizes.SIZING):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(render_bench(bench, device, sizing_path=sizes_path))
         written.append(path)
+    from akaread import reference
+    written += reference.write_all(out)
     return written

@@ -1,0 +1,106 @@
+import argparse
+import json
+import sys
+import time
+from pathlib import Path
+
+from akaread import BUILD, ROOT, kit, ngspice, render, results, sim, sizes
+from akaread.bandgap import BandgapError
+
+BENCHES = ("tempco", "settle")
+FIGURES = {
+    "tempco": ("vref_dev_pct", "vref_v", "vref_peak_c", "isink_ua", "vce_max_v"),
+    "settle": ("settle_us", "settle_ipref_us", "settle_vclamp_us", "tau_us", "ipref_ua", "vclamp_v", "vce_max_v"),
+}
+SIZING = BUILD / "sizing" / "bandgap.json"
+NETLIST = BUILD / "cells" / "bandgap.spice"
+SLICE = BUILD / "cells" / "csa_slice.spice"
+GROUPS = ("device", "count", "resistor", "capacitor")
+SETTLE = {"en_ns": 100, "edge_ns": 0.05, "stop_us": 4, "step_ns": 5}
+
+
+def load_sizes(path=SIZING):
+    path = Path(path)
+    if not path.is_file():
+        raise BandgapError(f"{path} is missing")
+    try:
+        found = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BandgapError(f"{path}: {error}") from None
+    missing = [group for group in GROUPS if not isinstance(found.get(group), dict)]
+    if missing:
+        raise BandgapError(f"{path} has no {', '.join(missing)}")
+    try:
+        found["device"] = {name: sizes.check_device(name, size) for name, size in found["device"].items()}
+    except sizes.SizeError as error:
+        raise BandgapError(f"{path}: {error}") from None
+    return {group: found[group] for group in GROUPS}
+
+
+def render_block(sizes_path=SIZING):
+    values = load_sizes(sizes_path)
+    source = Path(sizes_path)
+    source = source.relative_to(ROOT) if source.is_absolute() and source.is_relative_to(ROOT) else source
+    return render.render("cells/bandgap.spice.j2", sizes_source=str(source), **values)
+
+
+def needs_slice(bench):
+    return bench == "settle"
+
+
+def render_bench(bench, standalone=False, corner=None, netlists=()):
+    if bench not in BENCHES:
+        raise render.RenderError(f"{bench} is not a bench of the bandgap ({', '.join(BENCHES)})")
+    netlists = [str(path) for path in netlists]
+    if standalone and (corner is None or not netlists):
+        raise render.RenderError("a standalone bench needs a corner and the cell netlists")
+    header = kit.corner_header(corner) if standalone else None
+    return render.render(f"benches/{bench}.sp.j2", standalone=standalone, header=header, netlists=netlists, **SETTLE)
+
+
+def run_bench(bench, corner_name, folder, figures=None, block=NETLIST, slice_netlist=SLICE):
+    """One bench of the block at one corner, in its own folder; returns the figures it printed."""
+    netlists = [Path(block)] + ([Path(slice_netlist)] if needs_slice(bench) else [])
+    for path in netlists:
+        if not path.is_file():
+            raise BandgapError(f"{path} is missing")
+    deck = render_bench(bench, True, sim.corner(corner_name), [path.resolve() for path in netlists])
+    output = ngspice.run_deck(deck, folder, bench)
+    return results.parse_figures(output, figures or FIGURES[bench])
+
+
+def write_all(out=BUILD, sizes_path=SIZING):
+    written = [Path(out) / "cells" / "bandgap.spice"]
+    written[0].parent.mkdir(parents=True, exist_ok=True)
+    written[0].write_text(render_block(sizes_path))
+    for bench in BENCHES:
+        path = Path(out) / "benches" / f"{bench}.sp"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(render_bench(bench))
+        written.append(path)
+    return written
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m akaread.reference", description="one bench of the bandgap")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--corner", default="tt_27")
+    parser.add_argument("--block", default=str(NETLIST), help="bandgap netlist")
+    parser.add_argument("--slice", default=str(SLICE), help="csa_slice netlist, for settle")
+    parser.add_argument("--out", default=None, help="run folder, build/runs/BENCH_CORNER by default")
+    arguments = parser.parse_args(argv)
+    folder = Path(arguments.out or BUILD / "runs" / f"{arguments.bench}_{arguments.corner}")
+    start = time.monotonic()
+    try:
+        found = run_bench(arguments.bench, arguments.corner, folder, block=arguments.block, slice_netlist=arguments.slice)
+    except (BandgapError, kit.KitError, render.RenderError, ngspice.SimulationError, results.ResultError) as error:
+        print(f"reference: {error}", file=sys.stderr)
+        return 1
+    for name, values in found.items():
+        print(f"{name} = {' '.join(f'{value:.6g}' for value in values)}")
+    print(f"{arguments.bench} at {arguments.corner} took {time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

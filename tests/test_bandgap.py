@@ -1,0 +1,152 @@
+import json
+import math
+import statistics
+
+import pytest
+
+from akaread import bandgap, kit, reference
+
+BUILT = bandgap.OUT
+# A prediction must lie within this ratio of its simulation, which a factor of 2 breaks.
+RATIO = 1.5
+
+
+@pytest.fixture(scope="module")
+def built():
+    return bandgap.load()
+
+
+# CORNERS
+def test_corner_with_an_unknown_hbt_section_fails():
+    corner = dict(kit.corners()["tt_27"], hbt="nokit")
+    with pytest.raises(kit.KitError, match="hbt_nokit"):
+        kit.corner_header(corner)
+
+
+def test_worst_corner_is_the_same_in_both_orders():
+    assert bandgap.worst({"tt_27": 3.0, "ff_m40": 2.0}) == "ff_m40"
+    assert bandgap.worst({"ff_m40": 2.0, "tt_27": 3.0}) == "ff_m40"
+    assert bandgap.worst({"tt_27": 2.0, "ff_m40": 2.0}) == bandgap.worst({"ff_m40": 2.0, "tt_27": 2.0}) == "ff_m40"
+    with pytest.raises(bandgap.BandgapError):
+        bandgap.worst({})
+
+
+# START-UP
+def window(threshold, zero=0.01e-6, operating=2e-6):
+    return {"zero": zero, "threshold": threshold, "operating": operating}
+
+
+def test_startup_threshold_inside_every_window_passes():
+    found = bandgap.check_startup({"tt_27": window(0.3e-6), "ff_m40": window(0.5e-6, operating=1.7e-6)})
+    assert found["worst"] == "ff_m40"
+
+
+@pytest.mark.parametrize("threshold", [0.009e-6, 0.01e-6, 2e-6, 2.01e-6])
+def test_startup_threshold_outside_one_corner_is_refused(threshold):
+    with pytest.raises(bandgap.BandgapError, match="ss_125"):
+        bandgap.check_startup({"tt_27": window(0.3e-6), "ss_125": window(threshold)})
+
+
+@pytest.mark.parametrize("point", [{"zero": 0.0, "operating": 2e-6}, {"zero": 0.0, "threshold": "x", "operating": 1.0}])
+def test_startup_point_missing_or_garbled_is_refused(point):
+    with pytest.raises(bandgap.BandgapError, match="not a number"):
+        bandgap.check_startup({"tt_27": point})
+
+
+def test_zero_state_is_the_last_current_before_the_taps_restore():
+    q1 = [0.0, 1e-9, 2e-9, 5e-9, 1e-6]
+    difference = [0.0, 0.5e-3, 1.0e-3, 2.0e-3, -1e-3]
+    assert bandgap.zero_state_current(q1, difference, 1.5e-3) == 2e-9
+    with pytest.raises(bandgap.BandgapError):
+        bandgap.zero_state_current(q1, difference, 3e-3)
+    with pytest.raises(bandgap.BandgapError):
+        bandgap.zero_state_current(q1, difference[:-1], 1.5e-3)
+    with pytest.raises(bandgap.BandgapError):
+        bandgap.zero_state_current(q1, [2e-3] * 5, 1.5e-3)
+
+
+# RULES
+def test_zero_tc_ratio_against_a_hand_slope():
+    # A slope of -1.8 mV/K at 42.5 C needs R2/R1 = 1.8e-3 / (k/q ln 8), 10.04 by hand, and the curvature then
+    # puts the peak at 42.5 C.
+    curve = [(temp, 0.7 - 1.8e-3 * (temp - 27) - 2e-6 * (temp - 42.5) ** 2) for temp in range(-40, 130, 5)]
+    assert bandgap.ztc_ratio(curve) == pytest.approx(10.04, rel=1e-3)
+    assert bandgap.peak_temperature(curve, 10.04) in (40, 45)
+    with pytest.raises(bandgap.BandgapError):
+        bandgap.ztc_ratio([(temp, 0.5 + 1e-3 * temp) for temp in range(-40, 130, 5)])
+
+
+def test_shunt_devices_match_the_load_density():
+    assert bandgap.shunt_devices(11) == 22
+    assert bandgap.shunt_devices(11, tail_units=2) == 11
+
+
+def test_loop_slope_needs_a_falling_zero_crossing():
+    assert bandgap.loop_slope([0.0, 0.1, 0.2], [1e-3, 0.5e-3, -0.5e-3]) == pytest.approx(-0.01)
+    with pytest.raises(bandgap.BandgapError):
+        bandgap.loop_slope([0.0, 0.1], [-1e-3, 1e-3])
+
+
+def test_sizing_file_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(bandgap.BandgapError, match="missing"):
+        bandgap.load(tmp_path / "none.json")
+    broken = tmp_path / "broken.json"
+    broken.write_text("{")
+    with pytest.raises(bandgap.BandgapError):
+        bandgap.load(broken)
+    partial = tmp_path / "partial.json"
+    partial.write_text(json.dumps({"device": {}}))
+    with pytest.raises(bandgap.BandgapError, match="count"):
+        bandgap.load(partial)
+
+
+# PREDICTIONS AGAINST SIMULATION
+def test_vref_and_reference_current_against_the_block(built):
+    predicted = built["predictions"]
+    operating = built["operating"]["tt_27"]
+    share = built["rules"]["share"]
+    assert 1 / RATIO < operating["vref_v"] / predicted["vref_v"] < RATIO
+    simulated_ref = operating["isink_ua"] / (bandgap.COLUMN_SLICES * share)
+    assert 1 / RATIO < simulated_ref / predicted["i_ref_ua"] < RATIO
+    # Before the trim the resistors come from the prediction alone, so the trim must stay small too.
+    assert 1 / RATIO < built["trim"]["core_scale"] < RATIO
+
+
+def test_amplifier_offset_against_its_monte_carlo(built, tmp_path):
+    offsets = bandgap.amplifier_monte_carlo(built, tmp_path)
+    sigma = statistics.stdev(offsets)
+    predicted = built["rules"]["amplifier"]["sigma_mv"]
+    assert 1 / RATIO < sigma / predicted < RATIO
+    assert 3 * sigma < bandgap.OFFSET_LIMIT_MV
+    assert math.isfinite(statistics.mean(offsets))
+
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory, built):
+    path = tmp_path_factory.mktemp("bandgap") / "bandgap.spice"
+    path.write_text(bandgap.render_block(built))
+    return path
+
+
+@pytest.fixture(scope="module")
+def tempco(tmp_path_factory, block):
+    return {name: values[0] for name, values in
+            reference.run_bench("tempco", "tt_27", tmp_path_factory.mktemp("tempco"), block=block).items()}
+
+
+def test_vref_of_the_tempco_bench_against_the_engine(built, tempco):
+    assert 1 / RATIO < tempco["vref_v"] / built["predictions"]["vref_v"] < RATIO
+    assert tempco["vce_max_v"] < 1.6
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: VREF rises over the whole range, so it peaks at 125 C, "
+                                       "against the 40 C that the zero-TC rule predicts (signoff/pending)")
+def test_peak_temperature_against_the_zero_tc_rule(built, tempco):
+    predicted = built["rules"]["ztc_ratio"]["peak_c"]["tt_27"]
+    assert abs(tempco["vref_peak_c"] - predicted) <= 40
+
+
+def test_settling_time_constant_against_the_loop_rule(built, block, tmp_path):
+    found = reference.run_bench("settle", "tt_27", tmp_path, block=block)
+    predicted = built["rules"]["settling"]["tt_27"]["tau_us"]
+    assert 1 / RATIO < found["tau_us"][0] / predicted < RATIO
