@@ -4,7 +4,7 @@ import time
 from pathlib import Path
 
 from akaread import BUILD, kit, ngspice, render, results, sizes, tables
-from akaread.sizing import gate_capacitance
+from akaread.sizing import gate_capacitance, relative_sigma
 from akaread.sim import corner as find_corner
 
 OUT = BUILD / "sizing" / "bandgap.json"
@@ -23,7 +23,11 @@ TAP = 0.5  # share of R2 below the amplifier's tap
 VREF_TARGET = 0.5  # V
 VBL = 0.2  # V, tap of the VREF resistor
 Q1_GUESS = 2e-6  # A at 27 C, for the Vbe curve only
-TRIMS = 2
+TRIMS = 3
+
+# MISMATCH
+HBT_AREA_SIGMA = 0.10  # of the saturation current, one area factor per npn13G2 instance
+RPPD_SIGMA = 0.015  # of the sheet resistance, over the square root of the body area in um2
 
 # AMPLIFIER
 AMP_L = 4.0
@@ -80,10 +84,12 @@ def run(template, folder, figures, **values):
 
 
 def vbe_curve(corner, folder, current=Q1_GUESS, temps=TEMPS):
-    found = run("bandgap_vbe", folder, ["vbe"], header=kit.corner_header(corner), current=current, temps=temps)
-    if len(found["vbe"]) != len(temps):
+    """Base-emitter voltage of Q1 and its difference to the Q2 group at the same current, per temperature."""
+    found = run("bandgap_vbe", folder, ["vbe", "vbe_group"], header=kit.corner_header(corner), current=current,
+                temps=temps, count=Q2_COUNT)
+    if len(found["vbe"]) != len(temps) or len(found["vbe_group"]) != len(temps):
         raise BandgapError(f"{len(found['vbe'])} base-emitter voltages printed for {len(temps)} temperatures")
-    return list(zip(temps, found["vbe"]))
+    return [(temp, vbe, vbe - group) for temp, vbe, group in zip(temps, found["vbe"], found["vbe_group"])]
 
 
 def rppd_fit(corner, folder, short=10.0, long=100.0):
@@ -106,19 +112,34 @@ def length_for(ohms, fit):
 
 # RULES
 
+def slope_at(points, temp):
+    below = max((point for point in points if point[0] <= temp), key=lambda point: point[0])
+    above = min((point for point in points if point[0] > temp), key=lambda point: point[0])
+    return (above[1] - below[1]) / (above[0] - below[0])
+
+
 def ztc_ratio(curve, temp=MID_TEMP):
-    """R2 over R1 for which Vbe plus the PTAT term has zero slope at temp."""
-    below = max((point for point in curve if point[0] <= temp), key=lambda point: point[0])
-    above = min((point for point in curve if point[0] > temp), key=lambda point: point[0])
-    slope = (above[1] - below[1]) / (above[0] - below[0])
+    """R2 over R1 for which Vbe plus R2/R1 times the difference of the two base-emitter voltages has zero
+    slope at temp. Without a simulated difference the ideal k/q ln 8 per kelvin stands in."""
+    slope = slope_at([(point[0], point[1]) for point in curve], temp)
     if slope >= 0:
         raise BandgapError(f"base-emitter voltage rises with temperature ({slope * 1e3:.3f} mV/K)")
-    return -slope / (BOLTZMANN * math.log(Q2_COUNT))
+    if all(len(point) > 2 for point in curve):
+        difference = slope_at([(point[0], point[2]) for point in curve], temp)
+    else:
+        difference = BOLTZMANN * math.log(Q2_COUNT)
+    if difference <= 0:
+        raise BandgapError("the difference of the base-emitter voltages falls with temperature")
+    return -slope / difference
 
 
 def core_voltage(curve, ratio):
     """Vbe plus R2/R1 times the difference of the two base-emitter voltages, per temperature."""
-    return [(temp, vbe + ratio * BOLTZMANN * (temp + 273.15) * math.log(Q2_COUNT)) for temp, vbe in curve]
+    points = []
+    for point in curve:
+        difference = point[2] if len(point) > 2 else BOLTZMANN * (point[0] + 273.15) * math.log(Q2_COUNT)
+        points.append((point[0], point[1] + ratio * difference))
+    return points
 
 
 def peak_temperature(curve, ratio):
@@ -189,6 +210,37 @@ def settling_prediction(amplifier, tail_current, slope, capacitance):
             "crossover_hz": 1 / (2 * math.pi * tau)}
 
 
+def spread_prediction(amplifier, core_volts, difference, ratio, branch, q1, fits, corner, lengths, sink):
+    """1-sigma relative spread of VREF and of the sink current over mismatch.
+
+    Errors that appear as a voltage between the two diode nodes scale with the PTAT share of the core voltage;
+    copy errors and resistor ratios enter directly."""
+    thermal = BOLTZMANN * 300.15
+    share = ratio * difference / core_volts
+    unit_area = UNIT["w"] * UNIT["l"]
+    unit_gm_id = inversion("pmos", corner, UNIT["w"], UNIT["l"], branch / CORE_UNITS)
+    copy = relative_sigma("pmos", CORE_UNITS * unit_area, unit_gm_id, fits)
+    nodes = {
+        "amplifier_mv": 2 * amplifier["sigma_mv"],
+        "hbt_mv": thermal * HBT_AREA_SIGMA * math.sqrt(1 + 1 / Q2_COUNT) * 1e3,
+        "branches_mv": thermal * math.sqrt(2) * copy * branch / q1 * 1e3,
+    }
+    node_mv = math.sqrt(sum(value ** 2 for value in nodes.values()))
+    core = share * node_mv * 1e-3 / difference
+
+    def resistor(length):
+        return RPPD_SIGMA / math.sqrt(RPPD_W * length)
+
+    r2 = resistor(lengths["r2_upper"] + lengths["r2_lower"])
+    r3 = resistor(lengths["r3_upper"] + lengths["r3_lower"])
+    vref = math.sqrt(core ** 2 + (math.sqrt(2) * copy) ** 2 + r2 ** 2 + r3 ** 2)
+    sink_gm_id = inversion("nmos", corner, sink["w"], sink["l"], branch)
+    finger = relative_sigma("nmos", sink["w"] * sink["l"], sink_gm_id, fits)
+    current = math.sqrt(core ** 2 + r2 ** 2 + (math.sqrt(2) * copy) ** 2 + finger ** 2 / COLUMN_SLICES + finger ** 2)
+    return {"nodes": nodes, "node_mv": node_mv, "ptat_share": share, "copy_pct": copy * 100,
+            "vref_pct": vref * 100, "sink_pct": current * 100}
+
+
 def check_startup(points):
     """Each corner's release threshold must lie between its zero-state and operating Q1 currents."""
     if not points:
@@ -239,7 +291,7 @@ def device_sizes(amplifier):
         "MN_LOAD_D": dict(LOAD), "MN_LOAD_O": dict(LOAD),
         "MP_DET_D": {"w": 1.0, "l": 2.0, "ng": 1}, "MN_DET_REF": dict(DETECT_REFERENCE),
         "MN_DET_CAS": {"w": 1.0, "l": 0.5, "ng": 1},
-        "MP_START": {"w": 0.5, "l": 8.0, "ng": 1},
+        "MP_START": {"w": 1.0, "l": 2.0, "ng": 1},
         "MN_SINK_D": {"w": 4.0, "l": 4.0, "ng": 1},
         "MN_REPLICA": None,
         "MP_SHUNT_IN_A": dict(SHUNT_INPUT), "MP_SHUNT_IN_B": dict(SHUNT_INPUT),
@@ -297,8 +349,8 @@ def size(slice_path=sizes.SIZING, column_path=sizes.ROOT / "specs" / "column.tom
 
     # resistors at the typical corner
     fit = rppd_fit(chosen["tt_27"], runs / "rppd")
-    vbe_27 = dict(curves["tt_27"])[25] + (dict(curves["tt_27"])[30] - dict(curves["tt_27"])[25]) * 0.4
-    core_volts = vbe_27 + ratio * BOLTZMANN * 300.15 * math.log(Q2_COUNT)
+    core = dict(core_voltage(curves["tt_27"], ratio))
+    core_volts = core[25] + (core[30] - core[25]) * 0.4
     r2 = core_volts / branch
     r3 = VREF_TARGET / branch
     predicted = {"vref_v": VREF_TARGET, "i_ref_ua": branch * 1e6 / share, "core_v": core_volts,
@@ -320,17 +372,23 @@ def size(slice_path=sizes.SIZING, column_path=sizes.ROOT / "specs" / "column.tom
                       "shunt_miller": SHUNT_MILLER},
     }
 
-    # trim against the block at tt_27: the core resistors for the sink current, R3 for VREF and its tap
+    # trim against the block at tt_27: the core resistors for the sink current, R1 for a level VREF between
+    # the ends of the range, and R3 for VREF and its tap
     scale = 1.0
     vref_scale = 1.0
     for attempt in range(TRIMS + 1):
-        sizing["resistor"].update(resistor_lengths(r2 * scale, r2 * scale / ratio, r3 * vref_scale, fit))
+        trimmed_ratio = ratio * ratio_scale if attempt else ratio
+        sizing["resistor"].update(resistor_lengths(r2 * scale, r2 * scale / trimmed_ratio, r3 * vref_scale, fit))
         sizing["resistor"]["zero"] = length_for(ZERO_OHM, fit)
         op = block_op(sizing, chosen["tt_27"], runs / f"trim_{attempt}", slice_device)
+        ends = vref_ends(sizing, runs / f"trim_{attempt}")
         sink = op["isink"][0]
         scale *= sink / (COLUMN_SLICES * branch)
         vref_scale *= VREF_TARGET / op["vref"][0]
-    trimmed = {"core_scale": scale, "vref_scale": vref_scale, "isink_ua": sink * 1e6, "vref_v": op["vref"][0]}
+        ratio_scale = (ratio_scale if attempt else 1.0) * ratio_correction(ends, op["vref"][0], curves["tt_27"],
+                                                                            trimmed_ratio, core_volts)
+    trimmed = {"core_scale": scale, "vref_scale": vref_scale, "isink_ua": sink * 1e6, "vref_v": op["vref"][0],
+               "ratio": trimmed_ratio, "vref_cold_v": ends[0], "vref_hot_v": ends[1]}
 
     # operating points and start-up window at every corner
     operating = {}
@@ -350,6 +408,12 @@ def size(slice_path=sizes.SIZING, column_path=sizes.ROOT / "specs" / "column.tom
         loops[name] = settling_prediction(amplifier, TAIL_UNITS * unit_current, loop_slope(forced, op["open_diff"]),
                                           AMP_CAP ** 2 * CMIM_DENSITY)
     startup_check = check_startup(startup)
+    core = dict(core_voltage(curves["tt_27"], trimmed_ratio))
+    difference = dict((point[0], point[2]) for point in curves["tt_27"])
+    spread = spread_prediction(amplifier, core[25] + (core[30] - core[25]) * 0.4,
+                               difference[25] + (difference[30] - difference[25]) * 0.4, trimmed_ratio, branch,
+                               operating["tt_27"]["iq1_ua"] * 1e-6, tables.load_pelgrom(), chosen["tt_27"],
+                               sizing["resistor"], device["MN_SINK_D"])
 
     return {
         "generator": "akaread.bandgap",
@@ -359,7 +423,7 @@ def size(slice_path=sizes.SIZING, column_path=sizes.ROOT / "specs" / "column.tom
             "ztc_ratio": {"per_corner": ratios, "chosen": ratio, "peak_c": peaks},
             "rppd": fit, "amplifier": amplifier, "decoupling": caps,
             "startup_ua": {name: {key: value * 1e6 for key, value in point.items()} for name, point in startup.items()},
-            "startup_margin": startup_check, "settling": loops,
+            "startup_margin": startup_check, "settling": loops, "spread": spread,
         },
         "predictions": predicted,
         "trim": trimmed,
@@ -372,6 +436,26 @@ def shunt_devices(replica_units, tail_units=SHUNT_TAIL_UNITS):
     """Shunt devices of the shunt load's size, so each carries the load's current and their gate rests at
     the load's gate voltage."""
     return max(1, round(replica_units / (tail_units / 2)))
+
+
+def vref_ends(sizing, folder):
+    """VREF at -40 and 125 C at tt_27 from the tempco bench of the block."""
+    from akaread import reference
+    netlist = Path(folder) / "bandgap.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(render_block(sizing))
+    found = reference.run_bench("tempco", "tt_27", Path(folder) / "tempco", ["vref_cold_v", "vref_hot_v"], block=netlist)
+    return found["vref_cold_v"][0], found["vref_hot_v"][0]
+
+
+def ratio_correction(ends, vref, curve, ratio, core_volts):
+    """Factor on R2/R1 that levels VREF between the ends of the range, from the slope of the PTAT term."""
+    cold, hot = ends
+    span = TEMPS[-1] - TEMPS[0]
+    slope = (hot - cold) / span * core_volts / vref
+    points = [(point[0], point[2]) for point in curve] if all(len(point) > 2 for point in curve) else None
+    difference = (points[-1][1] - points[0][1]) / span if points else BOLTZMANN * math.log(Q2_COUNT)
+    return 1 - slope / (ratio * difference)
 
 
 def resistor_lengths(r2, r1, r3, fit):
@@ -448,3 +532,28 @@ def amplifier_monte_carlo(sizing, folder, corner_name="tt_27", samples=AMPLIFIER
     if len(found["offset_mv"]) != samples:
         raise BandgapError(f"{len(found['offset_mv'])} offsets printed for {samples} samples")
     return found["offset_mv"]
+
+
+# SIGN-OFF MONTE CARLO
+
+SIGNOFF_TEMPCO = BUILD / "signoff" / "readpath" / "spec" / "tempco"
+SPREAD_SAMPLES = 40
+
+
+def read_samples(figure, folder=SIGNOFF_TEMPCO, corner="tt_27", samples=SPREAD_SAMPLES):
+    """One figure of every mismatch sample of a sign-off run, read from its run folders."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise BandgapError(f"{folder} is missing; run the sign-off first")
+    if (folder / f"{corner}_sample_{samples + 1}").exists():
+        raise BandgapError(f"{folder} holds more than {samples} samples")
+    values = []
+    for index in range(1, samples + 1):
+        log = folder / f"{corner}_sample_{index}" / "run.log"
+        if not log.is_file():
+            raise BandgapError(f"{log} is missing")
+        found = results.parse_figures(log.read_text(), [figure])[figure]
+        if len(found) != 1:
+            raise BandgapError(f"{log}: {figure} printed {len(found)} times")
+        values.append(found[0])
+    return values

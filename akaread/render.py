@@ -5,7 +5,7 @@ import jinja2
 from akaread import BUILD, TEMPLATES, kit, sizes
 
 CELLS = ("csa_slice", "mirror_load")
-BENCHES = ("delay", "energy", "neighbours", "offset", "clamp", "kickback", "margin")
+BENCHES = ("delay", "energy", "neighbours", "offset", "clamp", "clamp_block", "kickback", "margin")
 
 
 class RenderError(RuntimeError):

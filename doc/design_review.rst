@@ -317,3 +317,53 @@ Drawing the four mirror devices as one common-centroid group changed the slice. 
      - high
      - The plan keeps a row order that passes the coupling check and keeps the offset row, chosen by drawing, extracting and running the offset bench. The sign-off gave a mean of +0.85 uA and a sigma of 1.03 uA, so mean plus 3 sigma is 3.92 uA against 4 uA, with little margin. The coupling check prints the totals of the copy drains but does not judge them, because the offset bench judges what they do. Balancing the gate lines and the copy drains by construction is still open.
      - ``offset`` bench in the sign-off; ``akaread:offset_margin`` in ``signoff/pending``
+
+Review of the reference block
+-----------------------------
+
+The reference block as built departs from the plan in three places. The clamp bias is a diode-connected replica whose source (``VBL``) is held at 0.2 V by a shunt regulator, where the plan had an amplifier drive the replica's gate. The start-up releases on a copy of ``Q1``'s collector current. The amplifier has a second stage whose drive devices match its load, and ``VREF`` is 0.5 V with the 0.2 V tap in its resistor. The changed plan and a prototype netlist were reviewed once by a review that had only the requirements and the changed plan, with ngspice at the locked corners and the crossings. R1 to R5 are its findings, on the prototype's sizes. The loop gains of the prototype were first computed with a wrong sign in the current ratio of Middlebrook's double injection, which the ``loop`` bench's hand-case test found (R6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The ``VBL`` shunt loop has two low-frequency poles, at ``sh_g`` and at ``VBL``, and nothing between them. Broken at ``sh_g`` it had 11 to 16 degrees of phase margin, 7 to 11 degrees with eight 200 fF bitlines tied on, and a 3 uA step on ``VBL`` rang for 11 swings.
+     - high
+     - A ``cap_cmim`` from ``sh_g`` to ``VBL`` splits the poles. The review's 0.5 pF gave 68 to 84 degrees in its own runs, but our ``loop`` bench found 28 to 32 degrees with the block's larger shunt devices, and the capacitor was raised to 45 by 45 um (about 3 pF), which gives 80 to 82 degrees.
+     - ``loop`` bench and the ``replica_phase_margin`` goal in the sign-off
+   * - R2
+     - With the replica at the geometric mean of the two cell currents the bitline spans 172.8 to 228.2 mV before mismatch over the corners and crossings, and 40 samples put ``VBL`` at a sigma of about 10 mV, so mean plus or minus 3 sigma leaves the 0.2 V plus or minus 40 mV row.
+     - high
+     - The shunt amplifier was enlarged (input pair 8/2 um, load 4/4 um). The systematic spread needs a regulated clamp in each slice, which is not designed. The sign-off's clamp row has no mismatch samples, so it does not show this.
+     - ``clamp`` bench with the block; ``akaread:regulated_clamp`` in ``signoff/pending``
+   * - R3
+     - The sink current has a sigma of 4.0 to 4.5 % over 40 samples, about 2.9 uA at 3 sigma, and no budget takes it. Most of it comes from the one ``Q1`` instance (10 % area sigma per instance) and the amplifier's offset, which counts twice at the diodes.
+     - medium
+     - The amplifier grew to 12 fingers of 5/4 um per input device (1.82 mV at 3 sigma predicted at the taps). ``Q1`` stays one instance as the plan's reference block section asks. The engine predicts the spread, and the sign-off measures it over 40 samples (``vref_spread`` and ``reference_current_spread``). The offset budget of the slice does not take the reference's spread yet.
+     - ``test_spread_against_the_sign_off_monte_carlo`` in ``tests/test_bandgap.py``; ``akaread:reference_spread`` in ``signoff/pending``
+   * - R4
+     - The core loop had 49 degrees at ``ff_m40`` and 53 degrees at ``ss_m40``, and a 5 nA kick on ``amp_o`` overshot ``VREF`` by 23 % at ``ff_m40``.
+     - medium
+     - A 50 kohm ``rppd`` in series with the ``amp_o`` capacitor adds a zero, and the capacitor grew to 45 by 45 um. The core loop has 59 to 88 degrees at the three corners.
+     - ``loop`` bench and the ``core_phase_margin`` goal in the sign-off
+   * - R5
+     - The block idles about 0.45 us after ``EN`` while the start PMOS charges the ``amp_o`` capacitor, then the sink current overshoots to about twice its final value, and it settles to 1 % in 1.66 to 1.98 us against the 1 us stretch row.
+     - low
+     - The start PMOS was widened (1/2 um instead of 0.5/8 um), which brought the settling to 1.0 to 1.8 us. The slow corner is limited by the core loop's time constant (0.43 us at ``ss_125``), so the row stays missed.
+     - ``settle`` bench; ``akaread:reference_settling`` in ``signoff/pending``
+   * - R6
+     - The loop gain of the prototype used Ti = -I(into driver)/I(into load). With both currents taken away from the injection point the ratio is positive, and the wrong sign gave 72.9 degrees for a loop that has 58.0 degrees and 150 degrees for one that has 12 degrees.
+     - high
+     - The ``loop`` bench uses the positive ratio, and a hand case of ideal elements holds the combination to the analytic loop gain.
+     - ``tests/test_loop.py``
+   * - R7
+     - At ``EN``'s 50 ps edge the collector of ``Q_DET`` (then on ``dp``, which rests near ``VDD`` while the block is off) reached 1.61 to 1.73 V, above the 1.6 V rating of ``npn13G2``.
+     - high
+     - ``MN_DET_CAS`` (gate on ``EN``) now sits between ``dp`` and the collector. The highest collector-emitter voltage is 1.11 to 1.26 V in the ``settle`` bench and the power-up runs.
+     - ``vce_max_v`` of the ``tempco`` and ``settle`` benches and of ``python -m akaread powerup``

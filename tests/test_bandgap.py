@@ -139,8 +139,16 @@ def test_vref_of_the_tempco_bench_against_the_engine(built, tempco):
     assert tempco["vce_max_v"] < 1.6
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: VREF rises over the whole range, so it peaks at 125 C, "
-                                       "against the 40 C that the zero-TC rule predicts (signoff/pending)")
+def test_zero_tc_ratio_against_the_trimmed_block(built):
+    # The engine levels VREF between -40 and 125 C on the block itself; its rule must land within the ratio.
+    predicted = built["rules"]["ztc_ratio"]["chosen"]
+    assert 1 / RATIO < built["trim"]["ratio"] / predicted < RATIO
+    assert abs(built["trim"]["vref_hot_v"] - built["trim"]["vref_cold_v"]) < 0.002 * built["trim"]["vref_v"]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: VREF of the block bends upward, so its highest point lies at an "
+                                       "end of the range, against the interior peak that the zero-TC rule predicts "
+                                       "(signoff/pending)")
 def test_peak_temperature_against_the_zero_tc_rule(built, tempco):
     predicted = built["rules"]["ztc_ratio"]["peak_c"]["tt_27"]
     assert abs(tempco["vref_peak_c"] - predicted) <= 40
@@ -150,3 +158,29 @@ def test_settling_time_constant_against_the_loop_rule(built, block, tmp_path):
     found = reference.run_bench("settle", "tt_27", tmp_path, block=block)
     predicted = built["rules"]["settling"]["tt_27"]["tau_us"]
     assert 1 / RATIO < found["tau_us"][0] / predicted < RATIO
+
+
+def test_spread_against_the_sign_off_monte_carlo(built):
+    spread = built["rules"]["spread"]
+    for figure, key in (("vref_v", "vref_pct"), ("isink_ua", "sink_pct")):
+        values = bandgap.read_samples(figure)
+        measured = statistics.stdev(values) / statistics.mean(values) * 100
+        assert 1 / RATIO < measured / spread[key] < RATIO
+
+
+def test_sign_off_samples_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(bandgap.BandgapError, match="missing"):
+        bandgap.read_samples("vref_v", tmp_path / "none")
+    for index in range(1, 3):
+        (tmp_path / f"tt_27_sample_{index}").mkdir()
+        (tmp_path / f"tt_27_sample_{index}" / "run.log").write_text("vref_v = 0.5\n")
+    assert bandgap.read_samples("vref_v", tmp_path, samples=2) == [0.5, 0.5]
+    (tmp_path / "tt_27_sample_2" / "run.log").write_text("vref_v = x\n")
+    with pytest.raises(Exception, match="not a number"):
+        bandgap.read_samples("vref_v", tmp_path, samples=2)
+    (tmp_path / "tt_27_sample_2" / "run.log").write_text("vref_v = 0.5\nvref_v = 0.6\n")
+    with pytest.raises(bandgap.BandgapError, match="2 times"):
+        bandgap.read_samples("vref_v", tmp_path, samples=2)
+    (tmp_path / "tt_27_sample_3").mkdir()
+    with pytest.raises(bandgap.BandgapError, match="more than"):
+        bandgap.read_samples("vref_v", tmp_path, samples=2)

@@ -33,6 +33,17 @@ def test_bitline_levels_against_the_engine(built, tmp_path):
     assert within(levels["hrs_v"] - 0.2, high_hrs - 0.2)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with eight slices reading together VCLAMP sags about 4 mV, and "
+                                       "the bitlines sit 2.0 to 2.6 % below the stand-in's at tt_27 (signoff/pending)")
+def test_clamp_on_the_block_against_the_stand_in(tmp_path):
+    # Eight slices reading together on the reference block must give the stand-in's levels within 2 %.
+    stand_in = sim.run_bench("clamp", "tt_27", tmp_path / "stand_in", ["vbl_v"])["vbl_v"]
+    block = sim.run_bench("clamp_block", "tt_27", tmp_path / "block", ["vbl_v"])["vbl_v"]
+    assert len(block) == len(stand_in) == 4
+    for first, second in zip(stand_in, block):
+        assert abs(second / first - 1) < 0.02
+
+
 # KICKBACK
 def test_kickback_is_a_small_magnitude_in_both_states(tmp_path):
     kicks = sim.run_bench("kickback", "tt_27", tmp_path, ["kick_mv"])["kick_mv"]

@@ -11,11 +11,13 @@ make          # venv, netlists and benches, layout, then signoff run signoff/rea
 make test     # the project's own tests
 ```
 
-`make` creates `.venv` from `requirements.txt`, generates the device tables into `build/tables/`, sizes the slice into `build/sizing/csa_slice.json`, renders the slice netlist and benches into `build/`, draws the layout of every block that has a placement plan in `specs/layout/` with Magic into `build/gds/`, runs our own layout checks on it (`python -m akaread check`: common-centroid groups and their dummies, EXTBlock over every `rppd` body, the LU.b substrate-tie distance and the wide-line spacings), writes the hand-over views of the slice into `build/views/` (`python -m akaread views model`, `lef` and `liberty`: the behavioural Verilog model and xschem symbol and testbench, the LEF abstract from the GDS, and Liberty at every locked corner characterised on the netlist that `signoff extract` writes), runs the sign-off, and then checks that every switching net of the extracted slice loads `X` and `Y` alike (`python -m akaread coupling`). Single steps are `make tables`, `make size`, `make render`, `make layout`, `make check`, `make views` and `make signoff`. `make size` (`python -m akaread size`) prints the sizes and every prediction. `make test` builds the tables and the sizes first, because the prediction tests read them, and it runs the sign-off again when its report is missing or older than the sources, because the offset prediction test reads the sign-off's Monte Carlo. One bench on the schematic at one corner, with our own ngspice runner:
+`make` creates `.venv` from `requirements.txt`, generates the device tables into `build/tables/`, sizes the slice into `build/sizing/csa_slice.json` and the reference block into `build/sizing/bandgap.json` (`python -m akaread size-bandgap`), renders the netlists and benches of both into `build/`, draws the layout of every block that has a placement plan in `specs/layout/` with Magic into `build/gds/`, runs our own layout checks on it (`python -m akaread check`: common-centroid groups and their dummies, EXTBlock over every `rppd` body, the LU.b substrate-tie distance and the wide-line spacings), writes the hand-over views of the slice into `build/views/` (`python -m akaread views model`, `lef` and `liberty`: the behavioural Verilog model and xschem symbol and testbench, the LEF abstract from the GDS, and Liberty at every locked corner characterised on the netlist that `signoff extract` writes), runs the sign-off, and then checks that every switching net of the extracted slice loads `X` and `Y` alike (`python -m akaread coupling`). Single steps are `make tables`, `make size`, `make render`, `make layout`, `make check`, `make views` and `make signoff`. `make size` (`python -m akaread size`) prints the sizes and every prediction. `make test` builds the tables and the sizes first, because the prediction tests read them, and it runs the sign-off again when its report is missing or older than the sources, because the offset prediction test reads the sign-off's Monte Carlo. One bench on the schematic at one corner, with our own ngspice runner:
 
 ```
 .venv/bin/python -m akaread sim delay --corner ss_125
 ```
+
+The reference block has benches of its own on its schematic: `.venv/bin/python -m akaread.reference tempco --corner ss_125` (or `settle`), and `.venv/bin/python -m akaread loop build/cells/bandgap.spice --corner ff_m40` for the phase margins. `make powerup` runs its power-up bench outside CI (40 mismatch samples at `ff_m40` and `ss_m40`, about 6 minutes on two cores).
 
 After a sign-off, `.venv/bin/python -m akaread trip` finds the trip current of the schematic and of the extracted slice at `tt_27` and `ss_125` (about a minute on eight cores).
 
@@ -31,7 +33,7 @@ After a sign-off, `.venv/bin/python -m akaread trip` finds the trip current of t
 | `signoff` | the project's sign-off command, installed on the machine |
 | IHP SG13G2 under `$PDK_ROOT` | models, Magic technology and device generators, DRC and LVS decks |
 
-`signoff run signoff/readpath.toml` runs the kit's DRC and LVS, extracts the layout, runs the benches (`delay`, `energy`, `offset` over 40 mismatch samples, `clamp`, `kickback` and our own `margin`) on the extracted netlist at every corner of the locked table and holds each figure against the specification. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
+`signoff run signoff/readpath.toml` runs the kit's DRC and LVS, extracts the layout, runs the benches (`delay`, `energy`, `offset` over 40 mismatch samples, `clamp`, `kickback` and our own `margin`) on the extracted netlist at every corner of the locked table, and the reference block's benches (`tempco`, with 40 mismatch samples at `tt_27` for the spreads, `settle`, `loop`, and `clamp_block` with eight slices on the block) on its schematic until it is laid out, and holds each figure against the specification. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 The requirements name spicelib for running simulations. We use a thin runner of our own (`akaread.ngspice`) instead, because every run needs the kit's `.spiceinit` copied beside the deck and `PDK=ihp-sg13g2` in its environment, and the runner is a few lines. spicelib is therefore not installed. scipy is not installed either until a module imports it.
 

@@ -27,3 +27,9 @@ The 40 offset samples are about 17 minutes of one core, so they take most of the
 Within pytest, the `neighbours` bench (eight slices) takes about 9 s at each of three corners, the delay test with its estimate about 3 s, and the layout tests that run Magic a few seconds. `tests/test_sizing.py` takes about 35 s, most of it the two specifications that the engine must refuse (each a full engine run up to the refusal), the energy bench at two corners and the wired delay deck. The `delay` bench runs in about 2 s per corner on one thread.
 
 The planted deleted dummy rebuilds the layout of both blocks in a copy and runs our layout check, which takes seconds. The fault step took 1302 s, against 854 s in the run before the mirror group. The time of each fault was not measured apart, so the share of the difference that each one takes is not known.
+
+## Reference block
+
+The reference block adds the `tempco`, `settle`, `loop` and `clamp_block` benches to the spec step, all on the block's schematic until it is laid out, and 40 mismatch samples of `tempco` at `tt_27` for the two spread rows. With `signoff sim signoff/readpath.toml BENCH -j 2` on two cores of the development machine, `tempco` took about 1 to 2 s per corner and per sample, `settle` (eight idle slices, 4 us) about 6 s per corner, and `loop` (two AC runs) about 2.5 s per corner. `clamp_block` holds eight extracted slices and their columns and takes about 1 to 2 minutes per corner. `make size` adds the block's engine (`python -m akaread size-bandgap`, about 20 s with its trims) and pytest about a minute for the block's tests and the clamp comparison.
+
+A clean-clone `.ci/run` of commit 9c1a624, whose clamp row used the block, took 2683 s (44.7 min): `make all` 2455 s, of which spec 974 s and faults 1322 s, and `make test` 228 s. That run's `.ci/run` returned 0 although `make all` had failed, because its `step` helper swallowed the exit code inside `||`. The helper now passes the code on.
