@@ -80,6 +80,8 @@ The sink current follows the stand-in's 2 `I_REF` within +0.02 %, -0.62 % and +1
 
 "Not back" means the line was still more than 1 mV away at the end of the 5 ns cycle. `VBL` starts the HRS read 4 to 6 mV below 0.2 V, because it has not recovered from the LRS read. The `VPREF` swing is the slices' own (their gate lines are tied to `VPREF` between reads), and the stand-in shows it too. The bitline levels were 0.1626 to 0.2212 V at `tt_27`, 0.1605 to 0.2266 V at `ss_125` and 0.1658 to 0.2196 V at `ff_m40`, so the LRS level at `ss_125` is 0.5 mV above the 0.16 V limit. With pytest's schematic slices at `tt_27` they sit 2.0 to 2.6 % below the stand-in's, because `VCLAMP` sags while eight slices read. The binding clamp row keeps the stand-in until the block is laid out, and `clamp_block` is printed as a stretch row.
 
+The `neighbours` bench (pytest, `tests/test_neighbours.py`) also runs on the block now: eight schematic slices on one `VPREF` line and a 1 ohm per slice rail, a cell 2 uA below and then 2 uA above `I_REF` beside seven neighbours in the other state. Slice 0 read its own cell correctly at `tt_27`, `ss_125` and `ff_m40` in the development run of this commit.
+
 ## Power-up
 
 `python -m akaread powerup` (`make powerup`) ramps `VDD` and `EN` together from 0 to 1.2 V in 1 us with eight idle slices on the lines, over 40 mismatch samples (seeds 1 to 40, every mismatch section of the kit), and counts a sample as started when `VREF`, `VCLAMP` and the sink current stay within 2 % of their 6 us values from 5 us on and the sink current is above half of the nominal run's. On the development tree of this commit, with Gear integration, 40 of 40 samples started at `ff_m40` and 40 of 40 at `ss_m40`. `VREF` had a sigma of 11.9 mV at both (0.4765 to 0.5381 V at `ff_m40`). The highest collector-emitter voltage of any `npn13G2` was 1.014 V. With trapezoidal integration one `ss_m40` sample (seed 18) stopped at 1.59 us on a timestep failure in `Q_DET`. The same sample started with Gear integration, which the bench now uses.
