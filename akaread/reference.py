@@ -1,11 +1,10 @@
 import argparse
-import json
 import sys
 import time
 from pathlib import Path
 
-from akaread import BUILD, ROOT, kit, ngspice, render, results, sim, sizes
-from akaread.bandgap import BandgapError
+from akaread import BUILD, ROOT, bandgap, kit, ngspice, render, results, sim
+from akaread.bandgap import GROUPS, BandgapError
 
 BENCHES = ("tempco", "settle")
 FIGURES = {
@@ -15,25 +14,11 @@ FIGURES = {
 SIZING = BUILD / "sizing" / "bandgap.json"
 NETLIST = BUILD / "cells" / "bandgap.spice"
 SLICE = BUILD / "cells" / "csa_slice.spice"
-GROUPS = ("device", "count", "resistor", "capacitor")
 SETTLE = {"en_ns": 100, "edge_ns": 0.05, "stop_us": 4, "step_ns": 5}
 
 
 def load_sizes(path=SIZING):
-    path = Path(path)
-    if not path.is_file():
-        raise BandgapError(f"{path} is missing")
-    try:
-        found = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise BandgapError(f"{path}: {error}") from None
-    missing = [group for group in GROUPS if not isinstance(found.get(group), dict)]
-    if missing:
-        raise BandgapError(f"{path} has no {', '.join(missing)}")
-    try:
-        found["device"] = {name: sizes.check_device(name, size) for name, size in found["device"].items()}
-    except sizes.SizeError as error:
-        raise BandgapError(f"{path}: {error}") from None
+    found = bandgap.load(path)
     return {group: found[group] for group in GROUPS}
 
 
