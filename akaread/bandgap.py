@@ -308,7 +308,7 @@ def render_block(sizing, name="bandgap", probes=()):
                          capacitor=sizing["capacitor"], name=name, probes=list(probes))
 
 
-def block_op(sizing, corner, folder, slice_device, open_loop=False):
+def block_op(sizing, corner, folder, slice_device, open_loop=False, enabled=True):
     cell = render_block(sizing)
     if open_loop:
         cell += "\n" + render_block(sizing, name="bandgap_open", probes=["amp_o"])
@@ -316,6 +316,7 @@ def block_op(sizing, corner, folder, slice_device, open_loop=False):
     if open_loop:
         names += ["open_q1", "open_diff"]
     found = run("bandgap_op", folder, names, header=kit.corner_header(corner), cell=cell, open_loop=open_loop,
+                enabled=enabled,
                 fingers=COLUMN_SLICES, finger=slice_device["MP_REF"], finger_switch=slice_device["MP_REF_SW"],
                 sweep=OPEN_SWEEP)
     return found

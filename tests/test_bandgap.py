@@ -4,7 +4,7 @@ import statistics
 
 import pytest
 
-from akaread import bandgap, kit, reference
+from akaread import bandgap, kit, reference, sizes
 
 BUILT = bandgap.OUT
 # A prediction must lie within this ratio of its simulation, which a factor of 2 breaks.
@@ -184,3 +184,10 @@ def test_sign_off_samples_missing_or_garbled_fail(tmp_path):
     (tmp_path / "tt_27_sample_3").mkdir()
     with pytest.raises(bandgap.BandgapError, match="more than"):
         bandgap.read_samples("vref_v", tmp_path, samples=2)
+
+
+@pytest.mark.parametrize("corner_name, leakage", [("tt_27", 50e-9), ("ss_125", 1e-6)])
+def test_block_draws_only_leakage_while_disabled(built, tmp_path, corner_name, leakage):
+    found = bandgap.block_op(built, kit.corners()[corner_name], tmp_path, sizes.load_sizes(), enabled=False)
+    assert 0 <= found["idd"][0] < leakage
+    assert found["vref"][0] < 0.01

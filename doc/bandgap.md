@@ -25,7 +25,7 @@ Three outputs copy the branch current with three more units each. `VREF` is the 
 
 The start-up watches a copy of `Q1`'s collector current. `Q_DET` has its base on `Q1`'s node, and its collector current reaches a PMOS diode (`MP_DET_D`) through `MN_DET_CAS`, whose gate is `EN`. Four copies of that PMOS current are compared at `det` with the current of `MN_DET_REF` (0.5/60 um, gate on `EN`). While the copy is below it, `det` is low and `MP_START` (1/2 um, gate on `det`) lifts `amp_o`, which turns the drive and so the whole mirror on. `MN_DET_CAS` keeps the collector of `Q_DET` below `EN` less a threshold, because `dp` rests near `VDD` while the block is off and the edge of `EN` lifted it to 1.73 V in a first version.
 
-While `EN` is low, `MP_PG_OFF` holds `pg` at `VDD`, `MN_AMP_OFF` and `MN_SHUNT_OFF` hold `amp_o` and `sh_g` at `VSS`, `MP_DET_OFF` holds `det` high, and `MN_DET_REF` and `MN_DET_CAS` are off, so no path draws current.
+While `EN` is low, `MP_PG_OFF` holds `pg` at `VDD`, `MN_AMP_OFF` and `MN_SHUNT_OFF` hold `amp_o` and `sh_g` at `VSS`, `MP_DET_OFF` holds `det` high, and `MN_DET_REF` and `MN_DET_CAS` are off, so no path draws current. With `EN` low the supply current of the block and the eight reference fingers was 9.3 nA at `tt_27`, 175 nA at `ss_125` and 2.2 nA at `ff_m40`, all leakage, most of it through the idle sink fingers (engine deck `bandgap_op` with `EN` at 0, development run of this commit).
 
 ## Engine rules
 
