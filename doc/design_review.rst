@@ -286,7 +286,7 @@ Drawing the four mirror devices as one common-centroid group changed the slice. 
      - The reference block of the plan sinks one ``I_REF`` from ``VPREF``, but eight fingers at the engine's share each carry the current of one ``P_CELL`` unit at the trip. With one ``I_REF`` shared by eight fingers of one unit, each finger carries ``I_REF``/8 and the trip moves away from ``I_REF``.
      - high
      - Not a fault of the slice as built, whose benches stand the reference in per slice with the finger's own share. At the engine's share of 1/4 the column's fingers need 2 ``I_REF`` in all (eight fingers of ``I_REF``/4), so the reference block must sink 8 times the share times ``I_REF``. This is carried to the reference block.
-     - ``akaread:bandgap`` in ``signoff/pending``; the reference block's sizing
+     - the reference block's sink, eight fingers of the finger share of ``I_REF`` (``isink_ua`` of the ``tempco`` bench, ``test_vref_and_reference_current_against_the_block`` in ``tests/test_bandgap.py``)
    * - G2
      - With the copies behind the read switch, the switch carries the cell current and both copy currents. Sized for the cell diode alone, its drop at the trip is larger than that of the finger's switch, so ``msrc`` and the finger's source sit at different levels and the copies no longer copy at ratio ``k``.
      - high
@@ -365,5 +365,5 @@ The reference block as built departs from the plan in three places. The clamp bi
    * - R7
      - At ``EN``'s 50 ps edge the collector of ``Q_DET`` (then on ``dp``, which rests near ``VDD`` while the block is off) reached 1.61 to 1.73 V, above the 1.6 V rating of ``npn13G2``.
      - high
-     - ``MN_DET_CAS`` (gate on ``EN``) now sits between ``dp`` and the collector. The highest collector-emitter voltage is 1.11 to 1.26 V in the ``settle`` bench and the power-up runs.
+     - ``MN_DET_CAS`` (gate on ``EN``) now sits between ``dp`` and the collector. The highest collector-emitter voltage is 1.11 to 1.25 V in the ``settle`` bench and 1.01 V over the power-up runs.
      - ``vce_max_v`` of the ``tempco`` and ``settle`` benches and of ``python -m akaread powerup``

@@ -39,7 +39,7 @@ Each rule reports its prediction in `build/sizing/bandgap.json`. The figures bel
 | core loop time constant, first-stage gm times the open-loop slope of the taps over the `amp_o` capacitor | 0.178 us at `tt_27` | 0.215 us from the `settle` bench |
 | spread over mismatch | `VREF` 1.98 %, sink current 2.22 % at one sigma | 2.94 % and 2.96 % over 40 samples at `tt_27` (`signoff sim signoff/readpath.toml tempco --samples 40`) |
 | decoupling from eight slices' charge in one read (clamp gate charge for a 40 mV source step against 2 mV, bitline charge for a 40 mV return against 4 mV) | 4.80 pF on `VCLAMP`, 4.56 pF on `VBL` | `VCLAMP` moved 2.6 to 4.8 mV and `VBL` 5.2 to 6.3 mV in `clamp_block`, so the rule is low by about a factor of 1.5 to 2.4 |
-| start-up window, as a `Q1` current | zero state below 0.002 uA, threshold 0.35, 0.22 and 0.51 uA, operating current 1.96, 2.34 and 1.69 uA at `tt_27`, `ss_125` and `ff_m40` | every power-up sample started |
+| start-up window, as a `Q1` current | zero state at about 0.002 uA, threshold 0.35, 0.22 and 0.51 uA, operating current 1.96, 2.34 and 1.69 uA at `tt_27`, `ss_125` and `ff_m40` | every power-up sample started |
 
 The zero-state current is the largest `Q1` current, in an open-loop sweep of the forced `amp_o`, at which the taps differ by less than the amplifier's 3-sigma offset. Below it the amplifier can rest with its offset. The rule refuses a threshold outside the window at any corner (`bandgap.check_startup`). The worst corner is `ff_m40`, where the operating current is 3.3 times the threshold.
 
