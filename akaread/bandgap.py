@@ -498,6 +498,32 @@ def load(path=OUT):
     return found
 
 
+def report(result):
+    rules = result["rules"]
+    ratio = rules["ztc_ratio"]
+    amplifier = rules["amplifier"]
+    lines = [
+        f"bandgap: branch {rules['branch_ua']:.3f} uA ({rules['share']:g} of I_REF), unit {rules['unit_ua']:.3f} uA",
+        "bandgap: zero-TC R2/R1 " + ", ".join(f"{name} {value:.3f}" for name, value in ratio["per_corner"].items())
+        + f", chosen {ratio['chosen']:.3f}; predicted VREF peak "
+        + ", ".join(f"{name} {value} C" for name, value in ratio["peak_c"].items()),
+        f"bandgap: amplifier {amplifier['fingers']} fingers of {AMP_FINGER_W:g}/{AMP_L:g} um, 3 sigma "
+        f"{amplifier['three_sigma_mv']:.2f} mV at the taps (limit {OFFSET_LIMIT_MV} mV)",
+    ]
+    for name, point in result["operating"].items():
+        start = rules["startup_ua"][name]
+        lines.append(
+            f"bandgap: {name} VREF {point['vref_v']:.4f} V, sink {point['isink_ua']:.2f} uA "
+            f"({point['sink_error_pct']:+.2f}% of 8 fingers' share), VCLAMP {point['vclamp_v']:.4f} V, "
+            f"VBL {point['vbl_v']:.4f} V, Q1 {point['iq1_ua']:.3f} uA, start-up threshold {start['threshold']:.3f} uA "
+            f"above a zero state of {start['zero']:.4f} uA")
+    decoupling = rules["decoupling"]
+    lines.append(f"bandgap: VCLAMP cap_cmim {decoupling['clamp_pf']:.2f} pF, VBL cap_cmim {decoupling['vbl_pf']:.2f} pF; "
+                 f"worst start-up corner {rules['startup_margin']['worst']}")
+    return "\n".join(lines)
+
+
+
 # MONTE CARLO OF THE AMPLIFIER ALONE
 
 AMPLIFIER_SEED = 1401

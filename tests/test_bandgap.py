@@ -100,6 +100,12 @@ def test_sizing_file_missing_or_garbled_fails(tmp_path):
         bandgap.load(partial)
 
 
+def test_report_names_every_corner(built):
+    text = bandgap.report(built)
+    for name in bandgap.CORNERS:
+        assert f"bandgap: {name} VREF" in text
+
+
 # PREDICTIONS AGAINST SIMULATION
 def test_vref_and_reference_current_against_the_block(built):
     predicted = built["predictions"]
