@@ -136,6 +136,12 @@ def ztc_ratio(curve, temp=MID_TEMP):
     return -slope / difference
 
 
+def at_27(points):
+    """Linear interpolation of (temperature, value) points at 27 C, between the 25 and 30 C grid points."""
+    values = dict(points)
+    return values[25] + (values[30] - values[25]) * 0.4
+
+
 def core_voltage(curve, ratio):
     """Vbe plus R2/R1 times the difference of the two base-emitter voltages, per temperature."""
     points = []
@@ -283,7 +289,7 @@ def decoupling(slice_device, column_spec, corner):
 
 # BLOCK
 
-def device_sizes(amplifier):
+def device_sizes(amplifier, clamp):
     small = {"w": 0.5, "l": 0.13, "ng": 1}
     pair = {"w": amplifier["fingers"] * AMP_FINGER_W, "l": AMP_L, "ng": amplifier["fingers"]}
     return {
@@ -296,16 +302,17 @@ def device_sizes(amplifier):
         "MN_DET_CAS": {"w": 1.0, "l": 0.5, "ng": 1},
         "MP_START": {"w": 1.0, "l": 2.0, "ng": 1},
         "MN_SINK_D": {"w": 4.0, "l": 4.0, "ng": 1},
-        "MN_REPLICA": None,
+        "MN_REPLICA": dict(clamp),
         "MP_SHUNT_IN_A": dict(SHUNT_INPUT), "MP_SHUNT_IN_B": dict(SHUNT_INPUT),
         "MN_SHUNT_LOAD_D": dict(SHUNT_LOAD), "MN_SHUNT_LOAD_O": dict(SHUNT_LOAD),
     }
 
 
-def render_block(sizing, name="bandgap", probes=()):
-    return render.render("cells/bandgap.spice.j2", sizes_source=str(OUT.relative_to(OUT.parents[2])),
-                         device=sizing["device"], count=sizing["count"], resistor=sizing["resistor"],
-                         capacitor=sizing["capacitor"], name=name, probes=list(probes))
+def render_block(sizing, name="bandgap", probes=(), source=OUT):
+    source = Path(source)
+    source = source.relative_to(sizes.ROOT) if source.is_absolute() and source.is_relative_to(sizes.ROOT) else source
+    return render.render("cells/bandgap.spice.j2", sizes_source=str(source), name=name, probes=list(probes),
+                         **{group: sizing[group] for group in GROUPS})
 
 
 def block_op(sizing, corner, folder, slice_device, open_loop=False, enabled=True):
@@ -353,16 +360,14 @@ def size(slice_path=sizes.SIZING, column_path=sizes.ROOT / "specs" / "column.tom
 
     # resistors at the typical corner
     fit = rppd_fit(chosen["tt_27"], runs / "rppd")
-    core = dict(core_voltage(curves["tt_27"], ratio))
-    core_volts = core[25] + (core[30] - core[25]) * 0.4
+    core_volts = at_27(core_voltage(curves["tt_27"], ratio))
     r2 = core_volts / branch
     r3 = VREF_TARGET / branch
     predicted = {"vref_v": VREF_TARGET, "i_ref_ua": branch * 1e6 / share, "core_v": core_volts,
                  "r2_ohm": r2, "r1_ohm": r2 / ratio, "r3_ohm": r3}
 
     amplifier = choose_amplifier(chosen["tt_27"], TAIL_UNITS * unit_current / 2)
-    device = device_sizes(amplifier)
-    device["MN_REPLICA"] = dict(slice_device["MN_CLAMP"])
+    device = device_sizes(amplifier, slice_device["MN_CLAMP"])
     replica_units = max(1, round(currents["tt_27"]["replica"] * 1e-6 / unit_current))
     caps = decoupling(slice_device, column_spec, chosen["tt_27"])
     sizing = {
@@ -380,8 +385,9 @@ def size(slice_path=sizes.SIZING, column_path=sizes.ROOT / "specs" / "column.tom
     # the ends of the range, and R3 for VREF and its tap
     scale = 1.0
     vref_scale = 1.0
+    ratio_scale = 1.0
     for attempt in range(TRIMS + 1):
-        trimmed_ratio = ratio * ratio_scale if attempt else ratio
+        trimmed_ratio = ratio * ratio_scale
         sizing["resistor"].update(resistor_lengths(r2 * scale, r2 * scale / trimmed_ratio, r3 * vref_scale, fit))
         sizing["resistor"]["zero"] = length_for(ZERO_OHM, fit)
         op = block_op(sizing, chosen["tt_27"], runs / f"trim_{attempt}", slice_device)
@@ -389,8 +395,7 @@ def size(slice_path=sizes.SIZING, column_path=sizes.ROOT / "specs" / "column.tom
         sink = op["isink"][0]
         scale *= sink / (COLUMN_SLICES * branch)
         vref_scale *= VREF_TARGET / op["vref"][0]
-        ratio_scale = (ratio_scale if attempt else 1.0) * ratio_correction(ends, op["vref"][0], curves["tt_27"],
-                                                                            trimmed_ratio, core_volts)
+        ratio_scale *= ratio_correction(ends, op["vref"][0], curves["tt_27"], trimmed_ratio, core_volts)
     trimmed = {"core_scale": scale, "vref_scale": vref_scale, "isink_ua": sink * 1e6, "vref_v": op["vref"][0],
                "ratio": trimmed_ratio, "vref_cold_v": ends[0], "vref_hot_v": ends[1]}
 
@@ -403,8 +408,8 @@ def size(slice_path=sizes.SIZING, column_path=sizes.ROOT / "specs" / "column.tom
         target = COLUMN_SLICES * share * currents[name]["ref"] * 1e-6
         operating[name] = {"vref_v": op["vref"][0], "isink_ua": op["isink"][0] * 1e6,
                            "sink_error_pct": 100 * (op["isink"][0] / target - 1), "iq1_ua": op["iq1"][0] * 1e6,
-                           "taps_mv": (op["tap_a"][0] - op["tap_b"][0]) * 1e3, "tap_v": op["tap_a"][0], "vclamp_v": op["vclamp"][0],
-                           "vbl_v": op["vbl"][0], "supply_ua": op["idd"][0] * 1e6}
+                           "taps_mv": (op["tap_a"][0] - op["tap_b"][0]) * 1e3, "tap_v": op["tap_a"][0],
+                           "vclamp_v": op["vclamp"][0], "vbl_v": op["vbl"][0], "supply_ua": op["idd"][0] * 1e6}
         zero = zero_state_current(op["open_q1"], op["open_diff"], amplifier["three_sigma_mv"] * 1e-3)
         threshold = detect_reference_current(corner, runs / f"detect_{name}") / DETECT_COPIES
         startup[name] = {"zero": zero, "threshold": threshold, "operating": op["iq1"][0]}
@@ -412,10 +417,8 @@ def size(slice_path=sizes.SIZING, column_path=sizes.ROOT / "specs" / "column.tom
         loops[name] = settling_prediction(amplifier, TAIL_UNITS * unit_current, loop_slope(forced, op["open_diff"]),
                                           AMP_CAP ** 2 * CMIM_DENSITY)
     startup_check = check_startup(startup)
-    core = dict(core_voltage(curves["tt_27"], trimmed_ratio))
-    difference = dict((point[0], point[2]) for point in curves["tt_27"])
-    spread = spread_prediction(amplifier, core[25] + (core[30] - core[25]) * 0.4,
-                               difference[25] + (difference[30] - difference[25]) * 0.4, trimmed_ratio, branch,
+    spread = spread_prediction(amplifier, at_27(core_voltage(curves["tt_27"], trimmed_ratio)),
+                               at_27((point[0], point[2]) for point in curves["tt_27"]), trimmed_ratio, branch,
                                operating["tt_27"]["iq1_ua"] * 1e-6, tables.load_pelgrom(), chosen["tt_27"],
                                sizing["resistor"], device["MN_SINK_D"])
 

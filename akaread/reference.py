@@ -3,7 +3,7 @@ import sys
 import time
 from pathlib import Path
 
-from akaread import BUILD, ROOT, bandgap, kit, ngspice, render, results, sim
+from akaread import BUILD, bandgap, kit, ngspice, render, results, sim
 from akaread.bandgap import GROUPS, BandgapError
 
 BENCHES = ("tempco", "settle")
@@ -23,10 +23,7 @@ def load_sizes(path=SIZING):
 
 
 def render_block(sizes_path=SIZING):
-    values = load_sizes(sizes_path)
-    source = Path(sizes_path)
-    source = source.relative_to(ROOT) if source.is_absolute() and source.is_relative_to(ROOT) else source
-    return render.render("cells/bandgap.spice.j2", sizes_source=str(source), **values)
+    return bandgap.render_block(bandgap.load(sizes_path), source=sizes_path)
 
 
 def needs_slice(bench):

@@ -6,6 +6,7 @@ from akaread import BUILD, TEMPLATES, kit, sizes
 
 CELLS = ("csa_slice", "mirror_load")
 BENCHES = ("delay", "energy", "neighbours", "offset", "clamp", "clamp_block", "kickback", "margin")
+BLOCK_BENCHES = ("neighbours", "clamp_block")  # benches that hold the reference block
 
 
 class RenderError(RuntimeError):

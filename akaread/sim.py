@@ -19,8 +19,9 @@ def run_bench(bench, corner_name, folder, figures, sizes_path=sizes.SIZING, seed
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "csa_slice.spice"
     netlist.write_text(render.render_cell(sizes_path=sizes_path))
-    from akaread import bandgap
-    (folder / "bandgap.spice").write_text(bandgap.render_block(bandgap.load()))
+    if bench in render.BLOCK_BENCHES:
+        from akaread import bandgap
+        (folder / "bandgap.spice").write_text(bandgap.render_block(bandgap.load()))
     device = sizes.load_sizes(sizes_path)
     chosen = corner(corner_name)
     if seed is not None:
