@@ -16,15 +16,21 @@ $(VENV)/ready: requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-$(TABLES): $(VENV)/ready akaread/tables.py $(wildcard templates/sweeps/*.j2)
+# Every module and template that a step reads is a prerequisite, so a change to any of them rebuilds it.
+FLOOR := $(addprefix akaread/,__init__.py kit.py ngspice.py render.py results.py sizes.py sim.py)
+CORNERS := signoff/readpath.limits.toml specs/crossings.toml
+
+$(TABLES): $(VENV)/ready $(FLOOR) $(CORNERS) akaread/tables.py $(wildcard templates/sweeps/*.j2)
 	$(PY) -m akaread tables
 
 tables: $(TABLES)
 
-$(SIZING): $(TABLES) akaread/sizing.py akaread/column.py akaread/estimate.py specs/readpath.toml $(wildcard templates/sizing/*.j2)
+$(SIZING): $(TABLES) $(FLOOR) $(CORNERS) akaread/sizing.py akaread/column.py akaread/estimate.py specs/readpath.toml \
+		specs/column.toml templates/sizing/cell_op.sp.j2 templates/sizing/clamp_op.sp.j2 templates/benches/latch_op.sp.j2
 	$(PY) -m akaread size
 
-$(BANDGAP): $(SIZING) akaread/bandgap.py templates/cells/bandgap.spice.j2 $(wildcard templates/sizing/bandgap_*.j2)
+$(BANDGAP): $(SIZING) $(FLOOR) akaread/bandgap.py akaread/reference.py templates/cells/bandgap.spice.j2 \
+		templates/benches/tempco.sp.j2 templates/benches/bandgap.j2 $(wildcard templates/sizing/bandgap_*.j2)
 	$(PY) -m akaread size-bandgap
 
 size: $(SIZING) $(BANDGAP)

@@ -121,16 +121,20 @@ def slope_at(points, temp):
     return (above[1] - below[1]) / (above[0] - below[0])
 
 
+def differences(curve):
+    """(temperature, Vbe difference) of a simulated curve, which must carry the difference at every point."""
+    if not curve or any(len(point) < 3 for point in curve):
+        raise BandgapError("the base-emitter curve has no simulated Vbe difference at some temperature")
+    return [(point[0], point[2]) for point in curve]
+
+
 def ztc_ratio(curve, temp=MID_TEMP):
     """R2 over R1 for which Vbe plus R2/R1 times the difference of the two base-emitter voltages has zero
-    slope at temp. Without a simulated difference the ideal k/q ln 8 per kelvin stands in."""
+    slope at temp."""
+    difference = slope_at(differences(curve), temp)
     slope = slope_at([(point[0], point[1]) for point in curve], temp)
     if slope >= 0:
         raise BandgapError(f"base-emitter voltage rises with temperature ({slope * 1e3:.3f} mV/K)")
-    if all(len(point) > 2 for point in curve):
-        difference = slope_at([(point[0], point[2]) for point in curve], temp)
-    else:
-        difference = BOLTZMANN * math.log(Q2_COUNT)
     if difference <= 0:
         raise BandgapError("the difference of the base-emitter voltages falls with temperature")
     return -slope / difference
@@ -144,11 +148,7 @@ def at_27(points):
 
 def core_voltage(curve, ratio):
     """Vbe plus R2/R1 times the difference of the two base-emitter voltages, per temperature."""
-    points = []
-    for point in curve:
-        difference = point[2] if len(point) > 2 else BOLTZMANN * (point[0] + 273.15) * math.log(Q2_COUNT)
-        points.append((point[0], point[1] + ratio * difference))
-    return points
+    return [(point[0], point[1] + ratio * difference[1]) for point, difference in zip(curve, differences(curve))]
 
 
 def peak_temperature(curve, ratio):
@@ -279,11 +279,16 @@ def decoupling(slice_device, column_spec, corner):
         COLUMN_SLICES * column_spec["access_w"] + slice_device["MN_BL_SW"]["w"] + slice_device["MN_BL_HOLD"]["w"])
     vbl_charge = COLUMN_SLICES * bitline * BITLINE_SWING
     vbl_farad = vbl_charge / (VBL_STEP_MV * 1e-3)
+    sides = {"clamp_side": round(math.sqrt(clamp_farad / CMIM_DENSITY), 1),
+             "vbl_side": round(math.sqrt(vbl_farad / CMIM_DENSITY), 1)}
+
+    # VCLAMP is the replica's gate and VBL its source, so VCLAMP carries the step of VBL on top of its own.
+    vbl_mv = vbl_charge / (sides["vbl_side"] ** 2 * CMIM_DENSITY) * 1e3
+    clamp_mv = clamp_charge / (sides["clamp_side"] ** 2 * CMIM_DENSITY) * 1e3 + vbl_mv
     return {
         "clamp_gate_ff": gate * 1e15, "clamp_charge_fc": clamp_charge * 1e15, "clamp_pf": clamp_farad * 1e12,
         "bitline_ff": bitline * 1e15, "vbl_charge_fc": vbl_charge * 1e15, "vbl_pf": vbl_farad * 1e12,
-        "clamp_side": round(math.sqrt(clamp_farad / CMIM_DENSITY), 1),
-        "vbl_side": round(math.sqrt(vbl_farad / CMIM_DENSITY), 1),
+        "vbl_step_mv": vbl_mv, "clamp_step_mv": clamp_mv, **sides,
     }
 
 
@@ -363,8 +368,6 @@ def size(slice_path=sizes.SIZING, column_path=sizes.ROOT / "specs" / "column.tom
     core_volts = at_27(core_voltage(curves["tt_27"], ratio))
     r2 = core_volts / branch
     r3 = VREF_TARGET / branch
-    predicted = {"vref_v": VREF_TARGET, "i_ref_ua": branch * 1e6 / share, "core_v": core_volts,
-                 "r2_ohm": r2, "r1_ohm": r2 / ratio, "r3_ohm": r3}
 
     amplifier = choose_amplifier(chosen["tt_27"], TAIL_UNITS * unit_current / 2)
     device = device_sizes(amplifier, slice_device["MN_CLAMP"])
@@ -417,8 +420,9 @@ def size(slice_path=sizes.SIZING, column_path=sizes.ROOT / "specs" / "column.tom
         loops[name] = settling_prediction(amplifier, TAIL_UNITS * unit_current, loop_slope(forced, op["open_diff"]),
                                           AMP_CAP ** 2 * CMIM_DENSITY)
     startup_check = check_startup(startup)
+    predicted = block_prediction(curves["tt_27"], sizing["resistor"], fit, share)
     spread = spread_prediction(amplifier, at_27(core_voltage(curves["tt_27"], trimmed_ratio)),
-                               at_27((point[0], point[2]) for point in curves["tt_27"]), trimmed_ratio, branch,
+                               at_27(differences(curves["tt_27"])), trimmed_ratio, branch,
                                operating["tt_27"]["iq1_ua"] * 1e-6, tables.load_pelgrom(), chosen["tt_27"],
                                sizing["resistor"], device["MN_SINK_D"])
 
@@ -427,7 +431,10 @@ def size(slice_path=sizes.SIZING, column_path=sizes.ROOT / "specs" / "column.tom
         **sizing,
         "rules": {
             "branch_ua": branch * 1e6, "share": share, "unit_ua": unit_current * 1e6,
-            "ztc_ratio": {"per_corner": ratios, "chosen": ratio, "peak_c": peaks},
+            "ztc_ratio": {"per_corner": ratios, "chosen": ratio, "peak_c": peaks,
+                          "ptat_v_per_k": ptat_slope(curves["tt_27"])},
+            "targets": {"vref_v": VREF_TARGET, "i_ref_ua": branch * 1e6 / share, "core_v": core_volts,
+                        "r2_ohm": r2, "r1_ohm": r2 / ratio, "r3_ohm": r3},
             "rppd": fit, "amplifier": amplifier, "decoupling": caps,
             "startup_ua": {name: {key: value * 1e6 for key, value in point.items()} for name, point in startup.items()},
             "startup_margin": startup_check, "settling": loops, "spread": spread,
@@ -455,14 +462,40 @@ def vref_ends(sizing, folder):
     return found["vref_cold_v"][0], found["vref_hot_v"][0]
 
 
+def ptat_slope(curve):
+    """Mean slope (V/K) of the simulated Vbe difference over the range."""
+    points = differences(curve)
+    return (points[-1][1] - points[0][1]) / (points[-1][0] - points[0][0])
+
+
 def ratio_correction(ends, vref, curve, ratio, core_volts):
     """Factor on R2/R1 that levels VREF between the ends of the range, from the slope of the PTAT term."""
+    return levelling_ratio(ends, vref, ratio, ptat_slope(curve), core_volts) / ratio
+
+
+def levelling_ratio(ends, vref, ratio, ptat, core_volts):
+    """R2/R1 that would level VREF between the ends of the range, from VREF at both ends with the ratio used."""
     cold, hot = ends
-    span = TEMPS[-1] - TEMPS[0]
-    slope = (hot - cold) / span * core_volts / vref
-    points = [(point[0], point[2]) for point in curve] if all(len(point) > 2 for point in curve) else None
-    difference = (points[-1][1] - points[0][1]) / span if points else BOLTZMANN * math.log(Q2_COUNT)
-    return 1 - slope / (ratio * difference)
+    slope = (hot - cold) / (TEMPS[-1] - TEMPS[0]) * core_volts / vref
+    return ratio - slope / ptat
+
+
+def resistance(length, fit):
+    return fit["head"] + fit["per_um"] * length
+
+
+def block_prediction(curve, lengths, fit, share):
+    """VREF, I_REF and the branch current at 27 C from the drawn resistor lengths and the simulated Vbe curve.
+
+    The branch carries Vbe over R2 and the Vbe difference over R1, and VREF is that current through R3."""
+    r1 = resistance(lengths["r1"], fit)
+    r2 = resistance(lengths["r2_upper"], fit) + resistance(lengths["r2_lower"], fit)
+    r3 = resistance(lengths["r3_upper"], fit) + resistance(lengths["r3_lower"], fit)
+    vbe = at_27([(point[0], point[1]) for point in curve])
+    difference = at_27(differences(curve))
+    branch = vbe / r2 + difference / r1
+    return {"branch_ua": branch * 1e6, "vref_v": branch * r3, "i_ref_ua": branch / share * 1e6,
+            "core_v": branch * r2, "r1_ohm": r1, "r2_ohm": r2, "r3_ohm": r3, "ratio": r2 / r1}
 
 
 def resistor_lengths(r2, r1, r3, fit):
@@ -521,8 +554,12 @@ def report(result):
             f"VBL {point['vbl_v']:.4f} V, Q1 {point['iq1_ua']:.3f} uA, start-up threshold {start['threshold']:.3f} uA "
             f"above a zero state of {start['zero']:.4f} uA")
     decoupling = rules["decoupling"]
-    lines.append(f"bandgap: VCLAMP cap_cmim {decoupling['clamp_pf']:.2f} pF, VBL cap_cmim {decoupling['vbl_pf']:.2f} pF; "
-                 f"worst start-up corner {rules['startup_margin']['worst']}")
+    lines.append(f"bandgap: VCLAMP cap_cmim {decoupling['clamp_pf']:.2f} pF, VBL cap_cmim {decoupling['vbl_pf']:.2f} pF, "
+                 f"predicted steps {decoupling['clamp_step_mv']:.2f} and {decoupling['vbl_step_mv']:.2f} mV when eight "
+                 f"slices read; worst start-up corner {rules['startup_margin']['worst']}")
+    predicted = result["predictions"]
+    lines.append(f"bandgap: predicted from the drawn resistors VREF {predicted['vref_v']:.4f} V, I_REF "
+                 f"{predicted['i_ref_ua']:.2f} uA, R2/R1 {predicted['ratio']:.3f}")
     return "\n".join(lines)
 
 
@@ -531,14 +568,15 @@ def report(result):
 
 AMPLIFIER_SEED = 1401
 AMPLIFIER_SAMPLES = 40
-TAP_GUESS = 0.34  # V, tap at tt_27 when the sizing has none
 
 
 def amplifier_monte_carlo(sizing, folder, corner_name="tt_27", samples=AMPLIFIER_SAMPLES, seed=AMPLIFIER_SEED):
     """Input offsets (mV) of the first stage over mismatch samples, at the tap voltage of the operating point."""
     corner = dict(find_corner(corner_name))
     corner["process"] = f"{corner['process']}_mismatch"
-    tap = sizing["operating"][corner_name].get("tap_v", TAP_GUESS)
+    tap = sizing.get("operating", {}).get(corner_name, {}).get("tap_v")
+    if not isinstance(tap, (int, float)) or isinstance(tap, bool) or not math.isfinite(tap):
+        raise BandgapError(f"the sizing has no tap voltage at {corner_name}")
     found = run("bandgap_amplifier", folder, ["offset_mv"], header=kit.corner_header(corner),
                 device=sizing["device"], count=sizing["count"], unit_current=sizing["rules"]["unit_ua"] * 1e-6,
                 tap=tap, seed=seed, samples=samples)
@@ -547,10 +585,30 @@ def amplifier_monte_carlo(sizing, folder, corner_name="tt_27", samples=AMPLIFIER
     return found["offset_mv"]
 
 
-# SIGN-OFF MONTE CARLO
+# SIGN-OFF RUNS
 
-SIGNOFF_TEMPCO = BUILD / "signoff" / "readpath" / "spec" / "tempco"
+SIGNOFF_SPEC = BUILD / "signoff" / "readpath" / "spec"
+SIGNOFF_TEMPCO = SIGNOFF_SPEC / "tempco"
 SPREAD_SAMPLES = 40
+
+
+def read_run(folder, figure):
+    """The one value of a figure in the log of one sign-off run."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise BandgapError(f"{log} is missing")
+    found = results.parse_figures(log.read_text(), [figure])[figure]
+    if len(found) != 1:
+        raise BandgapError(f"{log}: {figure} printed {len(found)} times")
+    return found[0]
+
+
+def read_signoff_figure(bench, figure, corner="tt_27", folder=SIGNOFF_SPEC):
+    """One figure of a bench's nominal run at one corner in the last sign-off."""
+    run = Path(folder) / bench / corner
+    if not run.is_dir():
+        raise BandgapError(f"{run} is missing; run the sign-off first")
+    return read_run(run, figure)
 
 
 def read_samples(figure, folder=SIGNOFF_TEMPCO, corner="tt_27", samples=SPREAD_SAMPLES):
@@ -560,13 +618,4 @@ def read_samples(figure, folder=SIGNOFF_TEMPCO, corner="tt_27", samples=SPREAD_S
         raise BandgapError(f"{folder} is missing; run the sign-off first")
     if (folder / f"{corner}_sample_{samples + 1}").exists():
         raise BandgapError(f"{folder} holds more than {samples} samples")
-    values = []
-    for index in range(1, samples + 1):
-        log = folder / f"{corner}_sample_{index}" / "run.log"
-        if not log.is_file():
-            raise BandgapError(f"{log} is missing")
-        found = results.parse_figures(log.read_text(), [figure])[figure]
-        if len(found) != 1:
-            raise BandgapError(f"{log}: {figure} printed {len(found)} times")
-        values.append(found[0])
-    return values
+    return [read_run(folder / f"{corner}_sample_{index}", figure) for index in range(1, samples + 1)]

@@ -137,22 +137,35 @@ def unwrapped_degrees(values):
 
 
 def margins(frequencies, gains):
-    """Low-frequency gain, the first fall through 0 dB and the phase margin there."""
+    """Low-frequency gain, the one fall through 0 dB and the phase margin there.
+
+    The loop must be negative feedback at the lowest frequency (a loop gain with a positive real part, within
+    90 degrees of zero phase) and its gain must cross 0 dB exactly once."""
     if len(frequencies) < 2 or len(frequencies) != len(gains):
         raise LoopError("the loop gain needs two frequencies or more")
     decibels = [20 * math.log10(abs(gain)) if gain else -math.inf for gain in gains]
     if decibels[0] <= 0:
         raise LoopError(f"the gain is {decibels[0]:.2f} dB at {frequencies[0]:g} Hz, so it never crosses 0 dB")
+    if complex(gains[0]).real <= 0:
+        raise LoopError(f"the loop is not negative feedback at {frequencies[0]:g} Hz: loop gain phase "
+                        f"{math.degrees(cmath.phase(gains[0])):.1f} degrees")
     phases = unwrapped_degrees(gains)
+    crossings = []
     for index in range(len(gains) - 1):
         above, below = decibels[index], decibels[index + 1]
-        if above > 0 >= below:
+        if (above > 0) != (below > 0):
             share = above / (above - below)
             low, high = math.log10(frequencies[index]), math.log10(frequencies[index + 1])
             crossing = 10 ** (low + share * (high - low))
             phase = phases[index] + share * (phases[index + 1] - phases[index])
-            return {"pm_deg": 180 + phase, "fc_hz": crossing, "gain_db": decibels[0]}
-    raise LoopError(f"the gain never crosses 0 dB up to {frequencies[-1]:g} Hz ({decibels[-1]:.2f} dB there)")
+            crossings.append((crossing, phase))
+    if not crossings:
+        raise LoopError(f"the gain never crosses 0 dB up to {frequencies[-1]:g} Hz ({decibels[-1]:.2f} dB there)")
+    if len(crossings) > 1:
+        raise LoopError(f"the gain crosses 0 dB {len(crossings)} times, at "
+                        + ", ".join(f"{crossing:.4g} Hz" for crossing, _ in crossings))
+    crossing, phase = crossings[0]
+    return {"pm_deg": 180 + phase, "fc_hz": crossing, "gain_db": decibels[0]}
 
 
 def run_loop(name, netlist_text, header, folder, breaks=BREAKS, sweep=SWEEP):

@@ -4,9 +4,10 @@ import time
 import tomllib
 from pathlib import Path
 
-from akaread import BUILD, ROOT, column, estimate, kit, ngspice, render, results, tables
+from akaread import BUILD, ROOT, column, estimate, kit, ngspice, render, results, sizes, tables
 
 SPEC = ROOT / "specs" / "readpath.toml"
+COLUMN = ROOT / "specs" / "column.toml"
 OUT = BUILD / "sizing" / "csa_slice.json"
 RUNS = BUILD / "runs" / "sizing"
 
@@ -27,7 +28,7 @@ TAIL_RATIO = 2.0  # tail width over the width of one latch device
 INTEGRATIONS = (0.25, 0.3, 0.4, 0.5)  # ns
 COLUMN_SLICES = 8  # slices on one VPREF line
 RAIL_OHM = 1.0  # supply rail between neighbouring slices
-GAIN_PER_MV = 0.25e-6  # copy current per mV of local supply at I_REF (A/mV), from the plan
+GAIN_PER_MV = 0.25e-6  # copy current per mV of local supply at I_REF (A/mV), the copy's gm at about 26 uA
 # Extracted wiring on X: 13.8 fF to other nets and 7.4 fF to Y, in the sign-off run after the rerouting of X
 # and Y. Estimates with the allowance stand for the extracted slice.
 WIRING_X = 13.8e-15
@@ -492,6 +493,22 @@ def settle_time(corner, currents, finger_units, clamp, spec):
     return settle, dict(tau, bitline_ns=bitline * 1e9)
 
 
+# UNRESOLVED BAND
+def unresolved_band(slow, currents, hold_ns):
+    """Widest band of cell currents (uA) around the trip that may still be unresolved when the outputs are read.
+
+    The estimate resolves an LRS read in its delay; a read with a smaller difference starts the latch from a
+    proportionally smaller voltage and needs tau ln(nominal / difference) more, so by the sampling time,
+    hold_ns after SAE, every difference above nominal exp(-(hold - delay) / tau) has resolved on either side."""
+    nominal = abs(currents["lrs"] - currents["ref"])
+    spare = hold_ns - slow["delay_ns"]
+    if spare <= 0:
+        raise SizingError(f"the outputs are read {hold_ns:g} ns after SAE, before the {slow['delay_ns']:.3f} ns delay")
+    least = nominal * math.exp(-spare * 1e3 / slow["tau_ps"])
+    return {"bound_ua": 2 * least * 1e6, "least_difference_ua": least * 1e6, "nominal_ua": nominal * 1e6,
+            "hold_ns": hold_ns, "delay_ns": slow["delay_ns"], "tau_ps": slow["tau_ps"]}
+
+
 # ENERGY
 def switched_capacitance(corner, device, common):
     """Capacitance charged from the supply in one read (F): the rising latch node, the buffers, saeb and enb."""
@@ -526,6 +543,13 @@ def energy(spec, currents, state, windows, finger_units, switched, level):
 
 
 # THE ENGINE
+def bench_timing(path=COLUMN):
+    timing = sizes.load_toml(path).get("timing")
+    if not isinstance(timing, dict) or not isinstance(timing.get("hold_ns"), (int, float)):
+        raise SizingError(f"{path} has no [timing] hold_ns")
+    return timing
+
+
 def corners_for_sizing():
     found = dict(kit.corners())
     crossings = kit.corners(kit.CROSSINGS)
@@ -733,6 +757,7 @@ def size(spec=None, runs=RUNS):
             "offset": chosen["offset"],
             "settle": chosen["taus"],
             "delay_ss_125": {key: value for key, value in chosen["slow"].items()},
+            "unresolved_band": unresolved_band(chosen["slow"], currents["ss_125"], bench_timing()["hold_ns"]),
             "energy_ff_m40": chosen["energy"],
             "energy_tt_27": energy_tt,
             "operating_points": operating,

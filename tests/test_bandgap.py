@@ -66,14 +66,38 @@ def test_zero_state_is_the_last_current_before_the_taps_restore():
 
 
 # RULES
+def ideal_difference(temp):
+    return bandgap.BOLTZMANN * (temp + 273.15) * math.log(8)
+
+
 def test_zero_tc_ratio_against_a_hand_slope():
     # A slope of -1.8 mV/K at 42.5 C needs R2/R1 = 1.8e-3 / (k/q ln 8), 10.04 by hand, and the curvature then
     # puts the peak at 42.5 C.
-    curve = [(temp, 0.7 - 1.8e-3 * (temp - 27) - 2e-6 * (temp - 42.5) ** 2) for temp in range(-40, 130, 5)]
+    curve = [(temp, 0.7 - 1.8e-3 * (temp - 27) - 2e-6 * (temp - 42.5) ** 2, ideal_difference(temp))
+             for temp in range(-40, 130, 5)]
     assert bandgap.ztc_ratio(curve) == pytest.approx(10.04, rel=1e-3)
     assert bandgap.peak_temperature(curve, 10.04) in (40, 45)
     with pytest.raises(bandgap.BandgapError):
-        bandgap.ztc_ratio([(temp, 0.5 + 1e-3 * temp) for temp in range(-40, 130, 5)])
+        bandgap.ztc_ratio([(temp, 0.5 + 1e-3 * temp, ideal_difference(temp)) for temp in range(-40, 130, 5)])
+
+
+def test_curve_without_a_vbe_difference_is_refused():
+    # No k/q ln 8 stands in for a difference that the simulation did not give.
+    curve = [(temp, 0.7 - 1.8e-3 * (temp - 27), ideal_difference(temp)) for temp in range(-40, 130, 5)]
+    curve[10] = curve[10][:2]
+    for rule in (bandgap.ztc_ratio, lambda points: bandgap.core_voltage(points, 10.0),
+                 lambda points: bandgap.peak_temperature(points, 10.0)):
+        with pytest.raises(bandgap.BandgapError, match="no simulated Vbe difference"):
+            rule(curve)
+    with pytest.raises(bandgap.BandgapError, match="no simulated Vbe difference"):
+        bandgap.ratio_correction((0.49, 0.51), 0.5, curve, 10.0, 1.0)
+
+
+@pytest.mark.parametrize("operating", [{}, {"tt_27": {}}, {"tt_27": {"tap_v": "0.34"}}, {"tt_27": {"tap_v": math.nan}}])
+def test_amplifier_monte_carlo_without_a_tap_voltage_is_refused(operating, tmp_path):
+    sizing = {"device": {}, "count": {}, "rules": {"unit_ua": 0.65}, "operating": operating}
+    with pytest.raises(bandgap.BandgapError, match="no tap voltage at tt_27"):
+        bandgap.amplifier_monte_carlo(sizing, tmp_path)
 
 
 def test_shunt_devices_match_the_load_density():
@@ -107,15 +131,10 @@ def test_report_names_every_corner(built):
 
 
 # PREDICTIONS AGAINST SIMULATION
-def test_vref_and_reference_current_against_the_block(built):
-    predicted = built["predictions"]
-    operating = built["operating"]["tt_27"]
-    share = built["rules"]["share"]
-    assert 1 / RATIO < operating["vref_v"] / predicted["vref_v"] < RATIO
-    simulated_ref = operating["isink_ua"] / (bandgap.COLUMN_SLICES * share)
-    assert 1 / RATIO < simulated_ref / predicted["i_ref_ua"] < RATIO
-    # Before the trim the resistors come from the prediction alone, so the trim must stay small too.
+def test_trim_stays_small(built):
+    # Before the trim the resistors come from the rules alone, so the trim must stay small.
     assert 1 / RATIO < built["trim"]["core_scale"] < RATIO
+    assert 1 / RATIO < built["trim"]["vref_scale"] < RATIO
 
 
 def test_amplifier_offset_against_its_monte_carlo(built, tmp_path):
@@ -140,16 +159,41 @@ def tempco(tmp_path_factory, block):
             reference.run_bench("tempco", "tt_27", tmp_path_factory.mktemp("tempco"), block=block).items()}
 
 
-def test_vref_of_the_tempco_bench_against_the_engine(built, tempco):
-    assert 1 / RATIO < tempco["vref_v"] / built["predictions"]["vref_v"] < RATIO
+def test_vref_and_reference_current_against_the_tempco_bench(built, tempco):
+    # The engine predicts both from the drawn resistor lengths and the simulated Vbe curve.
+    predicted = built["predictions"]
+    assert 1 / RATIO < tempco["vref_v"] / predicted["vref_v"] < RATIO
+    simulated_ref = tempco["isink_ua"] / (bandgap.COLUMN_SLICES * built["rules"]["share"])
+    assert 1 / RATIO < simulated_ref / predicted["i_ref_ua"] < RATIO
     assert tempco["vce_max_v"] < 1.6
 
 
-def test_zero_tc_ratio_against_the_trimmed_block(built):
-    # The engine levels VREF between -40 and 125 C on the block itself; its rule must land within the ratio.
-    predicted = built["rules"]["ztc_ratio"]["chosen"]
-    assert 1 / RATIO < built["trim"]["ratio"] / predicted < RATIO
-    assert abs(built["trim"]["vref_hot_v"] - built["trim"]["vref_cold_v"]) < 0.002 * built["trim"]["vref_v"]
+def test_zero_tc_ratio_against_the_tempco_bench(built, tempco):
+    # The ratio that levels VREF on the block, from the bench's ends, against the rule's choice from the Vbe curves.
+    rules = built["rules"]["ztc_ratio"]
+    levelling = bandgap.levelling_ratio((tempco["vref_cold_v"], tempco["vref_hot_v"]), tempco["vref_v"],
+                                        built["predictions"]["ratio"], rules["ptat_v_per_k"],
+                                        built["predictions"]["core_v"])
+    assert 1 / RATIO < levelling / rules["chosen"] < RATIO
+
+
+def test_levelling_ratio_against_a_hand_case():
+    # VREF 0.5 V rising 1.65 mV from -40 to 125 C is 10 uV/K; with a core of 1 V that is 20 uV/K of core, and a
+    # PTAT slope of 0.2 mV/K takes 0.1 off a ratio of 7.
+    assert bandgap.levelling_ratio((0.5, 0.50165), 0.5, 7.0, 0.2e-3, 1.0) == pytest.approx(6.9)
+    assert bandgap.levelling_ratio((0.50165, 0.5), 0.5, 7.0, 0.2e-3, 1.0) == pytest.approx(7.1)
+
+
+def test_block_prediction_against_a_hand_case():
+    # Vbe 0.6 V over R2 of 200 kohm and a difference of 0.05 V over R1 of 25 kohm give 3 + 2 = 5 uA.
+    fit = {"head": 100.0, "per_um": 1000.0}
+    lengths = {"r1": 24.9, "r2_upper": 99.9, "r2_lower": 99.9, "r3_upper": 59.9, "r3_lower": 39.9}
+    curve = [(temp, 0.6, 0.05) for temp in (20, 25, 30, 35)]
+    found = bandgap.block_prediction(curve, lengths, fit, 0.25)
+    assert found["branch_ua"] == pytest.approx(5.0)
+    assert found["vref_v"] == pytest.approx(0.5)
+    assert found["i_ref_ua"] == pytest.approx(20.0)
+    assert found["ratio"] == pytest.approx(8.0)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: VREF of the block bends upward, so its highest point lies at an "
@@ -164,6 +208,15 @@ def test_settling_time_constant_against_the_loop_rule(built, block, tmp_path):
     found = reference.run_bench("settle", "tt_27", tmp_path, block=block)
     predicted = built["rules"]["settling"]["tt_27"]["tau_us"]
     assert 1 / RATIO < found["tau_us"][0] / predicted < RATIO
+
+
+def test_decoupling_against_the_sign_off_column(built):
+    # The rule's step on each line against the largest excursion of either read in the sign-off's clamp_block
+    # run at tt_27, eight slices reading together on the block.
+    predicted = built["rules"]["decoupling"]
+    for line, key in (("vclamp", "clamp_step_mv"), ("vbl", "vbl_step_mv")):
+        swings = [bandgap.read_signoff_figure("clamp_block", f"{line}_{read}_swing_mv") for read in ("lrs", "hrs")]
+        assert 1 / 2 < max(swings) / predicted[key] < 2
 
 
 def test_spread_against_the_sign_off_monte_carlo(built):
@@ -197,3 +250,20 @@ def test_block_draws_only_leakage_while_disabled(built, tmp_path, corner_name, l
     found = bandgap.block_op(built, kit.corners()[corner_name], tmp_path, sizes.load_sizes(), enabled=False)
     assert 0 <= found["idd"][0] < leakage
     assert found["vref"][0] < 0.01
+
+
+def test_sign_off_figure_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(bandgap.BandgapError, match="missing"):
+        bandgap.read_signoff_figure("clamp_block", "vbl_lrs_swing_mv", folder=tmp_path)
+    run = tmp_path / "clamp_block" / "tt_27"
+    run.mkdir(parents=True)
+    with pytest.raises(bandgap.BandgapError, match="run.log is missing"):
+        bandgap.read_signoff_figure("clamp_block", "vbl_lrs_swing_mv", folder=tmp_path)
+    (run / "run.log").write_text("vbl_lrs_swing_mv = 5.7\n")
+    assert bandgap.read_signoff_figure("clamp_block", "vbl_lrs_swing_mv", folder=tmp_path) == 5.7
+    (run / "run.log").write_text("vbl_lrs_swing_mv = 5.7mV\n")
+    with pytest.raises(Exception, match="not a number"):
+        bandgap.read_signoff_figure("clamp_block", "vbl_lrs_swing_mv", folder=tmp_path)
+    (run / "run.log").write_text("vbl_hrs_swing_mv = 5.7\n")
+    with pytest.raises(Exception, match="no value printed"):
+        bandgap.read_signoff_figure("clamp_block", "vbl_lrs_swing_mv", folder=tmp_path)

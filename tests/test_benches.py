@@ -1,6 +1,8 @@
+from pathlib import Path
+
 import pytest
 
-from akaread import render, sim, sizes, trip
+from akaread import ngspice, render, results, sim, sizes, trip
 
 # A bench figure must lie within this ratio of its second source, which a factor of 2 breaks.
 RATIO = 1.5
@@ -61,5 +63,53 @@ def test_margin_against_the_trip_script(built, schematic, tmp_path):
     lrs = trip.read_once("tt_27", column["lrs_l"], schematic, tmp_path / "lrs")
     hrs = trip.read_once("tt_27", column["hrs_l"], schematic, tmp_path / "hrs")
     assert lrs["state"] == "lrs" and hrs["state"] == "hrs"
-    assert within(lrs_margin, lrs["cell_ua"] - second["trip_ua"])
-    assert within(hrs_margin, second["trip_ua"] - hrs["cell_ua"])
+    assert within(lrs_margin, lrs["cell_ua"] - second["lrs_edge_ua"])
+    assert within(hrs_margin, second["hrs_edge_ua"] - hrs["cell_ua"])
+
+
+# UNRESOLVED READS
+# Stand-in slices whose outputs follow the stepped current or cell length alone, with a band where neither
+# or both outputs are past half the supply. A read there must split the two brackets, never count as HRS.
+CASES = Path(__file__).parent / "cases"
+OFFSET_FIGURES = ("lrs_edge_ua", "hrs_edge_ua", "trip_ua", "band_ua", "unresolved", "resolution_ua", "range_edge")
+MARGIN_FIGURES = ("lrs_edge_ua", "hrs_edge_ua", "trip_ua", "band_ua", "unresolved", "margin_ua")
+
+
+def stand_in_bench(bench, case, folder, figures):
+    deck = render.render_bench(bench, sizes.load_sizes(), standalone=True, corner=sim.corner("tt_27"),
+                               cell_netlist=CASES / case)
+    found = results.parse_figures(ngspice.run_deck(deck, folder, bench), figures)
+    return {name: values if name == "margin_ua" else values[0] for name, values in found.items()}
+
+
+@pytest.mark.parametrize("case", ["offset_band_slice.spice", "offset_both_high_slice.spice"])
+def test_offset_read_with_neither_or_both_outputs_is_unresolved(case, tmp_path):
+    found = stand_in_bench("offset", case, tmp_path, OFFSET_FIGURES)
+    step = found["resolution_ua"]
+    assert found["unresolved"] >= 1 and found["range_edge"] == 0
+    assert found["lrs_edge_ua"] == pytest.approx(24.6, abs=step)
+    assert found["hrs_edge_ua"] == pytest.approx(23.4, abs=step)
+    assert found["band_ua"] == pytest.approx(1.2, abs=2 * step)
+    assert found["trip_ua"] == pytest.approx(24.0, abs=step)
+
+
+def test_margin_read_with_neither_output_is_unresolved(tmp_path):
+    band = stand_in_bench("margin", "margin_band_slice.spice", tmp_path / "band", MARGIN_FIGURES)
+    sharp = stand_in_bench("margin", "margin_sharp_slice.spice", tmp_path / "sharp", MARGIN_FIGURES)
+    # The sharp case flips at 16 um, inside the band case's 14 to 18 um.
+    assert sharp["unresolved"] == 0 and sharp["band_ua"] == pytest.approx(0, abs=0.5)
+    assert band["unresolved"] >= 1
+    assert band["hrs_edge_ua"] < sharp["trip_ua"] - 1 < sharp["trip_ua"] + 1 < band["lrs_edge_ua"]
+    lrs_margin, hrs_margin = band["margin_ua"]
+    lrs_sharp, hrs_sharp = sharp["margin_ua"]
+    assert lrs_sharp - lrs_margin == pytest.approx(band["lrs_edge_ua"] - sharp["lrs_edge_ua"], abs=1e-3)
+    assert hrs_sharp - hrs_margin == pytest.approx(sharp["hrs_edge_ua"] - band["hrs_edge_ua"], abs=1e-3)
+
+
+# BOUND OF THE BAND
+def test_band_goal_is_within_the_engine_bound(built):
+    bound = built["predictions"]["unresolved_band"]["bound_ua"]
+    config = sizes.load_toml(sizes.ROOT / "signoff" / "readpath.toml")
+    row = next(row for row in config["spec"] if row["name"] == "unresolved_band")
+    goal = next(goal for goal in config["goal"] if goal["figure"] == "spec.unresolved_band")
+    assert row["max"] == goal["max"] <= bound

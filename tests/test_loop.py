@@ -242,3 +242,22 @@ def test_mismatched_runs_fail(tmp_path):
     (tmp_path / "current.txt").write_text("1 0.5 0\n20 0.5 0\n")
     with pytest.raises(loop.LoopError, match="different frequencies"):
         loop.loop_gain(tmp_path / "voltage.txt", tmp_path / "current.txt")
+
+
+def test_reversed_sense_fails():
+    with pytest.raises(loop.LoopError, match="not negative feedback"):
+        loop.margins(GRID, [-gain for gain in single_pole(GRID)])
+
+
+def test_loop_that_never_crosses_fails():
+    with pytest.raises(loop.LoopError, match="never crosses 0 dB"):
+        loop.margins(GRID, single_pole(GRID, gain=10.0, pole=1e12))
+
+
+def test_second_crossing_fails():
+    # A gain that falls through 0 dB at 1 kHz and rises through it again at 100 kHz.
+    decibels = [20, 10, -5, -3, 4, -10]
+    gains = [10 ** (value / 20) for value in decibels]
+    frequencies = [1, 10, 1e3, 1e4, 1e5, 1e6]
+    with pytest.raises(loop.LoopError, match="crosses 0 dB 3 times"):
+        loop.margins(frequencies, gains)

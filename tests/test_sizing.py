@@ -226,3 +226,23 @@ def test_clamp_level_follows_the_current():
     low = sizing.follower_bitline(corner, 10.0, 40e-6, 22e-6, 0.2)
     high = sizing.follower_bitline(corner, 10.0, 12e-6, 22e-6, 0.2)
     assert low < 0.2 < high
+
+
+# UNRESOLVED BAND
+def test_unresolved_band_against_a_hand_calculation():
+    # 14 uA of difference resolved in 0.6 ns with a 100 ps time constant leaves 14 exp(-4) = 0.256 uA on
+    # either side when the outputs are read 1 ns after SAE.
+    slow = {"delay_ns": 0.6, "tau_ps": 100.0}
+    found = sizing.unresolved_band(slow, {"lrs": 38e-6, "ref": 24e-6}, 1.0)
+    assert found["least_difference_ua"] == pytest.approx(14 * math.exp(-4))
+    assert found["bound_ua"] == pytest.approx(2 * 14 * math.exp(-4))
+    with pytest.raises(sizing.SizingError, match="before the"):
+        sizing.unresolved_band(slow, {"lrs": 38e-6, "ref": 24e-6}, 0.59)
+
+
+@pytest.mark.parametrize("text", ["vbl = 0.2\n", "[timing]\nhold_ns = \"1\"\n", "[timing\n"])
+def test_bench_timing_missing_or_garbled_fails(tmp_path, text):
+    path = tmp_path / "column.toml"
+    path.write_text(text)
+    with pytest.raises((sizing.SizingError, sizes.SizeError)):
+        sizing.bench_timing(path)

@@ -1,6 +1,6 @@
 # Akaread
 
-Akaread sizes, draws and signs off the read path of a resistive memory column on IHP SG13G2. The read path has two blocks: a current-mirror current sense amplifier slice (`csa_slice`), one per bitline, and a sub-1 V bandgap reference that feeds the slices. Only the slice exists so far. The device tables and Pelgrom coefficients are built (`doc/device_tables.md`), and the sizing engine sizes the slice from our design targets in `specs/readpath.toml` (`doc/sizing.md`). The reference block follows.
+Akaread sizes, draws and signs off the read path of a resistive memory column on IHP SG13G2. The read path has two blocks: a current-mirror current sense amplifier slice (`csa_slice`), one per bitline, and a sub-1 V current-mode bandgap reference (`bandgap`) that gives the slices their reference current, clamp bias and bitline hold level. The device tables and Pelgrom coefficients are built (`doc/device_tables.md`), and the sizing engine sizes both blocks, the slice from our design targets in `specs/readpath.toml` (`doc/sizing.md`) and the reference block from the slice's currents (`doc/bandgap.md`). The slice is laid out and signed off on its extracted netlist. The reference block has its schematic and benches, and its layout comes next.
 
 ## Set-up and use
 
@@ -45,7 +45,7 @@ The requirements name spicelib for running simulations. We use a thin runner of 
 | `templates/` | Jinja2 templates of the cells and benches |
 | `specs/` | design point and targets, the bench column and cycle, the crossings, and each block's placement plan (`specs/layout/`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest; `tests/cases/` holds inputs that we wrote, `tests/fixtures/` files from elsewhere |
+| `tests/` | pytest; `tests/cases/` holds inputs that we wrote, `tests/faults/` the planted faults. No test reads a file from elsewhere yet, so there is no `tests/fixtures/` |
 | `views/` | committed views of the slice (Verilog model, xschem symbol and testbench, LEF, Liberty per corner), which the sign-off holds equal to the ones just built; after a change that moves them, run `make views` and copy `build/views/*` here |
 | `doc/` | design notes, the datasheet, the design review table and the CI time budget |
 | `build/` | everything generated, never committed |
