@@ -8,7 +8,7 @@ from akaread.bandgap import GROUPS, BandgapError
 
 BENCHES = ("tempco", "settle")
 FIGURES = {
-    "tempco": ("vref_dev_pct", "vref_v", "vref_peak_c", "isink_ua", "vce_max_v"),
+    "tempco": ("vref_dev_pct", "vref_v", "vref_peak_c", "isink_ua", "vce_max_v", "vref_cold_v", "vref_hot_v"),
     "settle": ("settle_us", "settle_ipref_us", "settle_vclamp_us", "tau_us", "ipref_ua", "vclamp_v", "vce_max_v"),
 }
 SIZING = BUILD / "sizing" / "bandgap.json"

@@ -206,15 +206,15 @@ def test_gain_starting_at_or_under_0_db_fails(first_db):
         loop.margins([1, 10], [10 ** (first_db / 20), 0.1])
 
 
-@pytest.mark.parametrize("decibels, crossing", [
-    ([20, -10, 5, -10], 1.0),      # falls first between 1 and 10 Hz
-    ([20, 10, -10, 5], 2.0),       # falls first between 10 and 100 Hz
+@pytest.mark.parametrize("decibels, crossings", [
+    ([20, -10, 5, -10], 3),        # falls, rises and falls again
+    ([20, 10, -10, 5], 2),         # falls and rises again
 ])
-def test_first_fall_through_0_db_counts(decibels, crossing):
+def test_gain_that_crosses_0_db_again_is_refused(decibels, crossings):
+    # A margin read at the first fall would hide a second crossing, so the loop is refused.
     gains = [10 ** (value / 20) for value in decibels]
-    found = loop.margins([1, 10, 100, 1000], gains)
-    low = 10 ** (crossing - 1)
-    assert low < found["fc_hz"] < 10 * low
+    with pytest.raises(loop.LoopError, match=f"crosses 0 dB {crossings} times"):
+        loop.margins([1, 10, 100, 1000], gains)
 
 
 def test_phase_is_unwrapped_past_180_degrees():
