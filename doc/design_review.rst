@@ -24,7 +24,7 @@ Ordinary operation
      - Switching the clamp gates with ``EN`` draws about 92 fC from the ``VCLAMP`` line at the start of a read, and all-1 reads fail.
      - high
      - The clamp gate stays on ``VCLAMP``. The read switch is the source switch of ``MP_CELL`` (see N1). ``VCLAMP`` decoupling belongs to the reference block.
-     - ``pattern`` bench with eight slices and the reference block, not built yet
+     - ``clamp_block`` bench in the sign-off (eight slices reading together on the reference block's schematic, ``VCLAMP`` moved 4.70 mV at most at ``tt_27``); ``pattern`` bench, not built yet
    * - O3
      - The Pelgrom bug (sigma times W·L) moves the total offset by less than a factor of 2, so a test on the total misses it.
      - high
@@ -57,7 +57,7 @@ Limits, errors and mode changes
      - At -40 C the bandgap diodes conduct only above about 1.4 uA per branch, so a start-up that lets go too early falls back to zero current.
      - high
      - Release on a copied branch current between the zero-state current and the operating current at every corner.
-     - power-up bench of the reference block, not built yet
+     - ``python -m akaread powerup`` (``make powerup``), outside CI: 40 of 40 mismatch samples started at ``ff_m40`` and at ``ss_m40``; ``test_startup_threshold_outside_one_corner_is_refused`` in ``tests/test_bandgap.py``
    * - L2
      - The cell-side gate line slews from a collapsed level for about 1 ns, so ``SAE`` must wait 2.6 ns and energy passes the limit at ``ff_m40``.
      - high
@@ -67,7 +67,7 @@ Limits, errors and mode changes
      - The bandgap taps halve the amplifier input, so its offset moves the clamp centre by 24 mV.
      - medium
      - Input pair sized for a 3-sigma offset under 2.3 mV, and the replica source regulated to 0.2 V.
-     - ``clamp`` bench with the reference block, not built yet
+     - ``test_amplifier_offset_against_its_monte_carlo`` in ``tests/test_bandgap.py``; ``clamp_block`` bench in the sign-off on the block's schematic (LRS bitline 0.1605 V at ``ss_125``); the binding ``clamp`` row keeps the stand-in until the block is laid out (``akaread:clamp_with_block``)
    * - L4
      - A DC current source in place of the cell drives the bitline to -0.55 V while ``EN`` is low.
      - medium
@@ -77,7 +77,7 @@ Limits, errors and mode changes
      - ``EN`` falling while ``WL`` is high discharges the bitline by 200 mV inside any kickback window.
      - medium
      - ``kick_mv`` is the largest bitline difference between a slice strobed by ``SAE`` and one whose ``SAE`` stays low, from ``SAE`` to the end of the read. ``EN`` falls at the engine's resolve time after ``SAE``, once the output has crossed at ``ss_125``.
-     - ``kickback`` bench in the sign-off at three corners (at most 1.3 mV extracted)
+     - ``kickback`` bench in the sign-off at three corners (at most 4.06 mV extracted, at ``ff_m40``)
 
 Budgets
 -------
@@ -105,7 +105,7 @@ Budgets
      - With the real copy area and all mismatch terms, mean plus 3 sigma reaches 3.9 uA.
      - medium
      - Real copy area, all four terms, stage and latch referred by 1/k, target sigma 0.9 uA.
-     - ``test_offset_prediction_against_the_signoff_monte_carlo`` in ``tests/test_montecarlo.py`` (1.15 uA predicted, 0.98 uA over 40 samples)
+     - ``test_offset_prediction_against_the_signoff_monte_carlo`` in ``tests/test_montecarlo.py`` (1.15 uA predicted, 1.03 uA over the sign-off's 40 samples)
    * - B4
      - About 1440 transients of offset Monte Carlo and array start-up cannot be shown to end within 60 minutes on 2 cores.
      - medium
@@ -114,7 +114,7 @@ Budgets
    * - B5
      - With 200 fF on the bitline, access reaches 3.1 ns at a 1 ns sensing delay.
      - low
-     - Sensing at ``ss_125`` held at 0.7 ns or less. The schematic gives 0.32 ns.
+     - Sensing at ``ss_125`` held at 0.7 ns or less. The extracted slice gives 0.564 ns.
      - ``access`` bench, not built yet
 
 Second review of the plan
@@ -138,7 +138,7 @@ Second review of the plan
      - The reference diode in the reference block and its copy in the slice cannot be common-centroid, and the supply drop between blocks shifts the copy by 1.6 uA.
      - high
      - ``MP_REF`` is split into one finger per slice, drawn in the mirror row beside ``MP_REF_COPY`` and joined on ``VPREF``. The supply drop along the slices goes into the offset budget.
-     - A one-off run of a modified copy of the ``neighbours`` deck with eight cells at ``I_REF`` and 1 ohm of rail between neighbouring slices (2.7 mV down at the far end) moved the integrated difference by -1.7 mV in the nearest slice and +0.9 mV in the farthest, about -0.34 and +0.18 uA at 4.9 mV/uA. ABBA interleaving and the budget term are not built yet.
+     - A one-off run of a modified copy of the ``neighbours`` deck with eight cells at ``I_REF`` and 1 ohm of rail between neighbouring slices (2.7 mV down at the far end) moved the integrated difference by -1.7 mV in the nearest slice and +0.9 mV in the farthest, about -0.34 and +0.18 uA at 4.9 mV/uA. The mirror group is common-centroid (G1 to G5) and the offset budget carries the rail term (D5). A ``VDD`` strap of the group's own is not drawn (``akaread:supply_drop_budget``).
 
 Findings from design work
 -------------------------
@@ -176,7 +176,7 @@ Findings from design work
      - With the follower clamp, the LRS bitline at ``ss_125`` sits 32.5 mV below 0.2 V before mismatch, and 3 sigma of replica and clamp mismatch (10.5 mV) takes it to 0.157 V, under the clamp row. Cell pairs of smaller ratio reach 41.0 mV at best, and a 20 um follower (34 to 36 mV) makes the slice 200.8 um2.
      - high
      - Open. The plan's next step is a regulated clamp. A first five-transistor prototype on the schematic held both bitlines near 0.18 V (its load's drain voltages differ by 0.2 V), and longer loads left the loop unsettled within the read and moved the offset by 2 to 9 uA. It needs its own design and review.
-     - the engine's clamp error; ``clamp`` bench in the sign-off (0.1634 V at ``ss_125`` before mismatch); ``akaread:regulated_clamp`` in ``signoff/pending``
+     - the engine's clamp error; ``clamp`` bench in the sign-off (0.1629 V at ``ss_125`` before mismatch); ``akaread:regulated_clamp`` in ``signoff/pending``
 
 Review of the changed slice
 ---------------------------
@@ -221,7 +221,7 @@ Two defects of the first slice were found at review on the RC-extracted netlist 
      - ``X`` and ``Y`` carried equal totals (12.8 and 13.1 fF), but the nets that switch during a read coupled onto them unevenly (``SAE`` 0.63 and 0.14 fF, ``saeb`` 0.09 and 0.72 fF, ``PRE`` 0.54 and 0.07 fF, ``clampsrc`` 1.17 and 0.01 fF). ``SAE`` rising and ``saeb`` falling pushed ``X`` above ``Y`` as the latch started, and the extracted trip sat 4.9 uA below the schematic's at ``tt_27`` and 4.2 uA below at ``ss_125``. A cell at ``I_REF`` less 4 uA misread in about half of 40 mismatch samples.
      - high
      - ``X`` and ``Y`` run on adjacent rows above the PMOS Metal1, faced over their whole length by the copy sources. Every switching column near them crosses both, twins are wired alike, the ``PRE`` and tail gate wires leave symmetrically, and the mirror row is drawn as mirror twins. The extracted trip is now 0.37 uA (``tt_27``) and 0.38 uA (``ss_125``) from the schematic's. The cost is 21.2 fF of wiring on each of ``X`` and ``Y``, which slows the latch: reads within -1.7 and +1.0 uA of ``I_REF`` at ``tt_27``, and within -4.1 and +3.8 uA at ``ss_125``, do not resolve before ``EN`` falls, so a cell 4 uA below ``I_REF`` at ``ss_125`` is not read in time. That stays open until the latch is sized for the extracted load.
-     - ``python -m akaread coupling`` after every sign-off (``make``), with ``tests/test_coupling.py``; ``python -m akaread trip``, run once outside CI; ``akaread:near_trip_read`` in ``signoff/pending``
+     - ``python -m akaread coupling`` after every sign-off (``make``), with ``tests/test_coupling.py``; ``python -m akaread trip``, run once outside CI. The latch was sized by the engine for the extracted load since, and the offset bench prints the band that neither state reads at the sampling time, which the ``unresolved_band`` goal holds under the engine's 3 uA (0.10 to 0.42 uA over the sign-off's 40 samples at ``tt_27``)
    * - E2
      - The extracted LRS bitline at ``SAE`` read 0.1587 V at ``ss_125``, below the clamp row's 0.16 V, against 0.169 V on the schematic. The layout draws ``MN_CLAMP`` in 12 fingers of 0.83 um, while the schematic and the bench's clamp replica had 4 fingers of 2.5 um. The narrow fingers need more gate-source voltage at the same current, so clamp and replica no longer matched after extraction, and both states fell by 10 to 13 mV.
      - medium
@@ -315,7 +315,7 @@ Drawing the four mirror devices as one common-centroid group changed the slice. 
    * - G7
      - With the group drawn and every switching net within the coupling check's limits, the extracted offset still moved with the order of the NMOS row. The trip found with resistive cells at ``tt_27`` (``python -m akaread trip``) lay between -0.64 and +3.56 uA from ``I_REF`` over 14 orders that fit in 200 um2, against -0.15 uA on the schematic, and the first order kept gave a mean offset of +0.73 uA over the 40 samples, which took mean plus 3 sigma to 4.23 uA. Trial extractions with the capacitors of one net group left out showed the cause. The copy drains and the two gate lines are loaded unequally (``xdrn`` 15.1 fF against ``ydrn`` 12.2 fF, ``gcell`` 23 fF against ``VPREF`` 11 fF), and the nets that move while the read integrates (``PRE``, the copy drains) kick ``gcell`` and ``VPREF`` by different fractions of their swing. Without the capacitors on the copy drains the trip moved by -1.5 uA, and without those on ``gcell`` by +1.0 uA.
      - high
-     - The plan keeps a row order that passes the coupling check and keeps the offset row, chosen by drawing, extracting and running the offset bench. The sign-off gave a mean of +0.85 uA and a sigma of 1.03 uA, so mean plus 3 sigma is 3.92 uA against 4 uA, with little margin. The coupling check prints the totals of the copy drains but does not judge them, because the offset bench judges what they do. Balancing the gate lines and the copy drains by construction is still open.
+     - The plan keeps a row order that passes the coupling check and keeps the offset row, chosen by drawing, extracting and running the offset bench. The sign-off gave a mean of +0.85 uA and a sigma of 1.03 uA, so mean plus 3 sigma was 3.92 uA against 4 uA, with little margin. Since the offset bench counts a read with neither output past half the supply as unresolved instead of HRS, it reports the middle of the unresolved band, and the same layout gives +0.77 uA, 1.03 uA and 3.87 uA. The coupling check prints the totals of the copy drains but does not judge them, because the offset bench judges what they do. Balancing the gate lines and the copy drains by construction is still open.
      - ``offset`` bench in the sign-off; ``akaread:offset_margin`` in ``signoff/pending``
 
 Review of the reference block

@@ -38,7 +38,7 @@ The benches read an `sg13_lv_nmos` access device (W = 4 um, L = 0.13 um) in seri
 | Reference stand-in | 16.31 | 23.75 uA |
 | Clamp replica stand-in | 17.70 | 21.9 uA |
 
-The access device drops 224 ohm at 40 uA, which is 4.5% of the LRS cell resistance. The column carries eight cells (cell 0 LRS, cell 1 HRS, the rest alternating and unselected) and 20 fF of wire. Until the reference block exists, the bench makes `I_REF` and the replica current from an `rppd` at 0.2 V through a current-controlled source, so both follow the resistor corner as the bandgap's outputs will. `VCLAMP` comes from a diode-connected replica of `MN_CLAMP` with its source held at 0.2 V. That 0.2 V source also serves as `VBL`.
+The access device drops 224 ohm at 40 uA, which is 4.5% of the LRS cell resistance. The column carries eight cells (cell 0 LRS, cell 1 HRS, the rest alternating and unselected) and 20 fF of wire. The benches of one slice stand the reference block in, because the block has no layout yet and signoff does not sign off a row whose bench holds a block without one. The stand-in makes `I_REF` and the replica current from an `rppd` at 0.2 V through a current-controlled source, so both follow the resistor corner as the block's outputs do. `VCLAMP` comes from a diode-connected replica of `MN_CLAMP` with its source held at 0.2 V, and that 0.2 V source also serves as `VBL`. The `neighbours` and `clamp_block` benches hold eight slices on the reference block itself (see the reference block note, Column disturbance).
 
 ## Neighbours
 
@@ -113,20 +113,22 @@ At `tt_27` the estimate gives C_X = 22 fF, tau = 67 ps and 0.208 ns in all, agai
 
 ## Benches
 
-Every bench is a Jinja2 template in `templates/benches/`, rendered with the engine's sizes into `build/benches/`. Until the reference block exists, each one stands it in as the delay bench does. `signoff run signoff/readpath.toml` runs them on the extracted slice at `tt_27`, `ss_125` and `ff_m40`, and the offset bench over 40 mismatch samples at `tt_27`.
+Every bench is a Jinja2 template in `templates/benches/`, rendered with the engine's sizes into `build/benches/`. The benches below stand the reference block in as the delay bench does. `signoff run signoff/readpath.toml` runs them on the extracted slice at `tt_27`, `ss_125` and `ff_m40`, and the offset bench over 40 mismatch samples at `tt_27`.
 
 | Bench | What it does | Prints |
 |---|---|---|
 | `delay` | an LRS read, then an HRS read, one cycle apart | `delay_ns`, 50% of `SAE` to 50% of `OUT` or `OUTB` |
 | `energy` | the same two reads with the slice on its own supply, integrated over each 5 ns cycle from the rise of `EN` | `energy_pj` per state |
-| `offset` | the access device and its wordline pulse stay, and a current source in place of the `rppd` is bisected in 10 steps between 0 and 3·I_REF, keeping the run's mismatch | `offset_ua` (trip less the measured `I_REF`), `range_edge` |
+| `offset` | the access device and its wordline pulse stay, and a current source in place of the `rppd` is stepped in 10 runs between 0 and 3·I_REF, keeping the run's mismatch | `offset_ua` (trip less the measured `I_REF`), `band_ua`, `unresolved`, `range_edge` |
 | `clamp` | the two reads of the delay bench | `vbl_v`, the least and greatest bitline level from `PRE` falling to the end of each read |
 | `kickback` | two slices on their own columns, one strobed by `SAE` and one with `SAE` held low | `kick_mv`, the largest bitline difference from `SAE` to the end of each read |
-| `margin` | the column's LRS and HRS cells read once, then the cell length bisected in 9 steps | `margin_ua`, each state's in-read current from the trip found with resistive cells |
+| `margin` | the column's LRS and HRS cells read once, then the cell length stepped in 9 runs | `margin_ua`, each state's in-read current from its own edge found with resistive cells, and `band_ua` |
+
+A read counts as LRS only when `OUT` is above half the supply and `OUTB` below it at the sampling time (`SAE` plus 1 ns), as HRS only in the opposite case, and as unresolved otherwise, as `akaread.trip` counts it. The offset and margin benches therefore bisect two brackets, one on the least current that reads LRS and one on the greatest that reads HRS, each step halving the wider one. An unresolved read closes both brackets from the inside. The trip is the mean of the two edges and `band_ua` their distance. `tests/test_benches.py` runs both benches on stand-in slices from `tests/cases/` whose outputs follow the stepped current or length alone, with a band where neither or both outputs rise, and requires the band's edges to be found. The `unresolved_band` goal holds the band under 3.0 uA, the engine's bound (`unresolved_band` in the sizing output): the estimate resolves an LRS read at `ss_125` in its delay, and a smaller difference needs tau ln(nominal over difference) more, so by the sampling time every difference above 14.4 uA · exp(-(1 - 0.635) ns / 164 ps), 1.55 uA, has resolved on either side.
 
 The margin is our own figure, because the offset bench's current source does not see how the clamp moves a resistive cell's current. It is printed as a stretch row and held to the offset limit of 4 uA by a `[[goal]]`. The `offset` bench's planted fault, `tests/faults/mirror_ref_half_width.patch`, halves the units of the reference copy in the sizing rule, so the netlist and the layout follow, and the offset row catches it.
 
-In the `make all` run that preceded the commit of the mirror group (`build/signoff/readpath/spec/values.csv`), the extracted slice gave:
+In the sign-off of commit d1dbbc6 (`make all`, `build/signoff/readpath/spec/values.csv`), the extracted slice gave:
 
 | Row | `tt_27` | `ss_125` | `ff_m40` | Limit |
 |---|---|---|---|---|
@@ -135,9 +137,10 @@ In the `make all` run that preceded the commit of the mirror group (`build/signo
 | Bitline, LRS | 0.1656 to 0.1738 V | 0.1629 to 0.1694 V | 0.1688 to 0.1768 V | 0.16 to 0.24 V |
 | Bitline, HRS | 0.2179 to 0.2246 V | 0.2226 to 0.2293 V | 0.2166 to 0.2232 V | 0.16 to 0.24 V |
 | Kickback, LRS and HRS | 3.91, 2.20 mV | 2.09, 2.23 mV | 4.06, 2.20 mV | 20 mV |
-| Read margin, LRS and HRS | 9.45, 11.08 uA | 7.47, 10.08 uA | 11.32, 12.34 uA | 4 uA (goal) |
+| Read margin, LRS and HRS | 9.34, 10.84 uA | 7.56, 9.10 uA | 11.32, 12.34 uA | 4 uA (goal) |
+| Unresolved band of the margin bench | 0.35 uA (1 read) | 0.89 uA (3 reads) | none | |
 
-Over the 40 samples the offset had a mean of +0.85 uA and a sigma of 1.03 uA, so mean and 3 sigma span -2.23 to +3.92 uA against 4 uA. The engine predicted a sigma of 1.15 uA, and `tests/test_montecarlo.py` holds the prediction against these samples on every run. The mean comes from the layout (see Offset and layout below).
+Over the 40 samples the offset had a mean of +0.77 uA and a sigma of 1.03 uA, so mean and 3 sigma span -2.33 to +3.87 uA against 4 uA. Every sample had one or two unresolved reads, and the band was 0.10 to 0.42 uA wide. At commit c249118, whose bench counted an unresolved read as HRS and so reported the LRS edge of the band, the same layout gave +0.85 uA, 1.03 uA and 3.92 uA. The sign-off runs the samples at `tt_27` only. Ten samples of the same bench at each extreme corner (`signoff sim signoff/readpath.toml offset --corner ss_125,ff_m40 --samples 10`, one run at the same commit) gave a mean of +0.91 uA and a sigma of 0.96 uA at `ss_125`, with bands of 0.56 to 1.12 uA, and +0.74 uA and 1.31 uA at `ff_m40`, where mean plus 3 sigma reaches 4.66 uA, over the limit (`akaread:offset_corners` in `signoff/pending`). The engine predicted a sigma of 1.15 uA, and `tests/test_montecarlo.py` holds the prediction against these samples on every run. The mean comes from the layout (see Offset and layout below).
 
 The bitline's least level in an LRS read at `ss_125` is 0.1629 V, 2.9 mV inside the row, as `SAE` pulls it down while the latch regenerates. Mismatch of the clamp and its replica (3 sigma of 10.5 mV) is not in that figure, and it can take the bitline out of the row (see the sizing note, Clamp).
 
@@ -216,11 +219,11 @@ In the `make all` run that preceded the commit of the mirror group, the totals w
 
 ### Offset and layout
 
-Passing the coupling check does not make the offset small. The gate lines and the copy drains are loaded unequally by the group and its wiring, and the nets that move while the read integrates kick `gcell` and `VPREF` by different fractions of their swing. Over 14 row orders that fit in 200 um2 and were extracted, the trip found with resistive cells at `tt_27` lay between -0.64 and +3.56 uA from `I_REF`, against -0.15 uA on the schematic (design review, G7). We kept the order whose sign-off offset stays within its row. Its trip lies 0.40 uA above `I_REF` at `tt_27` and 0.32 uA above at `ss_125` (one run of `python -m akaread trip` on the netlist of the run above), and the offset bench gives a mean of +0.85 uA. Balancing the gate lines and the copy drains by construction is still open.
+Passing the coupling check does not make the offset small. The gate lines and the copy drains are loaded unequally by the group and its wiring, and the nets that move while the read integrates kick `gcell` and `VPREF` by different fractions of their swing. Over 14 row orders that fit in 200 um2 and were extracted, the trip found with resistive cells at `tt_27` lay between -0.64 and +3.56 uA from `I_REF`, against -0.15 uA on the schematic (design review, G7). We kept the order whose sign-off offset stays within its row. Its trip lies 0.40 uA above `I_REF` at `tt_27` and 0.32 uA above at `ss_125` (one run of `python -m akaread trip` on the netlist of the run above), and the offset bench gives a mean of +0.77 uA (+0.85 uA at c249118, when it reported the LRS edge of the unresolved band). Balancing the gate lines and the copy drains by construction is still open.
 
 ## Trip and bitline after extraction
 
-`python -m akaread trip` steps the `rppd` length of one read cell by bisection (two ends and nine steps, bounded by count) on the schematic and on the extracted netlist that `signoff run` writes, at `tt_27` and `ss_125`, with the bench column, timing and reference stand-in of the `delay` bench (`templates/benches/trip.sp.j2`). A read counts as LRS when only `OUT` is above half the supply as `EN` falls, as HRS when only `OUTB` is, and as unresolved otherwise. The script finds the least in-read cell current that still reads LRS and the greatest that still reads HRS, and reports the trip as their mean. The in-read current is the cell current averaged from `PRE` falling to `SAE` rising.
+`python -m akaread trip` steps the `rppd` length of one read cell by bisection (two ends and nine steps, bounded by count) on the schematic and on the extracted netlist that `signoff run` writes, at `tt_27` and `ss_125`, with the bench column, timing and reference stand-in of the `delay` bench (`templates/benches/trip.sp.j2`). A read counts as LRS when only `OUT` is above half the supply when the outputs are read (`SAE` plus 1 ns), as HRS when only `OUTB` is, and as unresolved otherwise. The script finds the least in-read cell current that still reads LRS and the greatest that still reads HRS, and reports the trip as their mean. The in-read current is the cell current averaged from `PRE` falling to `SAE` rising.
 
 With the engine's sizes and the mirror group (one run of `python -m akaread trip` on the extracted netlist of the run above):
 

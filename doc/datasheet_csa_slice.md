@@ -38,7 +38,7 @@ Every figure is from the benches that `signoff run signoff/readpath.toml` runs o
 | Row | Limit | `tt_27` | `ss_125` | `ff_m40` |
 |---|---|---|---|---|
 | `sense_delay` | at most 1 ns | 0.4433 to 0.4477 ns | 0.5504 to 0.5645 ns | 0.3468 to 0.3487 ns |
-| `offset_3sigma` | -4 to 4 uA | -2.229 to 3.923 uA | tt_27 only | tt_27 only |
+| `offset_3sigma` | -4 to 4 uA | -2.329 to 3.874 uA | tt_27 only | tt_27 only |
 | `energy_per_read` | at most 0.3 pJ | 0.3609 to 0.473 pJ | 0.3463 to 0.4415 pJ | 0.3814 to 0.5136 pJ |
 | `bitline_clamp` | 0.16 to 0.24 V | 0.1656 to 0.2246 V | 0.1629 to 0.2293 V | 0.1688 to 0.2232 V |
 | `kickback` | at most 20 mV | 2.2 to 3.912 mV | 2.087 to 2.229 mV | 2.197 to 4.059 mV |
@@ -46,7 +46,7 @@ Every figure is from the benches that `signoff run signoff/readpath.toml` runs o
 | `read_pattern` | at most 0 | not measured | not measured | not measured |
 | `read_access` (stretch) | at most 3 ns | not measured | not measured | not measured |
 
-The offset over 40 mismatch samples at `tt_27` has a mean of +0.85 uA and a sigma of
+The offset over 40 mismatch samples at `tt_27` has a mean of +0.77 uA and a sigma of
 1.03 uA. The energy row is open (see the pending list of the sign-off).
 
 ![Offset histogram](figures/datasheet_offset.png)
