@@ -93,6 +93,21 @@ def test_offset_read_with_neither_or_both_outputs_is_unresolved(case, tmp_path):
     assert found["trip_ua"] == pytest.approx(24.0, abs=step)
 
 
+@pytest.mark.parametrize("case, lrs_edge, hrs_edge", [("offset_far_high_slice.spice", 47.0, 46.6),
+                                                     ("offset_far_low_slice.spice", 6.2, 5.8)])
+def test_offset_trip_far_from_i_ref_is_found(case, lrs_edge, hrs_edge, tmp_path):
+    # The first reads lie 3 uA either side of I_REF and widen by twice each time, bounded by the range.
+    found = stand_in_bench("offset", case, tmp_path, OFFSET_FIGURES)
+    assert found["range_edge"] == 0 and found["resolution_ua"] < 0.2
+    assert found["lrs_edge_ua"] == pytest.approx(lrs_edge, abs=found["resolution_ua"])
+    assert found["hrs_edge_ua"] == pytest.approx(hrs_edge, abs=found["resolution_ua"])
+
+
+def test_offset_without_a_trip_in_the_range_prints_the_edge(tmp_path):
+    found = stand_in_bench("offset", "offset_never_lrs_slice.spice", tmp_path, OFFSET_FIGURES)
+    assert found["range_edge"] == 1
+
+
 def test_margin_read_with_neither_output_is_unresolved(tmp_path):
     band = stand_in_bench("margin", "margin_band_slice.spice", tmp_path / "band", MARGIN_FIGURES)
     sharp = stand_in_bench("margin", "margin_sharp_slice.spice", tmp_path / "sharp", MARGIN_FIGURES)
