@@ -17,20 +17,23 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # Every module and template that a step reads is a prerequisite, so a change to any of them rebuilds it.
-FLOOR := $(addprefix akaread/,__init__.py kit.py ngspice.py render.py results.py sizes.py sim.py)
+FLOOR := $(addprefix akaread/,__init__.py kit.py ngspice.py render.py results.py sizes.py sim.py tables.py)
 CORNERS := signoff/readpath.limits.toml specs/crossings.toml
+SLICE := $(addprefix akaread/slice/,__init__.py spec.py mirrors.py clamp.py latch.py energy.py engine.py column.py \
+		estimate.py benches.py)
+REFERENCE := $(addprefix akaread/reference/,__init__.py engine.py netlist.py benches.py)
 
-$(TABLES): $(VENV)/ready $(FLOOR) $(CORNERS) akaread/tables.py $(wildcard templates/sweeps/*.j2)
+$(TABLES): $(VENV)/ready $(FLOOR) $(CORNERS) $(wildcard templates/sweeps/*.j2)
 	$(PY) -m akaread tables
 
 tables: $(TABLES)
 
-$(SIZING): $(TABLES) $(FLOOR) $(CORNERS) akaread/sizing.py akaread/column.py akaread/estimate.py specs/readpath.toml \
-		specs/column.toml templates/sizing/cell_op.sp.j2 templates/sizing/clamp_op.sp.j2 templates/benches/latch_op.sp.j2
+$(SIZING): $(TABLES) $(FLOOR) $(CORNERS) $(SLICE) specs/readpath.toml specs/column.toml \
+		templates/sizing/cell_op.sp.j2 templates/sizing/clamp_op.sp.j2 templates/benches/latch_op.sp.j2
 	$(PY) -m akaread size
 
-$(BANDGAP): $(SIZING) $(FLOOR) akaread/bandgap.py akaread/reference.py templates/cells/bandgap.spice.j2 \
-		templates/benches/tempco.sp.j2 templates/benches/bandgap.j2 $(wildcard templates/sizing/bandgap_*.j2)
+$(BANDGAP): $(SIZING) $(FLOOR) $(REFERENCE) templates/cells/bandgap.spice.j2 templates/benches/tempco.sp.j2 \
+		templates/benches/bandgap.j2 $(wildcard templates/sizing/bandgap_*.j2)
 	$(PY) -m akaread size-bandgap
 
 size: $(SIZING) $(BANDGAP)
@@ -60,7 +63,7 @@ signoff: views
 
 # The offset prediction test reads the Monte Carlo of the last sign-off run, so a stale or missing run is
 # made again first.
-$(REPORT): $(SIZING) $(BANDGAP) $(CONFIG) $(wildcard akaread/*.py akaread/checks/*.py akaread/layout/*.py akaread/views/*.py templates/*/*.j2 specs/*.toml specs/layout/*.toml)
+$(REPORT): $(SIZING) $(BANDGAP) $(CONFIG) $(wildcard akaread/*.py akaread/slice/*.py akaread/reference/*.py akaread/checks/*.py akaread/layout/*.py akaread/views/*.py templates/*/*.j2 specs/*.toml specs/layout/*.toml)
 	$(MAKE) signoff
 
 test: $(VENV)/ready $(SIZING) $(BANDGAP) $(REPORT)

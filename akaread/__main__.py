@@ -1,32 +1,34 @@
 import argparse
 import sys
 
-from akaread import BUILD, kit, ngspice, render, results, sim, sizes, tables
+from akaread import BUILD, kit, ngspice, render, results, sizes, tables
 from akaread.checks import CheckError
-from akaread.trip import TripError
-from akaread.sizing import SizingError
-from akaread.column import ColumnError
-from akaread.bandgap import BandgapError
+from akaread.reference.netlist import BandgapError
+from akaread.slice.column import ColumnError
+from akaread.slice.spec import SizingError
+from akaread.slice.trip import TripError
 
 
 def command_render(arguments):
-    for path in render.write_all():
+    from akaread.reference import benches as reference_benches
+    from akaread.slice import benches as slice_benches
+    for path in slice_benches.write_all() + reference_benches.write_all():
         print(f"wrote {path.relative_to(BUILD.parent)}")
 
 
 def command_size(arguments):
-    from akaread import sizing
-    result = sizing.size(sizing.load_spec(arguments.spec))
-    path = sizing.write(result)
-    print(sizing.report(result))
+    from akaread.slice import engine, spec
+    result = engine.size(spec.load_spec(arguments.spec))
+    path = engine.write(result)
+    print(engine.report(result))
     print(f"sizing: wrote {path.relative_to(BUILD.parent)}")
 
 
 def command_size_bandgap(arguments):
-    from akaread import bandgap
-    result = bandgap.size()
-    path = bandgap.write(result)
-    print(bandgap.report(result))
+    from akaread.reference import engine
+    result = engine.size()
+    path = engine.write(result)
+    print(engine.report(result))
     print(f"bandgap: wrote {path.relative_to(BUILD.parent)}")
 
 
@@ -82,7 +84,7 @@ def command_views(arguments):
 
 
 def command_trip(arguments):
-    from akaread import trip
+    from akaread.slice import trip
     trip.main(jobs=arguments.jobs)
 
 
@@ -92,21 +94,27 @@ def command_layout(arguments):
 
 
 def command_sim(arguments):
+    from akaread.slice import benches
     folder = BUILD / "runs" / f"{arguments.bench}_{arguments.corner}"
-    for name, values in sim.run_bench(arguments.bench, arguments.corner, folder, arguments.figures).items():
+    block = None
+    if arguments.bench in benches.BLOCK_BENCHES:
+        from akaread.reference import netlist
+        block = netlist.render_block(netlist.load())
+    found = benches.run_bench(arguments.bench, arguments.corner, folder, arguments.figures, block=block)
+    for name, values in found.items():
         print(f"{name} = {' '.join(f'{value:.6g}' for value in values)}")
 
 
 def sizing_spec():
-    from akaread import sizing
-    return sizing.SPEC
+    from akaread.slice import spec
+    return spec.SPEC
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv[:1] in (["loop"], ["powerup"]):
         # Both keep their own options (akaread loop --help).
-        from akaread import loop, powerup
+        from akaread.reference import loop, powerup
         return {"loop": loop, "powerup": powerup}[argv[0]].main(argv[1:])
     if argv[:1] == ["views"]:
         # The views keep their own options (akaread views KIND --help).

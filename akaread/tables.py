@@ -409,6 +409,33 @@ def predict(device, corner, length, current, width, folder=TABLES):
     return point
 
 
+def gate_capacitance(kind, corner, width, length):
+    """Gate capacitance (F) of a device of W and L (um) in strong inversion, from gm/(2 pi fT) of the table."""
+    curves = load_corner(kind, corner)
+    grid = min(curves.lengths, key=lambda grid: abs(math.log(grid / length)))
+    curve = curves.curves[grid]
+    gm = curve["gm_id"][-1] * curve["id_w"][-1] * curves.width
+    cgg = gm / (2 * math.pi * curve["ft"][-1])
+    return cgg * (width / curves.width) * (length / grid)
+
+
+def switch_resistance(kind, corner, width, length):
+    """On-resistance (ohm) of a switch with its gate at the full supply, from the top of the table."""
+    curves = load_corner(kind, corner)
+    grid = min(curves.lengths, key=lambda grid: abs(math.log(grid / length)))
+    curve = curves.curves[grid]
+    # Square law: in deep triode R = 1/(k (VGS - VT)) = VDSAT / (2 ID,sat).
+    return curve["vdsat"][-1] / (2 * curve["id_w"][-1] * width) * (length / grid)
+
+
+def relative_sigma(kind, area, gm_id, fits):
+    """One device's current error sigma (dI/I) at a gm/ID, from the pair coefficients of the Pelgrom fit."""
+    fit = fits[kind]
+    vt = fit["a_vt"] / math.sqrt(2 * area)
+    beta = fit["a_beta"] / math.sqrt(2 * area)
+    return math.hypot(gm_id * vt, beta)
+
+
 def operating_point(device, corner, width, length, fingers, vgs, folder, vds=SWEEP["vds"]):
     """Fresh .op of one device, body at source, for holding the tables against a second simulation."""
     if device not in DEVICES:

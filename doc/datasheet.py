@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from akaread import montecarlo  # noqa: E402
+from akaread.slice import montecarlo  # noqa: E402
 from akaread.views import libertyfile  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "readpath.limits.toml"

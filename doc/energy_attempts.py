@@ -5,7 +5,8 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from akaread import BUILD, kit, sim, sizes, sizing, tables  # noqa: E402
+from akaread import BUILD, kit, sizes, tables  # noqa: E402
+from akaread.slice import benches, clamp, mirrors, spec  # noqa: E402
 
 OUTPUT = Path(__file__).resolve().parent / "energy_attempts.md"
 RUNS = BUILD / "runs" / "energy_attempts"
@@ -21,14 +22,14 @@ def shorter_settle(base, settle_ns=2.06):
 
 def lower_pair(base, pair=(34.0, 6.0)):
     """The cells moved down the window, with the clamp's replica and I_REF centred again."""
-    spec = sizing.load_spec()
+    design = spec.load_spec()
     runs = RUNS / "pair"
-    corners = sizing.corners_for_sizing()
-    lengths, currents = sizing.column_cells(spec, pair, runs, corners)
-    clamp = dict(base["device"]["MN_CLAMP"])
-    options = sizing.clamp_options(spec, lengths, kit.corners(), tables.load_pelgrom(), runs)
-    clamp["levels"] = next(option["levels"] for option in options if option["w"] == clamp["w"])
-    sizing.centre_reference(spec, lengths, currents, clamp, runs / "centre", corners)
+    corners = spec.corners_for_sizing()
+    lengths, currents = clamp.column_cells(design, pair, runs, corners)
+    follower = dict(base["device"]["MN_CLAMP"])
+    options = clamp.clamp_options(design, lengths, kit.corners(), tables.load_pelgrom(), runs)
+    follower["levels"] = next(option["levels"] for option in options if option["w"] == follower["w"])
+    clamp.centre_reference(design, lengths, currents, follower, runs / "centre", corners)
     found = copy.deepcopy(base)
     found["column"].update({key: round(value, 4) for key, value in lengths.items()})
     found["currents_ua"] = {name: {key: value * 1e6 for key, value in row.items()} for name, row in currents.items()}
@@ -38,7 +39,7 @@ def lower_pair(base, pair=(34.0, 6.0)):
 def quarter_copies(base):
     """k = 1/4: both copies, their source switches and their drain switches at one unit."""
     found = copy.deepcopy(base)
-    unit, switch = sizing.UNIT, sizing.SWITCH
+    unit, switch = spec.UNIT, spec.SWITCH
     for name in ("MP_CELL_COPY", "MP_REF_COPY"):
         found["device"][name] = {"w": unit["w"], "l": unit["l"], "ng": 1}
     for name in ("MP_CELL_COPY_SW", "MP_REF_COPY_SW", "MP_DRAIN_X", "MP_DRAIN_Y"):
@@ -58,24 +59,24 @@ RUNS_PER_VARIANT = [("energy", "ff_m40", "energy_pj"), ("delay", "ss_125", "dela
 
 def predicted_sigma(found, copy_ratio):
     """The engine's offset budget for a variant, with its currents and copy ratio (uA)."""
-    spec = sizing.load_spec()
+    design = spec.load_spec()
     currents = {key: value * 1e-6 for key, value in found["currents_ua"]["tt_27"].items()}
     slow = found["predictions"]["delay_ss_125"]
     commit = (slow["sae_inverter_ps"] + 2 * slow["tau_ps"]) * 1e-3
-    engine_ratio = sizing.COPY_RATIO
-    sizing.COPY_RATIO = copy_ratio
+    engine_ratio = mirrors.COPY_RATIO
+    mirrors.COPY_RATIO = copy_ratio
     try:
-        budget = sizing.offset_budget(kit.corners()["tt_27"], currents, found["choices"]["finger_units"],
-                                      found["choices"]["latch_w"], slow["differential_ff"] * 1e-15,
-                                      found["timing"]["integrate_ns"], tables.load_pelgrom(), spec, commit)
+        budget = mirrors.offset_budget(kit.corners()["tt_27"], currents, found["choices"]["finger_units"],
+                                       found["choices"]["latch_w"], slow["differential_ff"] * 1e-15,
+                                       found["timing"]["integrate_ns"], tables.load_pelgrom(), design, commit)
     finally:
-        sizing.COPY_RATIO = engine_ratio
+        mirrors.COPY_RATIO = engine_ratio
     return budget["sigma_ua"]
 
 
 def one(job):
     name, path, bench, corner, figure = job
-    found = sim.run_bench(bench, corner, RUNS / name / f"{bench}_{corner}", [figure], sizes_path=path)
+    found = benches.run_bench(bench, corner, RUNS / name / f"{bench}_{corner}", [figure], sizes_path=path)
     return job, found[figure]
 
 

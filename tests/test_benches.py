@@ -2,7 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from akaread import ngspice, render, results, sim, sizes, trip
+from akaread import ngspice, results, sim, sizes
+from akaread.reference import netlist
+from akaread.slice import benches, trip
 
 # A bench figure must lie within this ratio of its second source, which a factor of 2 breaks.
 RATIO = 1.5
@@ -20,13 +22,13 @@ def built():
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
     path = tmp_path_factory.mktemp("benches") / "csa_slice.spice"
-    path.write_text(render.render_cell())
+    path.write_text(benches.render_cell())
     return path
 
 
 # CLAMP
 def test_bitline_levels_against_the_engine(built, tmp_path):
-    low_lrs, high_lrs, low_hrs, high_hrs = sim.run_bench("clamp", "tt_27", tmp_path, ["vbl_v"])["vbl_v"]
+    low_lrs, high_lrs, low_hrs, high_hrs = benches.run_bench("clamp", "tt_27", tmp_path, ["vbl_v"])["vbl_v"]
     levels = built["predictions"]["clamp"]["levels"]["tt_27"]
     # Each state keeps its side of vbl, and its distance from vbl is held within the ratio.
     assert high_lrs < 0.2 < low_hrs
@@ -39,8 +41,9 @@ def test_bitline_levels_against_the_engine(built, tmp_path):
                                        "the bitlines sit 2.0 to 2.6 % below the stand-in's at tt_27 (signoff/pending)")
 def test_clamp_on_the_block_against_the_stand_in(tmp_path):
     # Eight slices reading together on the reference block must give the stand-in's levels within 2 %.
-    stand_in = sim.run_bench("clamp", "tt_27", tmp_path / "stand_in", ["vbl_v"])["vbl_v"]
-    block = sim.run_bench("clamp_block", "tt_27", tmp_path / "block", ["vbl_v"])["vbl_v"]
+    stand_in = benches.run_bench("clamp", "tt_27", tmp_path / "stand_in", ["vbl_v"])["vbl_v"]
+    block = benches.run_bench("clamp_block", "tt_27", tmp_path / "block", ["vbl_v"],
+                             block=netlist.render_block(netlist.load()))["vbl_v"]
     assert len(block) == len(stand_in) == 4
     for first, second in zip(stand_in, block):
         assert abs(second / first - 1) < 0.02
@@ -48,16 +51,16 @@ def test_clamp_on_the_block_against_the_stand_in(tmp_path):
 
 # KICKBACK
 def test_kickback_is_a_small_magnitude_in_both_states(tmp_path):
-    kicks = sim.run_bench("kickback", "tt_27", tmp_path, ["kick_mv"])["kick_mv"]
+    kicks = benches.run_bench("kickback", "tt_27", tmp_path, ["kick_mv"])["kick_mv"]
     assert len(kicks) == 2
     assert all(0 <= kick < 20 for kick in kicks)
 
 
 # MARGIN
 def test_margin_against_the_trip_script(built, schematic, tmp_path):
-    found = sim.run_bench("margin", "tt_27", tmp_path / "bench", ["trip_ua", "margin_ua"])
+    found = benches.run_bench("margin", "tt_27", tmp_path / "bench", ["trip_ua", "margin_ua"])
     lrs_margin, hrs_margin = found["margin_ua"]
-    column = render.bench_values(sizes.load_sizes())["column"]
+    column = benches.bench_values(sizes.load_sizes())["column"]
     second = trip.find_trip("tt_27", schematic, tmp_path / "trip")
     assert abs(found["trip_ua"][0] - second["trip_ua"]) < 0.5
     lrs = trip.read_once("tt_27", column["lrs_l"], schematic, tmp_path / "lrs")
@@ -76,7 +79,7 @@ MARGIN_FIGURES = ("lrs_edge_ua", "hrs_edge_ua", "trip_ua", "band_ua", "unresolve
 
 
 def stand_in_bench(bench, case, folder, figures):
-    deck = render.render_bench(bench, sizes.load_sizes(), standalone=True, corner=sim.corner("tt_27"),
+    deck = benches.render_bench(bench, sizes.load_sizes(), standalone=True, corner=sim.corner("tt_27"),
                                cell_netlist=CASES / case)
     found = results.parse_figures(ngspice.run_deck(deck, folder, bench), figures)
     return {name: values if name == "margin_ua" else values[0] for name, values in found.items()}

@@ -2,14 +2,15 @@ import math
 
 import pytest
 
-from akaread import estimate, kit, ngspice, results, sim, sizes
+from akaread import kit, ngspice, results, sizes
+from akaread.slice import benches, estimate
 
 # The estimate must catch a factor of 2 in either direction.
 TOLERANCE = 1.4
 
 
 def test_lrs_delay_agrees_with_estimate_at_tt(tmp_path):
-    lrs, hrs = sim.run_bench("delay", "tt_27", tmp_path / "delay", ["delay_ns"])["delay_ns"]
+    lrs, hrs = benches.run_bench("delay", "tt_27", tmp_path / "delay", ["delay_ns"])["delay_ns"]
     predicted = estimate.estimate("tt_27", folder=tmp_path / "estimate")["delay_ns"]
     assert 1 / TOLERANCE < lrs / predicted < TOLERANCE, (lrs, predicted)
     assert hrs > 0

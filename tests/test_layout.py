@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from akaread import layout, render
+from akaread import layout
+from akaread.slice import benches
 
 CASES = Path(__file__).parent / "cases"
 PLAN = layout.for_cell("csa_slice")
@@ -45,13 +46,14 @@ def test_wrong_body_fails(tmp_path):
 
 def test_tcl_draws_every_device_once(tmp_path):
     netlist_path = tmp_path / "csa_slice.spice"
-    netlist_path.write_text(render.render_cell())
+    netlist_path.write_text(benches.render_cell())
     gds, outline = layout.build(netlist_path, gds_dir=tmp_path / "gds", runs=tmp_path / "layout")
     assert gds.stat().st_size > 0
     # The engine's area estimate is held against the drawn outline.
-    from akaread import sizes, sizing
+    from akaread import sizes
+    from akaread.slice import mirrors
     drawn = (outline[2] - outline[0]) * (outline[3] - outline[1]) / 1e6
-    assert abs(sizing.slice_area(sizes.load_sizes()) / drawn - 1) < 0.1
+    assert abs(mirrors.slice_area(sizes.load_sizes()) / drawn - 1) < 0.1
     script = (tmp_path / "layout" / layout.CELL / "draw" / f"{layout.CELL}.tcl").read_text()
     # A group device is drawn as one cell per unit finger, and the dummies of a group are numbered in turn.
     dummies = {group.name: group.dummies for group in PLAN.groups}
@@ -82,7 +84,7 @@ def ring_box(script, layer):
 
 def test_rings_are_closed_and_hold_their_devices(tmp_path):
     netlist_path = tmp_path / "csa_slice.spice"
-    netlist_path.write_text(render.render_cell())
+    netlist_path.write_text(benches.render_cell())
     layout.build(netlist_path, gds_dir=tmp_path / "gds", runs=tmp_path / "layout")
     script = (tmp_path / "layout" / layout.CELL / "draw" / f"{layout.CELL}.tcl").read_text()
     ptap, ntap = ring_box(script, "psd"), ring_box(script, "nsd")
@@ -351,7 +353,7 @@ def test_ring_side_too_short_for_contacts_fails():
 def mirror_load(tmp_path_factory):
     folder = tmp_path_factory.mktemp("mirror_load")
     netlist_path = folder / "mirror_load.spice"
-    netlist_path.write_text(render.render_cell("mirror_load"))
+    netlist_path.write_text(benches.render_cell("mirror_load"))
     gds, _ = layout.build(netlist_path, gds_dir=folder / "gds", runs=folder / "layout", cell="mirror_load")
     return gds, (folder / "layout" / "mirror_load" / "draw" / "mirror_load.tcl").read_text()
 
@@ -382,7 +384,7 @@ def resistor_plan(tmp_path, devices):
     ("[]", True, "holds no rppd device"),
 ])
 def test_resistor_row_without_rppd_fails(tmp_path, devices, cut, message):
-    text = render.render_cell("mirror_load")
+    text = benches.render_cell("mirror_load")
     if cut:
         text = re.sub(r"^XR_LOAD .*\n", "", text, flags=re.M)
     netlist_path = tmp_path / "mirror_load.spice"
@@ -394,7 +396,7 @@ def test_resistor_row_without_rppd_fails(tmp_path, devices, cut, message):
 
 @pytest.mark.parametrize("size", ["w=0.5u", "l=4.0u"])
 def test_rppd_without_a_size_fails(tmp_path, size):
-    text = render.render_cell("mirror_load").replace("w=0.5u l=4.0u", size)
+    text = benches.render_cell("mirror_load").replace("w=0.5u l=4.0u", size)
     netlist_path = tmp_path / "mirror_load.spice"
     netlist_path.write_text(text)
     missing = "l" if size.startswith("w") else "w"

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from akaread import ROOT, kit, ngspice, render, results, sizes
+from akaread import ROOT, kit, ngspice, results, sizes
+from akaread.slice import benches
 from akaread.views import liberty, libertyfile
 
 CASES = Path(__file__).parent / "cases"
@@ -152,7 +153,7 @@ def test_delay_agrees_with_the_delay_bench_on_the_extracted_slice(tmp_path):
     deck = "\n".join([title, kit.corner_header(kit.corners()["tt_27"]), f".include {extracted}", body])
     lrs, hrs = results.parse_figures(ngspice.run_deck(deck, tmp_path), ["delay_ns"])["delay_ns"]
 
-    timing = render.bench_values(sizes.load_sizes())["timing"]
+    timing = benches.bench_values(sizes.load_sizes())["timing"]
     slew_ns, load_pf = round(0.8 * timing["edge_ns"], 6), timing["load_ff"] / 1000
     library = libertyfile.read(committed("tt_27"))
     for pin, bench_delay in (("OUT", lrs), ("OUTB", hrs)):

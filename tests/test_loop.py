@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from akaread import kit, loop, reference, sim
+from akaread import kit, sim
+from akaread.reference import benches, loop
 
 CASES = Path(__file__).parent / "cases"
 
@@ -105,7 +106,7 @@ def test_signoff_environment_is_read(hand, monkeypatch, capsys):
 # BREAKS
 @pytest.fixture(scope="module")
 def block():
-    return reference.render_block(CASES / "bandgap_sizes.json")
+    return benches.render_block(CASES / "bandgap_sizes.json")
 
 
 @pytest.mark.parametrize("name, count", [("core", 3), ("replica", 22)])

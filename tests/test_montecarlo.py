@@ -1,6 +1,7 @@
 import pytest
 
-from akaread import montecarlo, sizes
+from akaread import sizes
+from akaread.slice import montecarlo
 
 
 def write_samples(folder, offsets, corner="tt_27"):

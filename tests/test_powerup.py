@@ -1,6 +1,7 @@
 import pytest
 
-from akaread import kit, powerup, sim
+from akaread import kit, sim
+from akaread.reference import powerup
 
 NOMINAL_UA = 48.0
 

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from akaread import kit, ngspice, reference, render, results, sim
+from akaread import kit, ngspice, render, results, sim
+from akaread.reference import benches
 
 CASES = Path(__file__).parent / "cases"
 SIZES = CASES / "bandgap_sizes.json"
@@ -56,9 +57,9 @@ def stand_in(tmp_path, text, name="stand_in.spice"):
 
 
 def run_stand_in(bench, netlist, folder):
-    deck = reference.render_bench(bench, True, sim.corner("tt_27"), [netlist])
+    deck = benches.render_bench(bench, True, sim.corner("tt_27"), [netlist])
     return {name: values[0] for name, values in
-            results.parse_figures(ngspice.run_deck(deck, folder, bench), reference.FIGURES[bench]).items()}
+            results.parse_figures(ngspice.run_deck(deck, folder, bench), benches.FIGURES[bench]).items()}
 
 
 def ratio(tc1, tc2, temperature):
@@ -67,7 +68,7 @@ def ratio(tc1, tc2, temperature):
 
 # SIZES
 def test_block_renders_every_device_of_the_sizes():
-    netlist = reference.render_block(SIZES)
+    netlist = benches.render_block(SIZES)
     assert ".subckt bandgap EN VREF VPREF VCLAMP VBL VDD VSS" in netlist
     assert sum(line.startswith("XMN_DRIVE") for line in netlist.splitlines()) == 3
     assert sum(line.startswith("XMN_SHUNT") and line.split()[0][9:].isdigit() for line in netlist.splitlines()) == 22
@@ -76,59 +77,59 @@ def test_block_renders_every_device_of_the_sizes():
 def test_missing_size_group_fails(tmp_path):
     table = json.loads(SIZES.read_text())
     del table["resistor"]
-    with pytest.raises(reference.BandgapError, match="has no resistor"):
-        reference.load_sizes(stand_in(tmp_path, json.dumps(table), "sizes.json"))
+    with pytest.raises(benches.BandgapError, match="has no resistor"):
+        benches.load_sizes(stand_in(tmp_path, json.dumps(table), "sizes.json"))
 
 
 def test_garbled_sizes_fail(tmp_path):
-    with pytest.raises(reference.BandgapError, match="sizes.json"):
-        reference.load_sizes(stand_in(tmp_path, '{"device": {', "sizes.json"))
+    with pytest.raises(benches.BandgapError, match="sizes.json"):
+        benches.load_sizes(stand_in(tmp_path, '{"device": {', "sizes.json"))
 
 
 def test_missing_sizes_fail(tmp_path):
-    with pytest.raises(reference.BandgapError, match="is missing"):
-        reference.load_sizes(tmp_path / "none.json")
+    with pytest.raises(benches.BandgapError, match="is missing"):
+        benches.load_sizes(tmp_path / "none.json")
 
 
 def test_device_under_kit_minimum_fails(tmp_path):
     table = json.loads(SIZES.read_text())
     table["device"]["MP_UNIT"]["w"] = 0.1
-    with pytest.raises(reference.BandgapError, match="MP_UNIT"):
-        reference.load_sizes(stand_in(tmp_path, json.dumps(table), "sizes.json"))
+    with pytest.raises(benches.BandgapError, match="MP_UNIT"):
+        benches.load_sizes(stand_in(tmp_path, json.dumps(table), "sizes.json"))
 
 
 # DECKS
 def test_signoff_decks_have_no_models():
-    for bench in reference.BENCHES:
-        deck = reference.render_bench(bench)
+    for bench in benches.BENCHES:
+        deck = benches.render_bench(bench)
         assert deck.splitlines()[0].startswith("* ")
         assert ".lib" not in deck and ".include" not in deck and ".temp" not in deck
 
 
 def test_standalone_deck_holds_corner_and_netlists():
-    deck = reference.render_bench("settle", True, kit.corners()["ss_125"], ["/a/bandgap.spice", "/a/csa_slice.spice"])
+    deck = benches.render_bench("settle", True, kit.corners()["ss_125"], ["/a/bandgap.spice", "/a/csa_slice.spice"])
     assert "mos_ss" in deck and "hbt_wcs" in deck and ".temp 125" in deck
     assert ".include /a/bandgap.spice" in deck and ".include /a/csa_slice.spice" in deck
 
 
 def test_standalone_deck_without_netlists_fails():
     with pytest.raises(render.RenderError, match="needs a corner"):
-        reference.render_bench("tempco", True, kit.corners()["tt_27"], [])
+        benches.render_bench("tempco", True, kit.corners()["tt_27"], [])
 
 
 def test_unknown_bench_fails():
     with pytest.raises(render.RenderError, match="not a bench"):
-        reference.render_bench("loop")
+        benches.render_bench("loop")
 
 
 def test_tempco_fingers_copy_the_slice():
-    deck = reference.render_bench("tempco")
+    deck = benches.render_bench("tempco")
     assert deck.count("sg13_lv_pmos w=1.0u l=0.13u") == 8 and deck.count("sg13_lv_pmos w=2.0u l=0.5u") == 8
     assert "XMP_REF_SW0 finger0 vss vdd vdd" in deck and "XMP_REF0 fingers fingers finger0 vdd" in deck
 
 
 def test_settle_slices_are_idle():
-    deck = reference.render_bench("settle")
+    deck = benches.render_bench("settle")
     slices = [line.split() for line in deck.splitlines() if line.startswith("XSLICE")]
     assert len(slices) == 8
     # BL VBL VPREF VCLAMP EN PRE SAE OUT OUTB VDD VSS
@@ -186,12 +187,12 @@ def test_settle_without_a_band_crossing_fails(tmp_path):
 @pytest.fixture(scope="module")
 def block(tmp_path_factory):
     path = tmp_path_factory.mktemp("bandgap") / "bandgap.spice"
-    path.write_text(reference.render_block(SIZES))
+    path.write_text(benches.render_block(SIZES))
     return path
 
 
 def test_tempco_of_the_block(block, tmp_path):
-    found = {name: values[0] for name, values in reference.run_bench("tempco", "tt_27", tmp_path, block=block).items()}
+    found = {name: values[0] for name, values in benches.run_bench("tempco", "tt_27", tmp_path, block=block).items()}
     assert 0.4 < found["vref_v"] < 0.6
     assert 0 < found["vref_dev_pct"] < 2
     assert found["vref_peak_c"] == 27 or (found["vref_peak_c"] + 40) % 5 == 0
@@ -200,5 +201,5 @@ def test_tempco_of_the_block(block, tmp_path):
 
 
 def test_missing_block_netlist_fails(tmp_path):
-    with pytest.raises(reference.BandgapError, match="is missing"):
-        reference.run_bench("tempco", "tt_27", tmp_path, block=tmp_path / "none.spice")
+    with pytest.raises(benches.BandgapError, match="is missing"):
+        benches.run_bench("tempco", "tt_27", tmp_path, block=tmp_path / "none.spice")

@@ -3,13 +3,14 @@ from pathlib import Path
 import pytest
 
 from akaread import kit, render, sizes
+from akaread.slice import benches
 
 CASES = Path(__file__).parent / "cases"
 
 
 def test_cell_has_every_device_once():
     device = sizes.load_sizes()
-    netlist = render.render_cell()
+    netlist = benches.render_cell()
     lines = [line.split()[0] for line in netlist.splitlines() if line.startswith("X")]
     assert sorted(lines) == sorted(f"X{name}" for name in device)
     assert " m=" not in netlist
@@ -27,7 +28,7 @@ def test_device_missing_from_sizes_fails(tmp_path):
     path = tmp_path / "csa_slice.json"
     path.write_text(json.dumps(table))
     with pytest.raises(render.RenderError, match="MN_CLAMP"):
-        render.render_cell(sizes_path=path)
+        benches.render_cell(sizes_path=path)
 
 
 def test_garbled_sizes_fail():
@@ -48,13 +49,13 @@ def test_finger_under_kit_minimum_fails():
 def test_standalone_bench_holds_corner_models():
     device = sizes.load_sizes()
     corner = kit.corners()["ss_125"]
-    deck = render.render_bench("delay", device, standalone=True, corner=corner, cell_netlist=Path("cell.spice"))
+    deck = benches.render_bench("delay", device, standalone=True, corner=corner, cell_netlist=Path("cell.spice"))
     assert "mos_ss" in deck and "res_wcs" in deck and ".temp 125" in deck
     assert deck.splitlines()[0].startswith("*")
 
 
 def test_signoff_bench_has_no_models():
-    deck = render.render_bench("delay", sizes.load_sizes())
+    deck = benches.render_bench("delay", sizes.load_sizes())
     assert ".lib" not in deck and ".include" not in deck
 
 

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from akaread import kit, ngspice, render, results, sim, sizes, sizing, tables, trip
+from akaread import kit, ngspice, results, sim, sizes, tables
+from akaread.slice import benches, clamp, engine, latch, mirrors, spec, trip
 
 CASES = Path(__file__).parent / "cases"
 # Every prediction must lie within this ratio of the simulation, which a factor of 2 breaks.
@@ -32,7 +33,7 @@ def test_gm_and_vdsat_against_the_operating_point(built, tmp_path, name, kind):
 
 def test_bitline_of_both_states_against_the_trip_bench(built, tmp_path):
     schematic = tmp_path / "csa_slice.spice"
-    schematic.write_text(render.render_cell())
+    schematic.write_text(benches.render_cell())
     levels = built["predictions"]["clamp"]["levels"]["tt_27"]
     for state in ("lrs", "hrs"):
         read = trip.read_once("tt_27", built["column"][f"{state}_l"], schematic, tmp_path / state)
@@ -44,19 +45,19 @@ def test_bitline_of_both_states_against_the_trip_bench(built, tmp_path):
 def test_delay_with_the_wiring_allowance_against_the_schematic_with_that_wiring(built, tmp_path):
     # The engine's delay stands for the extracted slice; the second simulation draws the same allowance
     # as capacitors on X and Y of the schematic.
-    wired = render.render_cell().replace(".ends", f"C_WIRE_X X VSS {sizing.WIRING_X}\nC_WIRE_Y Y VSS {sizing.WIRING_X}\n"
-                                                  f"C_WIRE_XY X Y {sizing.WIRING_XY}\n.ends")
+    wired = benches.render_cell().replace(".ends", f"C_WIRE_X X VSS {spec.WIRING_X}\nC_WIRE_Y Y VSS {spec.WIRING_X}\n"
+                                                  f"C_WIRE_XY X Y {spec.WIRING_XY}\n.ends")
     assert wired.count("C_WIRE_") == 3
     netlist = tmp_path / "csa_slice.spice"
     netlist.write_text(wired)
-    deck = render.render_bench("delay", sizes.load_sizes(), standalone=True, corner=sim.corner("ss_125"), cell_netlist=netlist)
+    deck = benches.render_bench("delay", sizes.load_sizes(), standalone=True, corner=sim.corner("ss_125"), cell_netlist=netlist)
     lrs, _ = results.parse_figures(ngspice.run_deck(deck, tmp_path), ["delay_ns"])["delay_ns"]
     assert within(built["predictions"]["delay_ss_125"]["delay_ns"], lrs)
 
 
 @pytest.mark.parametrize("corner_name", ["tt_27", "ff_m40"])
 def test_energy_against_a_supply_integration(built, tmp_path, corner_name):
-    lrs, hrs = sim.run_bench("energy", corner_name, tmp_path, ["energy_pj"])["energy_pj"]
+    lrs, hrs = benches.run_bench("energy", corner_name, tmp_path, ["energy_pj"])["energy_pj"]
     predicted = built["predictions"][f"energy_{corner_name}"]
     assert within(predicted["lrs"]["energy_pj"], lrs)
     assert within(predicted["hrs"]["energy_pj"], hrs)
@@ -82,85 +83,85 @@ def test_mirror_group_allows_a_centred_row(built):
     assert group["counts"] == {name: built["device"][name]["ng"] for name in group["counts"]}
 
 
-@pytest.mark.parametrize("finger_units", sizing.FINGER_UNITS)
+@pytest.mark.parametrize("finger_units", spec.FINGER_UNITS)
 def test_read_switch_covers_the_shared_units(finger_units):
-    device = sizing.device_sizes(finger_units, {"w": 10.0, "l": 0.25}, 2.0)
+    device = mirrors.device_sizes(finger_units, {"w": 10.0, "l": 0.25}, 2.0)
     behind = sum(device[name]["ng"] for name in ("MP_CELL", "MP_CELL_COPY", "MP_REF_COPY"))
     assert device["MP_READ"]["w"] / behind == pytest.approx(device["MP_REF_SW"]["w"] / device["MP_REF"]["ng"])
-    assert device["MP_READ"]["w"] == pytest.approx(8 * sizing.SWITCH["w"])
+    assert device["MP_READ"]["w"] == pytest.approx(8 * spec.SWITCH["w"])
 
 
 # SPECIFICATIONS THAT MUST FAIL
 def test_missing_key_fails():
-    with pytest.raises(sizing.SizingError, match="has no vbl"):
-        sizing.load_spec(CASES / "spec_missing_vbl.toml")
+    with pytest.raises(spec.SizingError, match="has no vbl"):
+        spec.load_spec(CASES / "spec_missing_vbl.toml")
 
 
 def test_garbled_spec_fails():
-    with pytest.raises(sizing.SizingError, match="spec_garbled.toml"):
-        sizing.load_spec(CASES / "spec_garbled.toml")
+    with pytest.raises(spec.SizingError, match="spec_garbled.toml"):
+        spec.load_spec(CASES / "spec_garbled.toml")
 
 
 def test_missing_spec_fails(tmp_path):
-    with pytest.raises(sizing.SizingError, match="is missing"):
-        sizing.load_spec(tmp_path / "readpath.toml")
+    with pytest.raises(spec.SizingError, match="is missing"):
+        spec.load_spec(tmp_path / "readpath.toml")
 
 
 def test_target_just_past_its_limit_fails():
-    with pytest.raises(sizing.SizingError, match="energy_pj = 0.301 is past the energy_per_read limit of 0.3"):
-        sizing.load_spec(CASES / "spec_energy_past_limit.toml")
+    with pytest.raises(spec.SizingError, match="energy_pj = 0.301 is past the energy_per_read limit of 0.3"):
+        spec.load_spec(CASES / "spec_energy_past_limit.toml")
 
 
 def test_target_at_its_limit_is_taken():
-    assert sizing.load_spec(CASES / "spec_energy_at_limit.toml")["target"]["energy_pj"] == pytest.approx(0.3)
+    assert spec.load_spec(CASES / "spec_energy_at_limit.toml")["target"]["energy_pj"] == pytest.approx(0.3)
 
 
 def test_pair_off_the_window_fails():
-    with pytest.raises(sizing.SizingError, match="does not keep the 28 uA window"):
-        sizing.load_spec(CASES / "spec_broken_window.toml")
+    with pytest.raises(spec.SizingError, match="does not keep the 28 uA window"):
+        spec.load_spec(CASES / "spec_broken_window.toml")
 
 
 def test_unknown_target_fails():
-    with pytest.raises(sizing.SizingError, match="unknown target speed_ns"):
-        sizing.load_spec(CASES / "spec_unknown_target.toml")
+    with pytest.raises(spec.SizingError, match="unknown target speed_ns"):
+        spec.load_spec(CASES / "spec_unknown_target.toml")
 
 
 def test_open_row_without_a_reason_fails():
-    with pytest.raises(sizing.SizingError, match=r"\[open\] energy_pj needs a written reason"):
-        sizing.load_spec(CASES / "spec_open_garbled.toml")
+    with pytest.raises(spec.SizingError, match=r"\[open\] energy_pj needs a written reason"):
+        spec.load_spec(CASES / "spec_open_garbled.toml")
 
 
 def test_unmet_clamp_target_is_refused_with_the_best_figure(tmp_path):
-    with pytest.raises(sizing.SizingError, match=r"bitline_clamp: best \d+\.\d mV with .* against the 32 mV target"):
-        sizing.size(sizing.load_spec(CASES / "spec_no_open.toml"), runs=tmp_path)
+    with pytest.raises(spec.SizingError, match=r"bitline_clamp: best \d+\.\d mV with .* against the 32 mV target"):
+        engine.size(spec.load_spec(CASES / "spec_no_open.toml"), runs=tmp_path)
 
 
 def test_unmet_energy_target_is_refused_with_the_best_figure(tmp_path):
-    with pytest.raises(sizing.SizingError, match=r"energy_per_read: best 0\.\d+ pJ at ff_m40 against the 0.24 pJ"):
-        sizing.size(sizing.load_spec(CASES / "spec_energy_not_open.toml"), runs=tmp_path)
+    with pytest.raises(spec.SizingError, match=r"energy_per_read: best 0\.\d+ pJ at ff_m40 against the 0.24 pJ"):
+        engine.size(spec.load_spec(CASES / "spec_energy_not_open.toml"), runs=tmp_path)
 
 
 # PICKS
 @pytest.mark.parametrize("values, expected", [({"a": 3.0, "b": 1.0}, "b"), ({"b": 1.0, "a": 3.0}, "b"),
                                               ({"a": 1.0, "b": 1.0}, "a"), ({"b": 1.0, "a": 1.0}, "b")])
 def test_least_picks_the_smallest_in_either_order(values, expected):
-    assert sizing.least(values) == expected
+    assert spec.least(values) == expected
 
 
 def test_least_of_nothing_fails():
-    with pytest.raises(sizing.SizingError):
-        sizing.least({})
+    with pytest.raises(spec.SizingError):
+        spec.least({})
 
 
 @pytest.mark.parametrize("values, expected", [({"a": 3.0, "b": 1.0}, "a"), ({"b": 1.0, "a": 3.0}, "a"),
                                               ({"a": 1.0, "b": 1.0}, "a"), ({"b": 1.0, "a": 1.0}, "b")])
 def test_greatest_picks_the_largest_in_either_order(values, expected):
-    assert sizing.greatest(values) == expected
+    assert spec.greatest(values) == expected
 
 
 def test_greatest_of_nothing_fails():
-    with pytest.raises(sizing.SizingError):
-        sizing.greatest({})
+    with pytest.raises(spec.SizingError):
+        spec.greatest({})
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -174,40 +175,40 @@ def test_clamp_error_is_the_largest_of_every_corner_and_state(monkeypatch, tmp_p
     def levels(corner, clamps, lengths, folder, vbl):
         return [{"lrs_v": vbl - away[corner["name"]], "hrs_v": vbl + 0.001} for _ in clamps]
 
-    monkeypatch.setattr(sizing, "clamp_levels", levels)
-    options = sizing.clamp_options({"vbl": 0.2}, {}, corners, {"nmos": {"a_vt": 0.0}}, tmp_path)
+    monkeypatch.setattr(clamp, "clamp_levels", levels)
+    options = clamp.clamp_options({"vbl": 0.2}, {}, corners, {"nmos": {"a_vt": 0.0}}, tmp_path)
     assert all(option["spread_mv"] == pytest.approx(35.0) for option in options)
     assert options[0]["worst"] == ("tt_27 lrs" if swap else "ss_125 lrs")
 
 
 def test_two_odd_unit_counts_are_refused(monkeypatch):
-    monkeypatch.setattr(sizing, "CELL_UNITS", 3)
-    device = sizing.device_sizes(1, {"w": 10.0, "l": 0.25}, 2.0)
-    with pytest.raises(sizing.SizingError, match="odd unit counts"):
-        sizing.mirror_group(device)
-    with pytest.raises(sizing.SizingError, match="odd unit counts"):
-        sizing.slice_area(device)
+    monkeypatch.setattr(mirrors, "CELL_UNITS", 3)
+    device = mirrors.device_sizes(1, {"w": 10.0, "l": 0.25}, 2.0)
+    with pytest.raises(spec.SizingError, match="odd unit counts"):
+        mirrors.mirror_group(device)
+    with pytest.raises(spec.SizingError, match="odd unit counts"):
+        mirrors.slice_area(device)
 
 
 def test_group_member_missing_from_the_sizes_fails():
-    device = sizing.device_sizes(1, {"w": 10.0, "l": 0.25}, 2.0)
+    device = mirrors.device_sizes(1, {"w": 10.0, "l": 0.25}, 2.0)
     del device["MP_DUMMY_R"]
-    with pytest.raises(sizing.SizingError, match="no MP_DUMMY_R"):
-        sizing.mirror_group(device)
+    with pytest.raises(spec.SizingError, match="no MP_DUMMY_R"):
+        mirrors.mirror_group(device)
 
 
 def test_rail_shift_against_a_hand_calculation():
     # 78 uA per reading slice; the far slice's drop is 28 segment currents, the average 17.5.
-    rail = sizing.rail_terms({"lrs": 40e-6, "ref": 24e-6}, 1)
+    rail = mirrors.rail_terms({"lrs": 40e-6, "ref": 24e-6}, 1)
     assert rail["near_ua"] == pytest.approx(-0.25 * 17.5 * 78e-3, rel=1e-6)
     assert rail["far_ua"] == pytest.approx(0.25 * 10.5 * 78e-3, rel=1e-6)
     assert rail["worst_ua"] == rail["near_ua"]
 
 
 def test_area_estimate_grows_with_a_longer_row():
-    device = sizing.device_sizes(1, {"w": 10.0, "l": 0.25}, 2.0)
+    device = mirrors.device_sizes(1, {"w": 10.0, "l": 0.25}, 2.0)
     wider = dict(device, MN_CLAMP={"w": 20.0, "l": 0.25, "ng": 20})
-    assert sizing.slice_area(wider) > sizing.slice_area(device)
+    assert mirrors.slice_area(wider) > mirrors.slice_area(device)
 
 
 def test_clamp_levels_against_the_follower_model(built, tmp_path):
@@ -215,16 +216,16 @@ def test_clamp_levels_against_the_follower_model(built, tmp_path):
     corner = kit.corners()["ss_125"]
     size = built["device"]["MN_CLAMP"]
     currents = {key: value * 1e-6 for key, value in built["currents_ua"]["ss_125"].items()}
-    simulated = sizing.clamp_levels(corner, [size], built["column"], tmp_path, 0.2)[0]
+    simulated = clamp.clamp_levels(corner, [size], built["column"], tmp_path, 0.2)[0]
     for state in ("lrs", "hrs"):
-        modelled = sizing.follower_bitline(corner, size["w"], currents[state], currents["replica"], 0.2)
+        modelled = clamp.follower_bitline(corner, size["w"], currents[state], currents["replica"], 0.2)
         assert within(modelled - 0.2, simulated[f"{state}_v"] - 0.2)
 
 
 def test_clamp_level_follows_the_current():
     corner = kit.corners()["tt_27"]
-    low = sizing.follower_bitline(corner, 10.0, 40e-6, 22e-6, 0.2)
-    high = sizing.follower_bitline(corner, 10.0, 12e-6, 22e-6, 0.2)
+    low = clamp.follower_bitline(corner, 10.0, 40e-6, 22e-6, 0.2)
+    high = clamp.follower_bitline(corner, 10.0, 12e-6, 22e-6, 0.2)
     assert low < 0.2 < high
 
 
@@ -233,16 +234,16 @@ def test_unresolved_band_against_a_hand_calculation():
     # 14 uA of difference resolved in 0.6 ns with a 100 ps time constant leaves 14 exp(-4) = 0.256 uA on
     # either side when the outputs are read 1 ns after SAE.
     slow = {"delay_ns": 0.6, "tau_ps": 100.0}
-    found = sizing.unresolved_band(slow, {"lrs": 38e-6, "ref": 24e-6}, 1.0)
+    found = latch.unresolved_band(slow, {"lrs": 38e-6, "ref": 24e-6}, 1.0)
     assert found["least_difference_ua"] == pytest.approx(14 * math.exp(-4))
     assert found["bound_ua"] == pytest.approx(2 * 14 * math.exp(-4))
-    with pytest.raises(sizing.SizingError, match="before the"):
-        sizing.unresolved_band(slow, {"lrs": 38e-6, "ref": 24e-6}, 0.59)
+    with pytest.raises(spec.SizingError, match="before the"):
+        latch.unresolved_band(slow, {"lrs": 38e-6, "ref": 24e-6}, 0.59)
 
 
 @pytest.mark.parametrize("text", ["vbl = 0.2\n", "[timing]\nhold_ns = \"1\"\n", "[timing\n"])
 def test_bench_timing_missing_or_garbled_fails(tmp_path, text):
     path = tmp_path / "column.toml"
     path.write_text(text)
-    with pytest.raises((sizing.SizingError, sizes.SizeError)):
-        sizing.bench_timing(path)
+    with pytest.raises((spec.SizingError, sizes.SizeError)):
+        spec.bench_timing(path)

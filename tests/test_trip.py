@@ -1,6 +1,7 @@
 import pytest
 
-from akaread import render, sizes, trip
+from akaread import sizes
+from akaread.slice import benches, trip
 
 
 @pytest.mark.parametrize("out_v, outb_v, state", [
@@ -18,12 +19,12 @@ def test_missing_extracted_netlist_fails(tmp_path):
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
     path = tmp_path_factory.mktemp("trip") / "csa_slice.spice"
-    path.write_text(render.render_cell())
+    path.write_text(benches.render_cell())
     return path
 
 
 def test_range_without_a_flip_fails(schematic, tmp_path):
-    lrs = render.bench_values(sizes.load_sizes())["column"]["lrs_l"]
+    lrs = benches.bench_values(sizes.load_sizes())["column"]["lrs_l"]
     with pytest.raises(trip.TripError, match="no flip"):
         trip.bisect("tt_27", schematic, tmp_path, lrs, lrs * 1.05, lambda state: state == "lrs", 1)
 

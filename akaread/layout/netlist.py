@@ -120,7 +120,7 @@ def parse_resistor(line, where):
 def parse_netlist(path, cell=CELL):
     path = Path(path)
     if not path.is_file():
-        raise LayoutError(f"{path} is missing; render the netlist first (akaread.render.write_all)")
+        raise LayoutError(f"{path} is missing; render the netlist first (python -m akaread render)")
     netlist, closed = None, False
     for number, line in logical_lines(path.read_text()):
         where = f"{path}:{number}"

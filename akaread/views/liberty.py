@@ -6,6 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from akaread import BUILD, ROOT, kit, ngspice, render, results, sizes
+from akaread.slice import benches
 
 CELL = "csa_slice"
 CORNERS = ("tt_27", "ss_125", "ff_m40")
@@ -40,14 +41,14 @@ def label(slew_ns, load_ff):
 
 # DECKS
 def point_deck(corner, slew_ns, load_ff, netlist=EXTRACTED):
-    values = render.bench_values(sizes.load_sizes())
+    values = benches.bench_values(sizes.load_sizes())
     values["load_ff"] = load_ff
     return render.render("benches/liberty.sp.j2", header=kit.corner_header(corner), cell_netlist=str(Path(netlist).resolve()),
                          slew_ns=slew_ns, **values)
 
 
 def pins_deck(corner, netlist=EXTRACTED):
-    values = render.bench_values(sizes.load_sizes())
+    values = benches.bench_values(sizes.load_sizes())
     pins = []
     for name in INPUTS:
         first, second = PIN_SWINGS[name]

@@ -3,7 +3,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from akaread import BUILD, ROOT, estimate, ngspice, render, sizes, sizing
+from akaread import BUILD, ROOT, ngspice, render, sizes
+from akaread.slice import estimate, spec
 from akaread.views import CELL, NETLIST, OUT, ViewError, generated_by, shown, subckt_ports
 
 COLUMN = ROOT / "specs" / "column.toml"
@@ -45,7 +46,7 @@ def typical_delay(chosen, folder=RUNS / "estimate_tt_27", column=COLUMN):
     design = {f"i_{state}": value * 1e-6 for state, value in chosen["currents_ua"].items()}
     settings = {"edge_ns": timing["edge_ns"], "integrate_ns": chosen["integrate_ns"], "load_ff": timing["load_ff"]}
     try:
-        parts = estimate.estimate("tt_27", folder, chosen["device"], design, settings, sizing.WIRING_X, sizing.WIRING_XY)
+        parts = estimate.estimate("tt_27", folder, chosen["device"], design, settings, spec.WIRING_X, spec.WIRING_XY)
     except (ngspice.SimulationError, KeyError) as error:
         raise ViewError(f"delay estimate at tt_27: {error}") from None
     delay = parts["delay_ns"]

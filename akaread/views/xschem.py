@@ -4,7 +4,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from akaread import ROOT, kit, render, sizes
+from akaread import ROOT, kit, sizes
+from akaread.slice import benches
 from akaread.views import CELL, NETLIST, OUT, ViewError, generated_by, shown, subckt_ports
 
 DOC = ROOT / "doc" / f"{CELL}.md"
@@ -156,7 +157,7 @@ def pulse(start, stop, schedule):
 def testbench_text(symbol, sizing_path, sources):
     found = sizes.load_sizing(sizing_path)
     device = sizes.load_sizes(sizing_path)
-    values = render.bench_values(device, sizing_path=sizing_path)
+    values = benches.bench_values(device, sizing_path=sizing_path)
     at, column, timing = values["at"], values["column"], values["timing"]
     currents = found["currents_ua"]["tt_27"]
     clamp = device["MN_CLAMP"]

@@ -1,10 +1,8 @@
-import argparse
-import sys
-import time
 from pathlib import Path
 
-from akaread import BUILD, bandgap, kit, ngspice, render, results, sim
-from akaread.bandgap import GROUPS, BandgapError
+from akaread import BUILD, kit, ngspice, render, results, sim
+from akaread.reference import netlist
+from akaread.reference.netlist import GROUPS, BandgapError
 
 BENCHES = ("tempco", "settle")
 FIGURES = {
@@ -18,12 +16,12 @@ SETTLE = {"en_ns": 100, "edge_ns": 0.05, "stop_us": 4, "step_ns": 5}
 
 
 def load_sizes(path=SIZING):
-    found = bandgap.load(path)
+    found = netlist.load(path)
     return {group: found[group] for group in GROUPS}
 
 
 def render_block(sizes_path=SIZING):
-    return bandgap.render_block(bandgap.load(sizes_path), source=sizes_path)
+    return netlist.render_block(netlist.load(sizes_path), source=sizes_path)
 
 
 def needs_slice(bench):
@@ -61,28 +59,3 @@ def write_all(out=BUILD, sizes_path=SIZING):
         path.write_text(render_bench(bench))
         written.append(path)
     return written
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m akaread.reference", description="one bench of the bandgap")
-    parser.add_argument("bench", choices=BENCHES)
-    parser.add_argument("--corner", default="tt_27")
-    parser.add_argument("--block", default=str(NETLIST), help="bandgap netlist")
-    parser.add_argument("--slice", default=str(SLICE), help="csa_slice netlist, for settle")
-    parser.add_argument("--out", default=None, help="run folder, build/runs/BENCH_CORNER by default")
-    arguments = parser.parse_args(argv)
-    folder = Path(arguments.out or BUILD / "runs" / f"{arguments.bench}_{arguments.corner}")
-    start = time.monotonic()
-    try:
-        found = run_bench(arguments.bench, arguments.corner, folder, block=arguments.block, slice_netlist=arguments.slice)
-    except (BandgapError, kit.KitError, render.RenderError, ngspice.SimulationError, results.ResultError) as error:
-        print(f"reference: {error}", file=sys.stderr)
-        return 1
-    for name, values in found.items():
-        print(f"{name} = {' '.join(f'{value:.6g}' for value in values)}")
-    print(f"{arguments.bench} at {arguments.corner} took {time.monotonic() - start:.1f} s")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

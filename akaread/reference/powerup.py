@@ -6,7 +6,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from akaread import BUILD, kit, ngspice, render, results, sim
-from akaread.reference import NETLIST, SLICE
+from akaread.reference.benches import NETLIST, SLICE
 
 CORNERS = ("ff_m40", "ss_m40")
 SAMPLES = 40
@@ -96,7 +96,7 @@ def summarize(runs):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m akaread.powerup",
+    parser = argparse.ArgumentParser(prog="python -m akaread.reference.powerup",
                                      description="bandgap power-up over mismatch samples, outside CI")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--samples", type=int, default=SAMPLES)

@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 from akaread import BUILD, kit, ngspice, render, results, sizes
+from akaread.slice import benches
 
 LOG2 = math.log(2)
 QUANTITIES = ("gm", "ids", "cgg", "cgsol", "cgdol", "cjd")
@@ -129,7 +130,7 @@ def estimate(corner_name="tt_27", folder=None, device=None, design=None, timing=
     corner = kit.corners()[corner_name]
     device = device or sizes.load_sizes()
     design = design or sizes.design_currents()
-    timing = timing or render.bench_values(device)["timing"]
+    timing = timing or benches.bench_values(device)["timing"]
     folder = folder or BUILD / "runs" / f"estimate_{corner_name}"
     feeding = feeder(device)
 

@@ -4,10 +4,11 @@ import time
 from pathlib import Path
 
 from akaread import BUILD, kit, ngspice, render, results, sizes, tables
-from akaread.sizing import gate_capacitance, relative_sigma
+from akaread.reference import benches
+from akaread.reference.netlist import OUT, BandgapError, render_block
 from akaread.sim import corner as find_corner
+from akaread.tables import gate_capacitance, relative_sigma
 
-OUT = BUILD / "sizing" / "bandgap.json"
 RUNS = BUILD / "runs" / "bandgap"
 CORNERS = ("tt_27", "ss_125", "ff_m40")
 BOLTZMANN = 8.617333262e-5  # V/K
@@ -57,13 +58,6 @@ SHUNT_LOAD = {"w": 4.0, "l": 4.0, "ng": 1}
 SHUNT_MILLER = 45.0  # um side, about 3 pF from sh_g to VBL
 AMP_CAP = 45.0  # um side, about 3 pF on amp_o
 ZERO_OHM = 50e3  # in series with the amp_o capacitor
-
-
-GROUPS = ("device", "count", "resistor", "capacitor")
-
-
-class BandgapError(RuntimeError):
-    pass
 
 
 # CORNERS
@@ -313,13 +307,6 @@ def device_sizes(amplifier, clamp):
     }
 
 
-def render_block(sizing, name="bandgap", probes=(), source=OUT):
-    source = Path(source)
-    source = source.relative_to(sizes.ROOT) if source.is_absolute() and source.is_relative_to(sizes.ROOT) else source
-    return render.render("cells/bandgap.spice.j2", sizes_source=str(source), name=name, probes=list(probes),
-                         **{group: sizing[group] for group in GROUPS})
-
-
 def block_op(sizing, corner, folder, slice_device, open_loop=False, enabled=True):
     cell = render_block(sizing)
     if open_loop:
@@ -427,7 +414,7 @@ def size(slice_path=sizes.SIZING, column_path=sizes.ROOT / "specs" / "column.tom
                                sizing["resistor"], device["MN_SINK_D"])
 
     return {
-        "generator": "akaread.bandgap",
+        "generator": "akaread.reference.engine",
         **sizing,
         "rules": {
             "branch_ua": branch * 1e6, "share": share, "unit_ua": unit_current * 1e6,
@@ -454,11 +441,10 @@ def shunt_devices(replica_units, tail_units=SHUNT_TAIL_UNITS):
 
 def vref_ends(sizing, folder):
     """VREF at -40 and 125 C at tt_27 from the tempco bench of the block."""
-    from akaread import reference
     netlist = Path(folder) / "bandgap.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
     netlist.write_text(render_block(sizing))
-    found = reference.run_bench("tempco", "tt_27", Path(folder) / "tempco", ["vref_cold_v", "vref_hot_v"], block=netlist)
+    found = benches.run_bench("tempco", "tt_27", Path(folder) / "tempco", ["vref_cold_v", "vref_hot_v"], block=netlist)
     return found["vref_cold_v"][0], found["vref_hot_v"][0]
 
 
@@ -513,25 +499,6 @@ def write(result, path=OUT):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(result, indent=1, sort_keys=True) + "\n")
     return path
-
-
-def load(path=OUT):
-    """The engine's output, with every group present and every device size checked."""
-    path = Path(path)
-    if not path.is_file():
-        raise BandgapError(f"{path} is missing; run python -m akaread size-bandgap")
-    try:
-        found = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise BandgapError(f"{path}: {error}") from None
-    missing = [group for group in GROUPS if not isinstance(found.get(group), dict)]
-    if missing:
-        raise BandgapError(f"{path} has no {', '.join(missing)}")
-    try:
-        found["device"] = {name: sizes.check_device(name, size) for name, size in found["device"].items()}
-    except sizes.SizeError as error:
-        raise BandgapError(f"{path}: {error}") from None
-    return found
 
 
 def report(result):

@@ -187,7 +187,7 @@ def run_loop(name, netlist_text, header, folder, breaks=BREAKS, sweep=SWEEP):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m akaread.loop",
+    parser = argparse.ArgumentParser(prog="python -m akaread.reference.loop",
                                      description="phase margins of the bandgap's loops by double injection")
     parser.add_argument("netlist", nargs="?", help="netlist holding .subckt bandgap; $SIGNOFF_NETLIST under signoff")
     parser.add_argument("--corner", default="tt_27", help="corner of a local run")

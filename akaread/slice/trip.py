@@ -4,6 +4,7 @@ from pathlib import Path
 
 from akaread import BUILD, kit, ngspice, render, results, sim, sizes, tables
 from akaread.checks.coupling import EXTRACTED
+from akaread.slice import benches
 
 FIGURES = ("out_v", "outb_v", "cell_ua", "iref_ua", "bl_v")
 STEPS = 9  # bisection steps on the cell length
@@ -19,7 +20,7 @@ def read_once(corner_name, length, netlist, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     device = sizes.load_sizes()
-    values = render.bench_values(device)
+    values = benches.bench_values(device)
     deck = render.render("benches/trip.sp.j2", header=kit.corner_header(sim.corner(corner_name)),
                          cell_netlist=str(Path(netlist).resolve()), cell_l=f"{length:.4f}", **values)
     figures = {name: found[0] for name, found in results.parse_figures(ngspice.run_deck(deck, folder, "trip"), FIGURES).items()}
@@ -56,7 +57,7 @@ def find_trip(corner_name, netlist, folder, low=None, high=None, steps=STEPS):
 
     The LRS edge is the least in-read cell current that still reads LRS by the end of the read, and the HRS
     edge the greatest that still reads HRS. A read that has not resolved when EN falls lies between them."""
-    column = render.bench_values(sizes.load_sizes())["column"]
+    column = benches.bench_values(sizes.load_sizes())["column"]
     low = low if low is not None else column["lrs_l"]
     high = high if high is not None else column["hrs_l"]
     folder = Path(folder)
@@ -81,7 +82,7 @@ def main(corners=("tt_27", "ss_125"), extracted=EXTRACTED, jobs=None):
         raise TripError(f"{extracted} is missing; run signoff first, which extracts the slice")
     schematic = RUNS / "csa_slice.spice"
     schematic.parent.mkdir(parents=True, exist_ok=True)
-    schematic.write_text(render.render_cell())
+    schematic.write_text(benches.render_cell())
     work = [(corner, label, path) for corner in corners for label, path in (("schematic", schematic), ("extracted", extracted))]
     with ProcessPoolExecutor(max_workers=jobs or tables.default_jobs()) as pool:
         found = list(pool.map(trip_job, work))

@@ -41,7 +41,11 @@ The requirements name spicelib for running simulations. We use a thin runner of 
 
 | Path | Contents |
 |---|---|
-| `akaread/` | the package |
+| `akaread/` | the command (`__main__.py`), which calls both blocks, and the floor that both blocks share and that knows neither: the kit (`kit.py`), the ngspice runner (`ngspice.py`), the bench runner (`sim.py`), the device tables (`tables.py`), the sizes reader (`sizes.py`), the template renderer (`render.py`) and the figure parser (`results.py`) |
+| `akaread/slice/` | the slice's engine (`spec.py`, `mirrors.py` for the mirrors and the offset, `clamp.py`, `latch.py` for the latch and the delay, `energy.py` for the energy and the mirroring window, and `engine.py`), the delay estimate (`estimate.py`), the column trims (`column.py`), its netlists and benches (`benches.py`), the trip search (`trip.py`) and the Monte Carlo reader (`montecarlo.py`) |
+| `akaread/reference/` | the reference block's engine (`engine.py`), its netlist writer (`netlist.py`), its benches (`benches.py`, run by `python -m akaread.reference`), the loop margins (`loop.py`) and the power-up (`powerup.py`) |
+| `akaread/layout/`, `akaread/checks/` | the layout generator and our layout checks |
+| `akaread/views/` | the slice's hand-over views |
 | `templates/` | Jinja2 templates of the cells and benches |
 | `specs/` | design point and targets, the bench column and cycle, the crossings, and each block's placement plan (`specs/layout/`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
@@ -49,5 +53,7 @@ The requirements name spicelib for running simulations. We use a thin runner of 
 | `views/` | committed views of the slice (Verilog model, xschem symbol and testbench, LEF, Liberty per corner), which the sign-off holds equal to the ones just built; after a change that moves them, run `make views` and copy `build/views/*` here |
 | `doc/` | design notes, the datasheet, the design review table and the CI time budget |
 | `build/` | everything generated, never committed |
+
+Nothing in the floor, `layout` or `checks` imports a block, and the two blocks do not import each other. The reference engine reads the slice's sizes as data through `akaread.sizes`. `python -m akaread render` writes the cells and benches of both blocks, and a bench that holds the reference block is handed the block's netlist by its caller. `tests/test_package.py` holds the package to this and fails on any import circle.
 
 `$PDK` is set to another kit on these machines, so our ngspice runs set `PDK=ihp-sg13g2` themselves.

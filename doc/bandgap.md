@@ -1,6 +1,6 @@
 # Reference block
 
-`bandgap` is the sub-1 V current-mode reference of the read column. It gives the column its reference current, by sinking the current of the eight slices' reference fingers from `VPREF`, the clamp gate bias `VCLAMP`, the bitline hold level `VBL` (0.2 V) and a 0.5 V bandgap voltage `VREF`. It is built from `npn13G2`, `rppd`, `cap_cmim` and `sg13_lv` devices only. Every size comes from the engine (`python -m akaread size-bandgap`, `akaread/bandgap.py`), which writes `build/sizing/bandgap.json`, and the netlist is rendered from `templates/cells/bandgap.spice.j2`. The block has no layout yet. Until it has one, the sign-off measures its rows on the schematic.
+`bandgap` is the sub-1 V current-mode reference of the read column. It gives the column its reference current, by sinking the current of the eight slices' reference fingers from `VPREF`, the clamp gate bias `VCLAMP`, the bitline hold level `VBL` (0.2 V) and a 0.5 V bandgap voltage `VREF`. It is built from `npn13G2`, `rppd`, `cap_cmim` and `sg13_lv` devices only. Every size comes from the engine (`python -m akaread size-bandgap`, `akaread/reference/engine.py`), which writes `build/sizing/bandgap.json`, and the netlist is rendered from `templates/cells/bandgap.spice.j2`. The block has no layout yet. Until it has one, the sign-off measures its rows on the schematic.
 
 ## Pins
 
@@ -59,7 +59,7 @@ The rows below are from the sign-off of commit d1dbbc6 (`make all`, `build/signo
 | `loop` | shunt loop phase margin (goal 55 degrees) | 81.3 | 81.5 | 80.5 |
 | `loop` | shunt loop crossover, DC gain | 3.35 MHz, 59.5 dB | 2.23 MHz, 56.5 dB | 4.62 MHz, 60.9 dB |
 
-The loops are broken at a point the block names (`akaread/loop.py`): the core loop at the gates of `MN_DRIVE*`, the shunt loop at the gates of `MN_SHUNT*`. Middlebrook's double injection gives the loop gain there.
+The loops are broken at a point the block names (`akaread/reference/loop.py`): the core loop at the gates of `MN_DRIVE*`, the shunt loop at the gates of `MN_SHUNT*`. Middlebrook's double injection gives the loop gain there.
 
 The block draws 72.6 uA at `tt_27` beyond the 47.6 uA that it sinks from `VPREF` (from the engine's operating point, supply less sink), 63 uA at `ss_125` and 84 uA at `ff_m40`.
 

@@ -100,7 +100,7 @@ The bitline comes within 4.2 mV of the clamp's lower limit at `ss_125_bcs` and w
 
 ### Hand estimate
 
-`akaread.estimate` builds the LRS delay from four terms, with gm, drive currents and capacitances read from a DC operating point of each device alone (`templates/benches/latch_op.sp.j2`):
+`akaread.slice.estimate` builds the LRS delay from four terms, with gm, drive currents and capacitances read from a DC operating point of each device alone (`templates/benches/latch_op.sp.j2`):
 
 1. The `SAE` inverter must pull `saeb` all the way down before the PMOS tail conducts: half the 50 ps `SAE` edge plus 2.2 RC of the inverter, with R = 0.75 VDD / I_dsat.
 2. Small-signal regeneration from the integrated difference to VDD/4, with tau = C_X / (gm_n + gm_p). The latch gm is taken at the common mode that the integration reaches.

@@ -1,6 +1,6 @@
 # Sizing engine
 
-`python -m akaread size` sizes `csa_slice` from our design targets in `specs/readpath.toml`, the gm/ID tables and the Pelgrom fit, and writes every device, the column, the read timing and its predictions to `build/sizing/csa_slice.json`. The netlist, the benches and the layout are rendered from that file, and `make` runs the engine before rendering. Every size comes from a rule in `akaread/sizing.py`, so that changing one line of a rule moves the netlist and the layout together. The run that wrote the figures below took 19.3 s on one core.
+`python -m akaread size` sizes `csa_slice` from our design targets in `specs/readpath.toml`, the gm/ID tables and the Pelgrom fit, and writes every device, the column, the read timing and its predictions to `build/sizing/csa_slice.json`. The netlist, the benches and the layout are rendered from that file, and `make` runs the engine before rendering. Every size comes from a rule in `akaread/slice/`, so that changing one line of a rule moves the netlist and the layout together. The run that wrote the figures below took 19.3 s on one core.
 
 The targets sit inside the locked limits, to leave room for extraction and for the sampling error of a 40-run Monte Carlo. A target that the present architecture cannot reach is listed under `[open]` with its reason. The engine then keeps its best figure, prints the row as missed, and the row stays in `signoff/pending`. Without that entry it refuses the specification and names the row and the best figure it found. A target past its locked limit, an unknown target, a garbled file or a missing key is refused as well.
 
