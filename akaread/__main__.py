@@ -79,8 +79,8 @@ def command_check(arguments):
 
 
 def command_views(arguments):
-    from akaread import views
-    return views.cli(arguments.rest)
+    from akaread.views import command
+    return command.cli(arguments.rest)
 
 
 def command_trip(arguments):

@@ -1,5 +1,5 @@
 import sys
 
-from akaread.views import cli
+from akaread.views.command import cli
 
 sys.exit(cli())
