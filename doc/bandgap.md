@@ -35,7 +35,7 @@ Each rule reports its prediction in `build/sizing/bandgap.json`. The figures bel
 |---|---|---|
 | zero-TC `R2`/`R1` from the simulated base-emitter voltage of `Q1` and its difference to the `Q2` group, at the middle of the range | 6.54, 6.39 and 6.66 at `tt_27`, `ss_125` and `ff_m40`, 6.53 chosen, peak of `VREF` at 35 C (`tt_27`) | the ratio that levels `VREF` between -40 and 125 C, from the ends of the `tempco` bench at `tt_27`, is 6.76; `VREF` bends upward and peaks at an end of the range (-40 C) |
 | `R2` for the branch current, `R3` for 0.5 V, trimmed three times on the block (core resistors by 1.081, `R3` by 1.063) | from the drawn lengths and the simulated Vbe curve, `VREF` 0.4963 V and `I_REF` 22.28 uA | 0.4986 V and 23.79 uA from the `tempco` bench at `tt_27` |
-| input pair for a 3-sigma offset under 2.3 mV at the taps | 12 fingers, sigma 0.61 mV | 0.67 mV sigma over 40 samples of the first stage alone (`bandgap.amplifier_monte_carlo`) |
+| input pair for a 3-sigma offset under 2.3 mV at the taps | 12 fingers, sigma 0.61 mV | 0.67 mV sigma over 40 samples of the first stage alone (`akaread.reference.engine.amplifier_monte_carlo`) |
 | core loop time constant, first-stage gm times the open-loop slope of the taps over the `amp_o` capacitor | 0.178 us at `tt_27` | 0.215 us from the `settle` bench |
 | spread over mismatch | `VREF` 1.98 %, sink current 2.22 % at one sigma | 2.94 % and 2.96 % over 40 samples at `tt_27` (`signoff sim signoff/readpath.toml tempco --samples 40`) |
 | decoupling from eight slices' charge in one read (clamp gate charge for a 40 mV source step against 2 mV, bitline charge for a 40 mV return against 4 mV) | 4.80 pF on `VCLAMP`, 4.56 pF on `VBL`, steps of 4.01 mV on `VBL` and 6.01 mV on `VCLAMP`, which as the replica's gate carries the step of `VBL` on top of its own | at most 5.84 mV on `VBL` and 4.70 mV on `VCLAMP` in `clamp_block` at `tt_27`, 1.46 and 0.78 times the prediction |
