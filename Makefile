@@ -21,6 +21,8 @@ FLOOR := $(addprefix akaread/,__init__.py kit.py ngspice.py render.py results.py
 CORNERS := signoff/readpath.limits.toml specs/crossings.toml
 SLICE := $(addprefix akaread/slice/,__init__.py spec.py mirrors.py clamp.py latch.py energy.py engine.py column.py \
 		estimate.py benches.py)
+# The slice's area rule reads the placement plan, which loads the layout package with it.
+LAYOUT := $(wildcard akaread/layout/*.py akaread/checks/*.py)
 REFERENCE := $(addprefix akaread/reference/,__init__.py engine.py netlist.py benches.py)
 
 $(TABLES): $(VENV)/ready $(FLOOR) $(CORNERS) $(wildcard templates/sweeps/*.j2)
@@ -28,8 +30,8 @@ $(TABLES): $(VENV)/ready $(FLOOR) $(CORNERS) $(wildcard templates/sweeps/*.j2)
 
 tables: $(TABLES)
 
-$(SIZING): $(TABLES) $(FLOOR) $(CORNERS) $(SLICE) specs/readpath.toml specs/column.toml \
-		templates/sizing/cell_op.sp.j2 templates/sizing/clamp_op.sp.j2 templates/benches/latch_op.sp.j2
+$(SIZING): $(TABLES) $(FLOOR) $(CORNERS) $(SLICE) specs/readpath.toml specs/column.toml specs/layout/csa_slice.toml \
+		$(LAYOUT) templates/sizing/cell_op.sp.j2 templates/sizing/clamp_op.sp.j2 templates/benches/latch_op.sp.j2
 	$(PY) -m akaread size
 
 $(BANDGAP): $(SIZING) $(FLOOR) $(REFERENCE) templates/cells/bandgap.spice.j2 templates/benches/tempco.sp.j2 \
