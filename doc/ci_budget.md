@@ -1,35 +1,54 @@
 # CI time budget
 
-CI must end within 60 minutes on a 2-core machine. The times below come from one run of `.ci/run` on a clean clone of the commit that drew the mirror group (c57a1d6), with a copy of the shared folder beside it, pinned to two cores with `taskset -c 0,1`, with an empty `HOME`. The sign-off runs first, because the offset prediction test reads its Monte Carlo.
+CI must end within 60 minutes on a 2-core machine. The times below come from one run of `.ci/run` on a clean clone of commit 0802539, with the shared folder beside it, pinned to two cores with `taskset -c 0,1` and with an empty `HOME`. The sign-off runs first, because the prediction tests read its Monte Carlo and its bench runs.
 
 | Step | Time | Notes |
 |---|---|---|
-| `make all` | 2063 s | venv and packages, tables, sizes, render, layout of both planned blocks, our layout check, `signoff run` and the coupling check |
-| `signoff run signoff/readpath.toml` | about 2030 s | spec 700 s, drc 17 s, lvs and pex 3 s, then the four planted faults 1302 s |
-| `make test` | 150 s | pytest only, since the tables, sizes and sign-off report are up to date |
-| Whole `.ci/run` | 2213 s (36.9 min) | |
+| `apt` | not run | every system package was already installed |
+| `make all` | 1233 s | venv and packages, tables, sizes, render, layout of both planned blocks, our layout check, views, `signoff run signoff/readpath.toml` and the coupling check |
+| of which `signoff run` | about 1071 s | drc 12 s, lvs 1 s, pex 2 s, spec 447 s, faults 609 s (four planted faults), the other checks under 1 s each |
+| of which everything before the sign-off | about 162 s | by difference; `make tables` printed 10.0 s and the slice's engine 21.3 s |
+| `make test` | 151 s | pytest only (458 passed, 2 listed misses), since the tables, sizes and sign-off report were up to date |
+| Whole `.ci/run` | 1384 s (23.1 min) | |
 
-The spec step runs six benches at three corners on the extracted slice and the offset bench over 40 mismatch samples at `tt_27`. Each run has one thread. On the 8-core development machine, run one at a time beside three others, the benches took:
+The spec step runs the slice's benches at three corners on the extracted slice, the offset bench over 40 mismatch samples at `tt_27`, and the reference block's benches on its schematic (`tempco` with 40 mismatch samples at `tt_27`, `settle`, `loop`, and `clamp_block` with eight extracted slices on the block). The fault step rebuilds the project in a copy for each planted fault, and `mirror_ref_half_width` runs the offset row alone over its 40 samples again, which is most of that step.
 
-| Bench | `tt_27` | `ss_125` | `ff_m40` |
-|---|---|---|---|
-| `delay` | 5.1 s | 4.8 s | 5.3 s |
-| `energy` | 5.4 s | 4.6 s | 5.0 s |
-| `offset` (one sample, 10 bisection steps) | 26.2 s | 24.5 s | 29.0 s |
-| `clamp` | 5.1 s | 5.1 s | 5.4 s |
-| `kickback` (two slices) | 12.1 s | 12.3 s | 13.8 s |
-| `margin` (two reads, 9 bisection steps) | 30.1 s | 25.1 s | 28.7 s |
+## What made the benches faster
 
-The 40 offset samples are about 17 minutes of one core, so they take most of the spec step. The planted fault `mirror_ref_half_width` rebuilds the sizes, netlist and layout in a copy of the project and runs the offset row alone over its 40 samples again, which is most of the fault step.
+At commit c249118 a clean-clone run took 2380 s (39.7 min): spec 904 s and faults 1126 s. Two changes brought the spec and fault steps from 2030 s to 1056 s.
 
-`make tables` runs 15 sweep decks and 10 pair Monte Carlo decks (200 samples each). On the two pinned cores with two workers it took 10.3 s in that run and 10.9 s in a separate run (`python -m akaread tables --jobs 2` under `taskset -c 0,1`). With one worker per core on the 8-core development machine it took 3.9 s. Within pytest, `tests/test_trip.py` takes about 12 s (one bisection on the schematic at `tt_27`), and `tests/test_tables.py` about 7 s, most of it the fresh pair Monte Carlo of the area-law test (four decks of 200 samples). The planted Pelgrom fault runs that test twice (clean and patched), about 10 s.
+- The read transients take a largest time step of 20 ps instead of 5 ps (`step_ps` in `specs/column.toml`). On the extracted slice of commit d1dbbc6, copies of the sign-off's decks gave, at 20 ps against 5 ps, sensing delays within 0.32 %, energies within 0.26 %, bitline levels within 0.02 mV and read margins within 0.01 uA at all three corners, and kickback within 1.4 % (2.197 against 2.166 mV at `ff_m40`, HRS). Each run took 2 to 3 times less. At 50 ps the delay moved by 0.6 %, so 20 ps was kept.
+- The offset bench starts its search 3 uA below and above `I_REF` and widens by twice where the trip lies outside, instead of halving 0 to 3·I_REF, so 12 reads give a resolution of 0.02 to 0.05 uA where 10 gave 0.07 to 0.28 uA. One sample took 14.6 s on one core of the development machine, against 26 to 29 s before.
 
-Within pytest, the `neighbours` bench (eight slices) takes about 9 s at each of three corners, the delay test with its estimate about 3 s, and the layout tests that run Magic a few seconds. `tests/test_sizing.py` takes about 35 s, most of it the two specifications that the engine must refuse (each a full engine run up to the refusal), the energy bench at two corners and the wired delay deck. The `delay` bench runs in about 2 s per corner on one thread.
+### Offset of the two benches on the same seeds
 
-The planted deleted dummy rebuilds the layout of both blocks in a copy and runs our layout check, which takes seconds. The fault step took 1302 s, against 854 s in the run before the mirror group. The time of each fault was not measured apart, so the share of the difference that each one takes is not known.
+The old bench is the one of commit d1dbbc6, which already counts a read with neither or both outputs past half the supply as unresolved. Its 10 reads leave a resolution of up to 0.28 uA where a sample has unresolved reads, so it was also run with 16 reads (the same deck with its read count raised) to give a reference finer than the comparison's 0.1 uA. The new bench is the one of commit 4ff5610. Both ran on the extracted slice of the same layout, seeds 1 to 5 at `tt_27` and at `ss_125` (`signoff sim signoff/readpath.toml offset --corner tt_27,ss_125 --samples 5`, and the sign-off's runs for the old bench), once.
 
-## Reference block
+| Corner | Seed | Old bench, 10 reads | Old bench, 16 reads | New bench, 12 reads | New less old (16 reads) | Band, old (16) and new |
+|---|---|---|---|---|---|---|
+| `tt_27` | 1 | +2.190 uA (resolution 0.139) | +2.168 uA (0.017) | +2.174 uA (0.023) | +0.005 uA | 0.20, 0.18 uA |
+| `tt_27` | 2 | +1.712 uA (resolution 0.070) | +1.756 uA (0.009) | +1.759 uA (0.023) | +0.003 uA | 0.17, 0.18 uA |
+| `tt_27` | 3 | +1.073 uA (resolution 0.070) | +1.102 uA (0.009) | +1.081 uA (0.023) | -0.021 uA | 0.18, 0.19 uA |
+| `tt_27` | 4 | +0.998 uA (resolution 0.070) | +1.018 uA (0.009) | +1.021 uA (0.023) | +0.003 uA | 0.15, 0.15 uA |
+| `tt_27` | 5 | +0.718 uA (resolution 0.279) | +0.674 uA (0.035) | +0.693 uA (0.047) | +0.019 uA | 0.16, 0.21 uA |
+| `ss_125` | 1 | +2.126 uA (resolution 0.139) | +2.178 uA (0.017) | +2.197 uA (0.094) | +0.019 uA | 0.98, 0.98 uA |
+| `ss_125` | 2 | +1.753 uA (resolution 0.139) | +1.793 uA (0.017) | +1.772 uA (0.047) | -0.020 uA | 0.93, 0.96 uA |
+| `ss_125` | 3 | +1.258 uA (resolution 0.279) | +1.118 uA (0.035) | +1.110 uA (0.047) | -0.009 uA | 0.91, 0.94 uA |
+| `ss_125` | 4 | +1.161 uA (resolution 0.279) | +1.057 uA (0.035) | +1.057 uA (0.047) | +0.001 uA | 0.84, 0.84 uA |
+| `ss_125` | 5 | +0.957 uA (resolution 0.279) | +0.852 uA (0.035) | +0.853 uA (0.047) | +0.001 uA | 0.84, 0.84 uA |
 
-The reference block adds the `tempco`, `settle`, `loop` and `clamp_block` benches to the spec step, all on the block's schematic until it is laid out, and 40 mismatch samples of `tempco` at `tt_27` for the two spread rows. With `signoff sim signoff/readpath.toml BENCH -j 2` on two cores of the development machine, `tempco` took about 1 to 2 s per corner and per sample, `settle` (eight idle slices, 4 us) about 6 s per corner, and `loop` (two AC runs) about 2.5 s per corner. `clamp_block` holds eight extracted slices and their columns and takes about 1 to 2 minutes per corner. `make size` adds the block's engine (`python -m akaread size-bandgap`, about 20 s with its trims) and pytest about a minute for the block's tests and the clamp comparison.
+The new bench lies within 0.021 uA of the old bench with 16 reads on every seed. Against the old bench with its own 10 reads it lies within 0.047 uA at `tt_27` but differs by up to 0.148 uA at `ss_125`, where the old bench's resolution is 0.279 uA. The planted fault `mirror_ref_half_width` still fails its row in the sign-off of this run: the halved reference copy puts the trip near I_REF/2 (12.76 uA against an `I_REF` of 23.98 uA in sample 1, offset -11.21 uA), which the search reached by widening downward, and mean and 3 sigma reach -13.67 uA.
 
-A clean-clone `.ci/run` of commit 9c1a624, whose clamp row used the block, took 2683 s (44.7 min): `make all` 2455 s, of which spec 974 s and faults 1322 s, and `make test` 228 s. That run's `.ci/run` returned 0 although `make all` had failed, because its `step` helper swallowed the exit code inside `||`. The helper now passes the code on.
+## Budget for the next blocks
+
+The reference block's layout and the array are not built yet, so their lines are estimated from runs of what exists, and are marked so.
+
+| Line | Time on 2 cores | How it was found |
+|---|---|---|
+| Whole `.ci/run` as measured above | 1384 s | measured |
+| Reference block: drc, lvs and pex | 60 s (estimated) | the slice takes 15 s for all three, and the block holds about three times its devices and its resistors and HBTs |
+| Reference block: `tempco` over 40 samples, `settle`, `loop` and `clamp_block` on the extracted block | 150 s (estimated) | on the schematic `tempco` takes 1.3 s per run and `clamp_block` 51.5 s per corner on one core; extraction is taken to double the block's share |
+| Array pattern bench, four patterns with every row read in turn, at three corners | 750 s (estimated) | `clamp_block` (eight extracted slices, two 5 ns reads) takes 51.5 s on one core, so 5.2 s per simulated ns; 32 reads of a 3 ns array cycle per corner, on two cores |
+| Sum | 2344 s (39.1 min) | under 45 minutes |
+
+The array's cycle is the one assumption that carries the estimate. With the 5 ns cycle of the slice benches the pattern bench alone would take about 1250 s, and the sum 47.4 minutes, so the array bench must read on a cycle of about 3 ns, or read fewer rows at the two extreme corners, to stay within the budget.

@@ -124,7 +124,7 @@ Every bench is a Jinja2 template in `templates/benches/`, rendered with the engi
 | `kickback` | two slices on their own columns, one strobed by `SAE` and one with `SAE` held low | `kick_mv`, the largest bitline difference from `SAE` to the end of each read |
 | `margin` | the column's LRS and HRS cells read once, then the cell length stepped in 9 runs | `margin_ua`, each state's in-read current from its own edge found with resistive cells, and `band_ua` |
 
-A read counts as LRS only when `OUT` is above half the supply and `OUTB` below it at the sampling time (`SAE` plus 1 ns), as HRS only in the opposite case, and as unresolved otherwise, as `akaread.slice.trip` counts it. The offset and margin benches therefore bisect two brackets, one on the least current that reads LRS and one on the greatest that reads HRS, each step halving the wider one. An unresolved read closes both brackets from the inside. The offset bench first reads 3 uA below and above `I_REF`, and where either read lands on the wrong side it steps twice as far out, within 0 to 3·I_REF, so a trip near `I_REF` is bracketed in two reads and the halved reference copy of the planted fault, about 2·I_REF, in a few more. A bench that finds no LRS or no HRS read in its 12 reads prints `range_edge = 1`. The trip is the mean of the two edges and `band_ua` their distance. `tests/test_benches.py` runs both benches on stand-in slices from `tests/cases/` whose outputs follow the stepped current or length alone, with a band where neither or both outputs rise, and requires the band's edges to be found. The `unresolved_band` goal holds the band under 3.0 uA, the engine's bound (`unresolved_band` in the sizing output): the estimate resolves an LRS read at `ss_125` in its delay, and a smaller difference needs tau ln(nominal over difference) more, so by the sampling time every difference above 14.4 uA · exp(-(1 - 0.635) ns / 164 ps), 1.55 uA, has resolved on either side.
+A read counts as LRS only when `OUT` is above half the supply and `OUTB` below it at the sampling time (`SAE` plus 1 ns), as HRS only in the opposite case, and as unresolved otherwise, as `akaread.slice.trip` counts it. The offset and margin benches therefore bisect two brackets, one on the least current that reads LRS and one on the greatest that reads HRS, each step halving the wider one. An unresolved read closes both brackets from the inside. The offset bench first reads 3 uA below and above `I_REF`, and where either read lands on the wrong side it steps twice as far out, within 0 to 3·I_REF, so a trip near `I_REF` is bracketed in two reads and the one of the planted halved reference copy, near I_REF/2, in a few more. A bench that finds no LRS or no HRS read in its 12 reads prints `range_edge = 1`. The trip is the mean of the two edges and `band_ua` their distance. `tests/test_benches.py` runs both benches on stand-in slices from `tests/cases/` whose outputs follow the stepped current or length alone, with a band where neither or both outputs rise, and requires the band's edges to be found. The `unresolved_band` goal holds the band under 3.0 uA, the engine's bound (`unresolved_band` in the sizing output): the estimate resolves an LRS read at `ss_125` in its delay, and a smaller difference needs tau ln(nominal over difference) more, so by the sampling time every difference above 14.4 uA · exp(-(1 - 0.635) ns / 164 ps), 1.55 uA, has resolved on either side.
 
 The margin is our own figure, because the offset bench's current source does not see how the clamp moves a resistive cell's current. It is printed as a stretch row and held to the offset limit of 4 uA by a `[[goal]]`. The `offset` bench's planted fault, `tests/faults/mirror_ref_half_width.patch`, halves the units of the reference copy in the sizing rule, so the netlist and the layout follow, and the offset row catches it.
 
