@@ -4,8 +4,9 @@ from akaread import BUILD, kit, sim, sizes
 from akaread.render import RenderError, render
 
 CELLS = ("csa_slice", "mirror_load")
-BENCHES = ("delay", "energy", "neighbours", "offset", "clamp", "clamp_block", "kickback", "margin")
-BLOCK_BENCHES = ("neighbours", "clamp_block")  # benches that hold the reference block
+BENCHES = ("delay", "energy", "neighbours", "offset", "clamp", "clamp_block", "clamp_repeat", "kickback",
+           "margin")
+BLOCK_BENCHES = ("neighbours", "clamp_block", "clamp_repeat")  # benches that hold the reference block
 
 
 def bench_values(device, column_path=sizes.ROOT / "specs" / "column.toml", sizing_path=sizes.SIZING):
