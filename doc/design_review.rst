@@ -321,7 +321,7 @@ Drawing the four mirror devices as one common-centroid group changed the slice. 
 Review of the reference block
 -----------------------------
 
-The reference block as built departs from the plan in three places. The clamp bias is a diode-connected replica whose source (``VBL``) is held at 0.2 V by a shunt regulator, where the plan had an amplifier drive the replica's gate. The start-up releases on a copy of ``Q1``'s collector current. The amplifier has a second stage whose drive devices match its load, and ``VREF`` is 0.5 V with the 0.2 V tap in its resistor. The changed plan and a prototype netlist were reviewed once by a review that had only the requirements and the changed plan, with ngspice at the locked corners and the crossings. R1 to R5 are its findings, on the prototype's sizes. The loop gains of the prototype were first computed with a wrong sign in the current ratio of Middlebrook's double injection, which the ``loop`` bench's hand-case test found (R6).
+The reference block as built departs from the plan in three places. The clamp bias is a diode-connected replica whose source is held at 0.2 V by a shunt regulator, where the plan had an amplifier drive the replica's gate. The start-up releases on a copy of ``Q1``'s collector current. The amplifier has a second stage whose drive devices match its load, and ``VREF`` is 0.5 V with the 0.2 V tap in its resistor. The changed plan and a prototype netlist were reviewed once by a review that had only the requirements and the changed plan, with ngspice at the locked corners and the crossings. R1 to R5 are its findings, on the prototype's sizes. The loop gains of the prototype were first computed with a wrong sign in the current ratio of Middlebrook's double injection, which the ``loop`` bench's hand-case test found (R6).
 
 .. list-table::
    :header-rows: 1
@@ -333,9 +333,9 @@ The reference block as built departs from the plan in three places. The clamp bi
      - Fix, or reason for none
      - Covered by
    * - R1
-     - The ``VBL`` shunt loop has two low-frequency poles, at ``sh_g`` and at ``VBL``, and nothing between them. Broken at ``sh_g`` it had 11 to 16 degrees of phase margin, 7 to 11 degrees with eight 200 fF bitlines tied on, and a 3 uA step on ``VBL`` rang for 11 swings.
+     - The shunt loop at the replica's source (then ``VBL``) has two low-frequency poles, at ``sh_g`` and at its output, and nothing between them. Broken at ``sh_g`` it had 11 to 16 degrees of phase margin, 7 to 11 degrees with eight 200 fF bitlines tied on, and a 3 uA step on ``VBL`` rang for 11 swings.
      - high
-     - A ``cap_cmim`` from ``sh_g`` to ``VBL`` splits the poles. The review's 0.5 pF gave 68 to 84 degrees in its own runs, but our ``loop`` bench found 28 to 32 degrees with the block's larger shunt devices, and the capacitor was raised to 45 by 45 um (about 3 pF), which gives 80 to 82 degrees.
+     - A ``cap_cmim`` from ``sh_g`` to ``VBL`` splits the poles. The review's 0.5 pF gave 68 to 84 degrees in its own runs, but our ``loop`` bench found 28 to 32 degrees with the block's larger shunt devices, and the capacitor was raised to 45 by 45 um (about 3 pF). Broken at its amplifier's input the loop has 72 to 73 degrees.
      - ``loop`` bench and the ``replica_phase_margin`` goal in the sign-off
    * - R2
      - With the replica at the geometric mean of the two cell currents the bitline spans 172.8 to 228.2 mV before mismatch over the corners and crossings, and 40 samples put ``VBL`` at a sigma of about 10 mV, so mean plus or minus 3 sigma leaves the 0.2 V plus or minus 40 mV row.
@@ -367,3 +367,48 @@ The reference block as built departs from the plan in three places. The clamp bi
      - high
      - ``MN_DET_CAS`` (gate on ``EN``) now sits between ``dp`` and the collector. The highest collector-emitter voltage is 1.11 to 1.25 V in the ``settle`` bench and 1.01 V over the power-up runs.
      - ``vce_max_v`` of the ``tempco`` and ``settle`` benches and of ``python -m akaread powerup``
+
+Review of the VBL buffer
+------------------------
+
+``VBL`` has a buffer of its own, apart from the replica's source (B0). The changed plan, with the block's netlist and the ``clamp_repeat`` deck, was reviewed once by a review that had only the requirements and the plan, with ngspice on schematic slices at the locked corners, the crossings and 40 mismatch seeds. B1 to B5 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - B0
+     - Only the replica's feed could lift ``VBL``, so bitlines drawing charge read after read walked it down, and ``VCLAMP`` with it.
+     - high
+     - The replica's source is a node of its own, and a follower with its own loop drives ``VBL``.
+     - ``clamp_repeat`` bench and its goal in the sign-off
+   * - B1
+     - Over 40 mismatch seeds with three LRS reads, 14 seeds at ``ss_125`` and 11 at ``tt_27`` put a bitline under 0.16 V (worst 0.1483 V). The column's bitline level follows ``v02`` (sigma 6.2 mV), and slice to slice the sigma is only 1.4 mV.
+     - high
+     - None in this change. The spread of ``v02`` and of the replica sets the bitline level of every slice alike, and the clamp is not designed for it yet (R2).
+     - ``akaread:regulated_clamp`` in ``signoff/pending``
+   * - B2
+     - At ``ss_125`` with bcs passives the least LRS bitline level is 0.1588 V in the first read, because the LRS current rises faster than the replica's (22.2 against 18.4 uA).
+     - high
+     - None in this change. The crossing is run outside CI, and the case stands as failing.
+     - ``akaread:crossings`` in ``signoff/pending``
+   * - B3
+     - At slow corners with a 1.08 V supply the least LRS bitline level is 0.1577 V at 125 C and 0.1595 V at -40 C, as the clamp's drain-source voltage falls to 0.32 V.
+     - low
+     - None. The binding table holds the slice at 1.2 V, and the crossings take a low supply only fast and hot.
+     - not run in CI
+   * - B4
+     - The plan said the sinks take the charge that HRS bitlines return. The falling ``EN`` and wordline kick every bitline about 100 mV below ``VBL`` just as the hold switch closes, so every read draws charge, and ``VBL`` is still about 10 mV low when the next read starts.
+     - low
+     - The reference block note says what the buffer does. No row of ``clamp_block`` or ``clamp_repeat`` moves. The delay bench holds the stand-in's ``VBL`` at 0.2 V, so it does not see the lower start level.
+     - ``clamp_repeat`` bench (``VBL`` before each read)
+   * - B5
+     - After ``EN`` rises, ``VCLAMP`` comes within 2 mV of its final level only after 1.11 to 1.54 us, and ``rsrc`` and ``VBL`` overshoot to 0.30 to 0.40 V.
+     - low
+     - None. The stretch row for settling is already missed on the sink current.
+     - ``settle`` bench; ``akaread:reference_settling`` in ``signoff/pending``

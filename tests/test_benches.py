@@ -37,8 +37,8 @@ def test_bitline_levels_against_the_engine(built, tmp_path):
     assert within(levels["hrs_v"] - 0.2, high_hrs - 0.2)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with eight slices reading together VCLAMP sags about 4 mV, and "
-                                       "the bitlines sit 2.0 to 2.6 % below the stand-in's at tt_27 (signoff/pending)")
+@pytest.mark.xfail(strict=True, reason="listed miss: with eight slices starting a read together VCLAMP sags 4 to 6 mV, "
+                                       "and the bitlines sit 1.8 to 2.8 % below the stand-in's at tt_27 (signoff/pending)")
 def test_clamp_on_the_block_against_the_stand_in(tmp_path):
     # Eight slices reading together on the reference block must give the stand-in's levels within 2 %.
     stand_in = benches.run_bench("clamp", "tt_27", tmp_path / "stand_in", ["vbl_v"])["vbl_v"]

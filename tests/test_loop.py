@@ -12,10 +12,10 @@ from akaread.reference import benches, loop
 CASES = Path(__file__).parent / "cases"
 
 # HAND CASE
-# Two loops of ideal elements under the block's break names. Each load device senses its gate through a
+# Three loops of ideal elements under the block's break names. Each load device senses its gate through a
 # buffer, and its gate sees 1 kohm parallel to 100 pF. The driver is a gain of -A behind a 1 MHz pole and
 # 3 kohm, so neither injection alone reads the loop gain.
-HAND = """* two ideal loops under the names of the bandgap's breaks
+HAND = """* three ideal loops under the names of the bandgap's breaks
 .subckt gate d g s b
 RLOAD g s 1k
 CLOAD g s 100p
@@ -28,14 +28,19 @@ RCORE_POLE core_m core_f 1k
 CCORE_POLE core_f VSS 159.1549p
 ECORE core_e VSS core_f VSS -40
 RCORE_DRIVE core_e amp_o 3k
-XMN_SHUNT0 shunt_m sh_g VSS VSS gate
+XMP_SHUNT_IN_A shunt_m rsrc VSS VSS gate
 RSHUNT_POLE shunt_m shunt_f 1k
 CSHUNT_POLE shunt_f VSS 159.1549p
 ESHUNT shunt_e VSS shunt_f VSS -100
-RSHUNT_DRIVE shunt_e sh_g 3k
+RSHUNT_DRIVE shunt_e rsrc 3k
+XMP_VBL_IN_A vbl_m VBL VSS VSS gate
+RVBL_POLE vbl_m vbl_f 1k
+CVBL_POLE vbl_f VSS 159.1549p
+EVBL vbl_e VSS vbl_f VSS -60
+RVBL_DRIVE vbl_e VBL 3k
 .ends bandgap
 """
-GAINS = {"core": 40, "replica": 100}
+GAINS = {"core": 40, "replica": 100, "vbl": 60}
 
 
 def hand_gain(gain, frequency):
@@ -109,7 +114,7 @@ def block():
     return benches.render_block(CASES / "bandgap_sizes.json")
 
 
-@pytest.mark.parametrize("name, count", [("core", 3), ("replica", 22)])
+@pytest.mark.parametrize("name, count", [("core", 3), ("replica", 1), ("vbl", 1)])
 def test_break_moves_only_the_named_gates(block, name, count):
     chosen = loop.BREAKS[name]
     broken, load = loop.break_loop(block, name, chosen["device"], chosen["net"])
@@ -124,7 +129,7 @@ def test_break_moves_only_the_named_gates(block, name, count):
 
 
 def test_missing_device_fails(block):
-    with pytest.raises(loop.LoopError, match="no device XMN_BOOST0"):
+    with pytest.raises(loop.LoopError, match="no device XMN_BOOST or XMN_BOOST0"):
         loop.break_loop(block, "core", "XMN_BOOST", "amp_o")
 
 
@@ -153,9 +158,9 @@ def test_main_fails_on_a_missing_device(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     netlist = tmp_path / "bandgap.spice"
-    netlist.write_text(HAND.replace("XMN_SHUNT0", "XMN_OTHER0"))
+    netlist.write_text(HAND.replace("XMP_SHUNT_IN_A", "XMP_OTHER"))
     assert loop.main([str(netlist), "--out", str(tmp_path / "run"), "--loops", "replica"]) == 1
-    assert "no device XMN_SHUNT0" in capsys.readouterr().err
+    assert "no device XMP_SHUNT_IN_A" in capsys.readouterr().err
 
 
 def test_main_fails_when_ngspice_fails(tmp_path, monkeypatch, capsys):

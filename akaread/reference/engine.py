@@ -55,7 +55,13 @@ DRAIN_PER_UM = 1.0e-15  # F per um of drain width on the bitline
 SHUNT_TAIL_UNITS = 1
 SHUNT_INPUT = {"w": 8.0, "l": 2.0, "ng": 2}
 SHUNT_LOAD = {"w": 4.0, "l": 4.0, "ng": 1}
-SHUNT_MILLER = 45.0  # um side, about 3 pF from sh_g to VBL
+SHUNT_MILLER = 45.0  # um side, about 3 pF from sh_g to the replica's source
+VBL_FOLLOWER_SHARE = 2.0  # follower current over the replica's
+VBL_DROP = {"w": 6.0, "l": 1.0, "ng": 1}  # holds the follower's drain near VCLAMP
+VBL_SINKS = 4
+VBL_SINK_L = 1.0
+VBL_TAIL_UNITS = 1
+VBL_GATE_CAP = 10.0  # um side on vbl_g
 AMP_CAP = 45.0  # um side, about 3 pF on amp_o
 ZERO_OHM = 50e3  # in series with the amp_o capacitor
 
@@ -276,9 +282,8 @@ def decoupling(slice_device, column_spec, corner):
     sides = {"clamp_side": round(math.sqrt(clamp_farad / CMIM_DENSITY), 1),
              "vbl_side": round(math.sqrt(vbl_farad / CMIM_DENSITY), 1)}
 
-    # VCLAMP is the replica's gate and VBL its source, so VCLAMP carries the step of VBL on top of its own.
     vbl_mv = vbl_charge / (sides["vbl_side"] ** 2 * CMIM_DENSITY) * 1e3
-    clamp_mv = clamp_charge / (sides["clamp_side"] ** 2 * CMIM_DENSITY) * 1e3 + vbl_mv
+    clamp_mv = clamp_charge / (sides["clamp_side"] ** 2 * CMIM_DENSITY) * 1e3
     return {
         "clamp_gate_ff": gate * 1e15, "clamp_charge_fc": clamp_charge * 1e15, "clamp_pf": clamp_farad * 1e12,
         "bitline_ff": bitline * 1e15, "vbl_charge_fc": vbl_charge * 1e15, "vbl_pf": vbl_farad * 1e12,
@@ -287,6 +292,21 @@ def decoupling(slice_device, column_spec, corner):
 
 
 # BLOCK
+
+def follower_size(clamp, share=VBL_FOLLOWER_SHARE):
+    """The VBL follower at the replica's current density: the clamp's shape with its width scaled by the share,
+    on a 10 nm grid per finger."""
+    grid = 0.01 * clamp["ng"]
+    width = round(clamp["w"] * share / grid) * grid
+    return {"w": round(width, 3), "l": clamp["l"], "ng": clamp["ng"]}
+
+
+def vbl_sink_size(follower_current, load_current, count=VBL_SINKS, length=VBL_SINK_L):
+    """Sink devices under the VBL follower at the current density of the amplifier's load, so that vbl_g rests
+    near the load's gate voltage while they sink the follower's current."""
+    squares = follower_current / load_current * SHUNT_LOAD["w"] / SHUNT_LOAD["l"]
+    return {"w": round(squares * length / count, 1), "l": length, "ng": 1}
+
 
 def device_sizes(amplifier, clamp):
     small = {"w": 0.5, "l": 0.13, "ng": 1}
@@ -311,7 +331,7 @@ def block_op(sizing, corner, folder, slice_device, open_loop=False, enabled=True
     cell = render_block(sizing)
     if open_loop:
         cell += "\n" + render_block(sizing, name="bandgap_open", probes=["amp_o"])
-    names = ["vref", "isink", "iq1", "tap_a", "tap_b", "vclamp", "vbl", "idd"]
+    names = ["vref", "isink", "iq1", "tap_a", "tap_b", "vclamp", "vbl", "rsrc", "vbl_gate", "vbl_load", "ifollow", "idd"]
     if open_loop:
         names += ["open_q1", "open_diff"]
     found = run("bandgap_op", folder, names, header=kit.corner_header(corner), cell=cell, open_loop=open_loop,
@@ -359,16 +379,21 @@ def size(slice_path=sizes.SIZING, column_path=sizes.ROOT / "specs" / "column.tom
     amplifier = choose_amplifier(chosen["tt_27"], TAIL_UNITS * unit_current / 2)
     device = device_sizes(amplifier, slice_device["MN_CLAMP"])
     replica_units = max(1, round(currents["tt_27"]["replica"] * 1e-6 / unit_current))
+    device["MN_VBL_FOLLOW"] = follower_size(slice_device["MN_CLAMP"])
+    device["MP_VBL_DROP"] = dict(VBL_DROP)
+    device["MN_VBL_SINK"] = vbl_sink_size(VBL_FOLLOWER_SHARE * replica_units * unit_current,
+                                          VBL_TAIL_UNITS * unit_current / 2)
     caps = decoupling(slice_device, column_spec, chosen["tt_27"])
     sizing = {
         "device": device,
         "count": {"core": CORE_UNITS, "q2": Q2_COUNT, "tail": TAIL_UNITS, "master": MASTER_UNITS,
                   "detect": DETECT_COPIES, "vref": CORE_UNITS, "sink_feed": CORE_UNITS, "sink": COLUMN_SLICES,
                   "replica": replica_units, "shunt_tail": SHUNT_TAIL_UNITS,
-                  "shunt": shunt_devices(replica_units)},
+                  "shunt": shunt_devices(replica_units), "vbl_tail": VBL_TAIL_UNITS, "vbl_sink": VBL_SINKS},
         "resistor": {"w": RPPD_W},
         "capacitor": {"amp": AMP_CAP, "clamp": caps["clamp_side"], "vbl": caps["vbl_side"],
-                      "shunt_miller": SHUNT_MILLER},
+                      "replica_source": caps["vbl_side"], "shunt_miller": SHUNT_MILLER,
+                      "vbl_gate": VBL_GATE_CAP},
     }
 
     # trim against the block at tt_27: the core resistors for the sink current, R1 for a level VREF between
@@ -399,7 +424,10 @@ def size(slice_path=sizes.SIZING, column_path=sizes.ROOT / "specs" / "column.tom
         operating[name] = {"vref_v": op["vref"][0], "isink_ua": op["isink"][0] * 1e6,
                            "sink_error_pct": 100 * (op["isink"][0] / target - 1), "iq1_ua": op["iq1"][0] * 1e6,
                            "taps_mv": (op["tap_a"][0] - op["tap_b"][0]) * 1e3, "tap_v": op["tap_a"][0],
-                           "vclamp_v": op["vclamp"][0], "vbl_v": op["vbl"][0], "supply_ua": op["idd"][0] * 1e6}
+                           "vclamp_v": op["vclamp"][0], "vbl_v": op["vbl"][0], "replica_source_v": op["rsrc"][0],
+                           "vbl_gate_v": op["vbl_gate"][0], "vbl_load_v": op["vbl_load"][0],
+                           "follower_ua": op["ifollow"][0] * 1e6,
+                           "supply_ua": op["idd"][0] * 1e6}
         zero = zero_state_current(op["open_q1"], op["open_diff"], amplifier["three_sigma_mv"] * 1e-3)
         threshold = detect_reference_current(corner, runs / f"detect_{name}") / DETECT_COPIES
         startup[name] = {"zero": zero, "threshold": threshold, "operating": op["iq1"][0]}
@@ -518,8 +546,12 @@ def report(result):
         lines.append(
             f"bandgap: {name} VREF {point['vref_v']:.4f} V, sink {point['isink_ua']:.2f} uA "
             f"({point['sink_error_pct']:+.2f}% of 8 fingers' share), VCLAMP {point['vclamp_v']:.4f} V, "
-            f"VBL {point['vbl_v']:.4f} V, Q1 {point['iq1_ua']:.3f} uA, start-up threshold {start['threshold']:.3f} uA "
+            f"replica source {point['replica_source_v']:.4f} V, VBL {point['vbl_v']:.4f} V, Q1 {point['iq1_ua']:.3f} uA, "
+            f"start-up threshold {start['threshold']:.3f} uA "
             f"above a zero state of {start['zero']:.4f} uA")
+    follower, sink = result["device"]["MN_VBL_FOLLOW"], result["device"]["MN_VBL_SINK"]
+    lines.append(f"bandgap: VBL follower {follower['w']:g}/{follower['l']:g} um at {VBL_FOLLOWER_SHARE:g} times the "
+                 f"replica's current, {result['count']['vbl_sink']} sinks of {sink['w']:g}/{sink['l']:g} um")
     decoupling = rules["decoupling"]
     lines.append(f"bandgap: VCLAMP cap_cmim {decoupling['clamp_pf']:.2f} pF, VBL cap_cmim {decoupling['vbl_pf']:.2f} pF, "
                  f"predicted steps {decoupling['clamp_step_mv']:.2f} and {decoupling['vbl_step_mv']:.2f} mV when eight "

@@ -11,14 +11,16 @@ from akaread import BUILD, kit, ngspice, render, sim
 CELL = "bandgap"
 
 # LOOP BREAKS
-# Each loop is broken where its net meets the gates of the numbered devices of one name.
+# Each loop is broken where its net meets the gates of one device, or of the numbered devices of one name.
+# The replica and VBL loops are broken at their amplifiers' inputs, because the Miller capacitor from sh_g to
+# rsrc would bypass a break at the shunt gates.
 BREAKS = {
     "core": {"device": "XMN_DRIVE", "net": "amp_o"},
-    "replica": {"device": "XMN_SHUNT", "net": "sh_g"},
+    "replica": {"device": "XMP_SHUNT_IN_A", "net": "rsrc"},
+    "vbl": {"device": "XMP_VBL_IN_A", "net": "VBL"},
 }
 
 SWEEP = {"points": 20, "start_hz": 1, "stop_hz": 1e10}  # points per decade
-FIGURES = ("pm_deg", "fc_hz", "gain_db")
 
 
 class LoopError(RuntimeError):
@@ -63,7 +65,7 @@ def break_loop(text, name, device, net, cell=CELL):
     body = [line.split() for line in lines[start + 1:end]]
     if any(load.lower() in (word.lower() for word in words[1:]) for words in body if words):
         raise LoopError(f".subckt {cell} already has a net {load}")
-    pattern = re.compile(rf"{re.escape(device)}\d+", re.IGNORECASE)
+    pattern = re.compile(rf"{re.escape(device)}\d*", re.IGNORECASE)
     moved = 0
     for offset, words in enumerate(body):
         if not words or not pattern.fullmatch(words[0]):
@@ -74,7 +76,7 @@ def break_loop(text, name, device, net, cell=CELL):
         lines[start + 1 + offset] = " ".join(words)
         moved += 1
     if not moved:
-        raise LoopError(f".subckt {cell} has no device {device}0 to {device}N to break the {name} loop at")
+        raise LoopError(f".subckt {cell} has no device {device} or {device}0 to {device}N to break the {name} loop at")
     voltage, current = source_names(name)
     lines[end:end] = [f"{voltage} {load} {net} dc 0 ac 1", f"{current} 0 {load} dc 0 ac 0"]
     return "\n".join(lines) + "\n", load
@@ -174,11 +176,15 @@ def run_loop(name, netlist_text, header, folder, breaks=BREAKS, sweep=SWEEP):
     folder.mkdir(parents=True, exist_ok=True)
     chosen = breaks[name]
     broken, load = break_loop(netlist_text, name, chosen["device"], chosen["net"])
+    lines = joined_lines(netlist_text)
+    ports = [word.lower() for word in lines[cell_span(lines)[0]].split()[2:]]
+    # A port of the block is probed on the bench's net of the same name.
+    driver = chosen["net"].lower() if chosen["net"].lower() in ports else f"xdut.{chosen['net']}"
     netlist = folder / f"{CELL}.spice"
     netlist.write_text(broken)
     voltage, current = source_names(name)
     deck = render.render("benches/loop.sp.j2", loop=name, header=str(Path(header).resolve()),
-                         netlist=str(netlist.resolve()), device=chosen["device"], net=chosen["net"], load=load,
+                         netlist=str(netlist.resolve()), device=chosen["device"], net=chosen["net"], driver=driver, load=load,
                          voltage_source=voltage.lower(), current_source=current.lower(), **sweep)
     for stale in ("voltage.txt", "current.txt"):
         (folder / stale).unlink(missing_ok=True)
@@ -213,8 +219,8 @@ def main(argv=None):
         # LOOPS
         for name in arguments.loops:
             found = run_loop(name, text, header, folder / name)
-            for figure in FIGURES:
-                print(f"{name}_{figure} = {found[figure]:.6g}")
+            for figure, value in found.items():
+                print(f"{name}_{figure} = {value:.6g}")
     except (LoopError, kit.KitError, render.RenderError, ngspice.SimulationError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
