@@ -33,7 +33,7 @@ After a sign-off, `.venv/bin/python -m akaread trip` finds the trip current of t
 | `signoff` | the project's sign-off command, installed on the machine |
 | IHP SG13G2 under `$PDK_ROOT` | models, Magic technology and device generators, DRC and LVS decks |
 
-`signoff run signoff/readpath.toml` runs the kit's DRC and LVS, extracts the layout, runs the benches (`delay`, `energy`, `offset` over 40 mismatch samples, `clamp`, `kickback` and our own `margin`) on the extracted netlist at every corner of the locked table, and the reference block's benches (`tempco`, with 40 mismatch samples at `tt_27` for the spreads, `settle`, `loop`, `clamp_block` with eight slices on the block, and `clamp_repeat` with the same eight slices reading their LRS cells 24 times back to back) on its schematic until it is laid out, and holds each figure against the specification. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
+`signoff run signoff/readpath.toml` runs the kit's DRC and LVS, extracts the layout, runs the benches (`delay`, `energy`, `offset` over 40 mismatch samples, `offset_fresh` (the same bench over 80 mismatch samples past the sign-off's seeds, run by our `python -m akaread.slice.fresh`), `clamp`, `kickback` and our own `margin`) on the extracted netlist at every corner of the locked table, and the reference block's benches (`tempco`, with 40 mismatch samples at `tt_27` for the spreads, `settle`, `loop`, `clamp_block` with eight slices on the block, and `clamp_repeat` with the same eight slices reading their LRS cells 24 times back to back) on its schematic until it is laid out, and holds each figure against the specification. Its last line is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which CI prints.
 
 The requirements name spicelib for running simulations. We use a thin runner of our own (`akaread.ngspice`) instead, because every run needs the kit's `.spiceinit` copied beside the deck and `PDK=ihp-sg13g2` in its environment, and the runner is a few lines. spicelib is therefore not installed. scipy is not installed either until a module imports it.
 
