@@ -66,7 +66,7 @@ The rows below are from the sign-off of the `make all` run that preceded the com
 
 The loops are broken at a point the block names (`akaread/reference/loop.py`): the core loop at the gates of `MN_DRIVE*`, the replica source loop at the gate of `MP_SHUNT_IN_A` and the `VBL` loop at the gate of `MP_VBL_IN_A`, where each line enters its amplifier. Middlebrook's double injection gives the loop gain there. A break at the shunt gates would read the replica source loop three to four times too fast, because the Miller capacitor from `sh_g` to `rsrc` bypasses it.
 
-The block draws 72.6 uA at `tt_27` beyond the 47.6 uA that it sinks from `VPREF` (from the engine's operating point, supply less sink), 63 uA at `ss_125` and 84 uA at `ff_m40`.
+The block draws 97.7 uA at `tt_27` beyond the 47.6 uA that it sinks from `VPREF`, 87.6 uA at `ss_125` and 110.5 uA at `ff_m40` (supply less sink, from the engine's operating-point deck with the block alone, one run on the block with the `VBL` buffer). The `supply_ua` of the engine's operating points in `build/sizing/bandgap.json` is not the block's own, because that deck also holds an open-loop copy of the block (`bandgap_open`, `amp_o` forced to 0 V) whose start-up device conducts into the forcing source. It reads 12 to 20 uA higher.
 
 The sink current follows the stand-in's 2 `I_REF` within +0.02 %, -0.62 % and +1.86 % at `tt_27`, `ss_125` and `ff_m40`. The stand-in sets `I_REF` as 0.2 V over an `rppd` of the cells' width, so this is how `I_REF` follows the cells over the resistor corners (typical, wcs at 125 C and bcs at -40 C).
 
