@@ -317,6 +317,11 @@ Drawing the four mirror devices as one common-centroid group changed the slice. 
      - high
      - The plan keeps a row order that passes the coupling check and keeps the offset row, chosen by drawing, extracting and running the offset bench. The sign-off gave a mean of +0.85 uA and a sigma of 1.03 uA, so mean plus 3 sigma was 3.92 uA against 4 uA, with little margin. Since the offset bench counts a read with neither output past half the supply as unresolved instead of HRS, it reports the middle of the unresolved band, and the same layout gives +0.77 uA, 1.03 uA and 3.87 uA. The coupling check prints the totals of the copy drains but does not judge them, because the offset bench judges what they do. Balancing the gate lines and the copy drains by construction is still open.
      - ``offset`` bench in the sign-off; ``akaread:offset_margin`` in ``signoff/pending``
+   * - G8
+     - Both copies next to ``MP_REF`` balance the copy drains and take the mean offset to -0.13 uA at ``tt_27``, but the slice grows to 227.66 um2.
+     - medium
+     - None fits 200 um2 over the row orders tried, so the group keeps its order.
+     - ``offset_fresh`` bench in the sign-off; ``akaread:offset_margin`` in ``signoff/pending``
 
 Review of the reference block
 -----------------------------

@@ -140,7 +140,7 @@ In the sign-off of commit d1dbbc6 (`make all`, `build/signoff/readpath/spec/valu
 | Read margin, LRS and HRS | 9.34, 10.84 uA | 7.56, 9.10 uA | 11.32, 12.34 uA | 4 uA (goal) |
 | Unresolved band of the margin bench | 0.35 uA (1 read) | 0.89 uA (3 reads) | none | |
 
-Over the 40 samples the offset had a mean of +0.77 uA and a sigma of 1.03 uA, so mean and 3 sigma span -2.33 to +3.87 uA against 4 uA. Every sample had one or two unresolved reads, and the band was 0.10 to 0.42 uA wide. At commit c249118, whose bench counted an unresolved read as HRS and so reported the LRS edge of the band, the same layout gave +0.85 uA, 1.03 uA and 3.92 uA. The sign-off runs the samples at `tt_27` only. Ten samples of the same bench at each extreme corner (`signoff sim signoff/readpath.toml offset --corner ss_125,ff_m40 --samples 10`, one run at the same commit) gave a mean of +0.91 uA and a sigma of 0.96 uA at `ss_125`, with bands of 0.56 to 1.12 uA, and +0.74 uA and 1.31 uA at `ff_m40`, where mean plus 3 sigma reaches 4.66 uA, over the limit (`akaread:offset_corners` in `signoff/pending`). The engine predicted a sigma of 1.15 uA, and `tests/test_montecarlo.py` holds the prediction against these samples on every run. The mean comes from the layout (see Offset and layout below).
+Over the 40 samples the offset had a mean of +0.76 uA and a sigma of 1.03 uA, so mean and 3 sigma span -2.32 to +3.84 uA against 4 uA. Every sample had at least one unresolved read, and the band was 0.09 to 0.21 uA wide. The `offset_fresh` row runs the same bench on 80 samples past the sign-off's seeds (seeds 1001 to 1080), which gave a mean of +0.67 uA, a sigma of 0.95 uA and a span of -2.18 to +3.51 uA, so the offset row does not rest on one seed block. The sign-off runs the samples at `tt_27` only. Forty samples past the sign-off's seeds at each extreme corner (`signoff sim signoff/readpath.toml offset_fresh --corner ss_125,ff_m40 --samples 40`, one run on this layout) gave a mean of +0.95 uA and a sigma of 0.81 uA at `ss_125`, with bands of 0.75 to 1.13 uA, and +0.70 uA and 1.15 uA at `ff_m40`, where mean plus 3 sigma reaches 4.15 uA, over the limit (`akaread:offset_corners` in `signoff/pending`). The engine predicted a sigma of 1.15 uA, and `tests/test_montecarlo.py` holds the prediction against these samples on every run. The mean comes from the layout (see Offset and layout below).
 
 The bitline's least level in an LRS read at `ss_125` is 0.1629 V, 2.9 mV inside the row, as `SAE` pulls it down while the latch regenerates. Mismatch of the clamp and its replica (3 sigma of 10.5 mV) is not in that figure, and it can take the bitline out of the row (see the sizing note, Clamp).
 
@@ -219,7 +219,7 @@ In the `make all` run that preceded the commit of the mirror group, the totals w
 
 ### Offset and layout
 
-Passing the coupling check does not make the offset small. The gate lines and the copy drains are loaded unequally by the group and its wiring, and the nets that move while the read integrates kick `gcell` and `VPREF` by different fractions of their swing. Over 14 row orders that fit in 200 um2 and were extracted, the trip found with resistive cells at `tt_27` lay between -0.64 and +3.56 uA from `I_REF`, against -0.15 uA on the schematic (design review, G7). We kept the order whose sign-off offset stays within its row. Its trip lies 0.40 uA above `I_REF` at `tt_27` and 0.32 uA above at `ss_125` (one run of `python -m akaread trip` on the netlist of the run above), and the offset bench gives a mean of +0.77 uA (+0.85 uA at c249118, when it reported the LRS edge of the unresolved band). Balancing the gate lines and the copy drains by construction is still open.
+Passing the coupling check does not make the offset small. The gate lines and the copy drains are loaded unequally by the group and its wiring, and the nets that move while the read integrates kick `gcell` and `VPREF` by different fractions of their swing. Over 14 row orders that fit in 200 um2 and were extracted, the trip found with resistive cells at `tt_27` lay between -0.64 and +3.56 uA from `I_REF`, against -0.15 uA on the schematic (design review, G7). We kept the order whose sign-off offset stays within its row. Its trip lies 0.40 uA above `I_REF` at `tt_27` and 0.32 uA above at `ss_125` (one run of `python -m akaread trip` on the netlist of the run above), and the offset bench gives a mean of +0.76 uA on the sign-off's samples and +0.67 uA on the 80 of `offset_fresh`. A group order that balances the copy drains moves the mean to -0.13 uA at `tt_27` and -0.50 uA at `ff_m40` but does not fit 200 um2 (design review, G8), and balancing the gate lines and the copy drains within the area is still open.
 
 ## Trip and bitline after extraction
 
