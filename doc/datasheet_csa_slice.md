@@ -37,16 +37,16 @@ Every figure is from the benches that `signoff run signoff/readpath.toml` runs o
 
 | Row | Limit | `tt_27` | `ss_125` | `ff_m40` |
 |---|---|---|---|---|
-| `sense_delay` | at most 1 ns | 0.4433 to 0.4477 ns | 0.5504 to 0.5645 ns | 0.3468 to 0.3487 ns |
-| `offset_3sigma` | -4 to 4 uA | -2.329 to 3.874 uA | tt_27 only | tt_27 only |
-| `energy_per_read` | at most 0.3 pJ | 0.3609 to 0.473 pJ | 0.3463 to 0.4415 pJ | 0.3814 to 0.5136 pJ |
-| `bitline_clamp` | 0.16 to 0.24 V | 0.1656 to 0.2246 V | 0.1629 to 0.2293 V | 0.1688 to 0.2232 V |
-| `kickback` | at most 20 mV | 2.2 to 3.912 mV | 2.087 to 2.229 mV | 2.197 to 4.059 mV |
+| `sense_delay` | at most 1 ns | 0.4433 to 0.4468 ns | 0.5496 to 0.564 ns | 0.3457 to 0.3476 ns |
+| `offset_3sigma` | -4 to 4 uA | -2.316 to 3.838 uA | tt_27 only | tt_27 only |
+| `energy_per_read` | at most 0.3 pJ | 0.3613 to 0.4729 pJ | 0.3472 to 0.442 pJ | 0.3817 to 0.5138 pJ |
+| `bitline_clamp` | 0.16 to 0.24 V | 0.1656 to 0.2246 V | 0.1628 to 0.2293 V | 0.1688 to 0.2232 V |
+| `kickback` | at most 20 mV | 2.198 to 3.912 mV | 2.082 to 2.223 mV | 2.166 to 4.06 mV |
 | `slice_area` | at most 200 um2 | 198.2 um2 |  |  |
 | `read_pattern` | at most 0 | not measured | not measured | not measured |
 | `read_access` (stretch) | at most 3 ns | not measured | not measured | not measured |
 
-The offset over 40 mismatch samples at `tt_27` has a mean of +0.77 uA and a sigma of
+The offset over 40 mismatch samples at `tt_27` has a mean of +0.76 uA and a sigma of
 1.03 uA. The energy row is open (see the pending list of the sign-off).
 
 ![Offset histogram](figures/datasheet_offset.png)
