@@ -56,8 +56,8 @@ SHUNT_TAIL_UNITS = 1
 SHUNT_INPUT = {"w": 8.0, "l": 2.0, "ng": 2}
 SHUNT_LOAD = {"w": 4.0, "l": 4.0, "ng": 1}
 SHUNT_MILLER = 45.0  # um side, about 3 pF from sh_g to the replica's source
-VBL_FOLLOWER_SHARE = 2.0  # follower current over the replica's
-VBL_DROP = {"w": 6.0, "l": 1.0, "ng": 1}  # holds the follower's drain near VCLAMP
+VBL_FOLLOWER_SHARE = 2.0  # follower width over the replica's
+VBL_DROP = {"w": 6.0, "l": 1.0, "ng": 1}  # keeps the follower's drain in saturation
 VBL_SINKS = 4
 VBL_SINK_L = 1.0
 VBL_TAIL_UNITS = 1
@@ -294,8 +294,7 @@ def decoupling(slice_device, column_spec, corner):
 # BLOCK
 
 def follower_size(clamp, share=VBL_FOLLOWER_SHARE):
-    """The VBL follower at the replica's current density: the clamp's shape with its width scaled by the share,
-    on a 10 nm grid per finger."""
+    """The VBL follower: the clamp's shape with its width scaled by the share, on a 10 nm grid per finger."""
     grid = 0.01 * clamp["ng"]
     width = round(clamp["w"] * share / grid) * grid
     return {"w": round(width, 3), "l": clamp["l"], "ng": clamp["ng"]}
@@ -550,8 +549,8 @@ def report(result):
             f"start-up threshold {start['threshold']:.3f} uA "
             f"above a zero state of {start['zero']:.4f} uA")
     follower, sink = result["device"]["MN_VBL_FOLLOW"], result["device"]["MN_VBL_SINK"]
-    lines.append(f"bandgap: VBL follower {follower['w']:g}/{follower['l']:g} um at {VBL_FOLLOWER_SHARE:g} times the "
-                 f"replica's current, {result['count']['vbl_sink']} sinks of {sink['w']:g}/{sink['l']:g} um")
+    lines.append(f"bandgap: VBL follower {follower['w']:g}/{follower['l']:g} um, {VBL_FOLLOWER_SHARE:g} times the "
+                 f"replica's width, {result['count']['vbl_sink']} sinks of {sink['w']:g}/{sink['l']:g} um")
     decoupling = rules["decoupling"]
     lines.append(f"bandgap: VCLAMP cap_cmim {decoupling['clamp_pf']:.2f} pF, VBL cap_cmim {decoupling['vbl_pf']:.2f} pF, "
                  f"predicted steps {decoupling['clamp_step_mv']:.2f} and {decoupling['vbl_step_mv']:.2f} mV when eight "

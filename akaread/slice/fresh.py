@@ -53,7 +53,7 @@ def main(argv=None):
         body = benches.render_bench("offset", sizes.load_sizes())
         output = ngspice.run_deck(fresh_deck(text, Path(netlist).resolve(), body), folder, "offset")
 
-        # The sign-off's own reader of a sample refuses a trip at the range edge.
+        # The Monte Carlo reader refuses a trip at the range edge, as it does for the sign-off's samples.
         offset = montecarlo.read_sample(Path(folder) / "offset.out")
         band = results.parse_figures(output, ["band_ua"])["band_ua"]
         if len(band) != 1:

@@ -10,7 +10,7 @@
 | `VREF` | output | 0.5 V bandgap voltage, for high-impedance loads |
 | `VPREF` | inout | sinks the current of the column's eight reference fingers, 8 x 1/4 x `I_REF` |
 | `VCLAMP` | output | clamp gate bias, decoupled on the block |
-| `VBL` | output | 0.2 V bitline hold level, decoupled on the block |
+| `VBL` | output | 0.2 V bitline hold level, from its own buffer at the replica's source level, decoupled on the block |
 | `VDD`, `VSS` | supply | 1.2 V, 0 V |
 
 ## Design
@@ -41,7 +41,7 @@ Each rule reports its prediction in `build/sizing/bandgap.json`. The figures bel
 | core loop time constant, first-stage gm times the open-loop slope of the taps over the `amp_o` capacitor | 0.178 us at `tt_27` | 0.215 us from the `settle` bench |
 | spread over mismatch | `VREF` 1.98 %, sink current 2.22 % at one sigma | 2.94 % and 2.96 % over 40 samples at `tt_27` (`signoff sim signoff/readpath.toml tempco --samples 40`) |
 | decoupling from eight slices' charge in one read (clamp gate charge for a 40 mV source step against 2 mV, bitline charge for a 40 mV return against 4 mV) | 4.80 pF on `VCLAMP`, 4.56 pF on `VBL` and on `rsrc`, steps of 2.00 mV on `VCLAMP` and 4.01 mV on `VBL` | at most 5.63 mV on `VCLAMP` and 7.14 mV on `VBL` in `clamp_block` at `tt_27` in the sign-off that preceded the commit of the `VBL` buffer, 2.81 and 1.78 times the prediction |
-| `VBL` follower at the replica's current density and twice its width, sinks at the current density of the `VBL` amplifier's load | follower current twice the replica's, 43.6 uA at `tt_27` | 38.5, 34.3 and 44.4 uA at `tt_27`, `ss_125` and `ff_m40` in the engine's operating point of the same run, 0.88 to 0.89 times twice the replica's current at each corner, with `VBL` 0.4 to 0.7 mV above `rsrc` |
+| `VBL` follower of the replica's shape at twice its width, sinks at the current density of the `VBL` amplifier's load | follower current twice the replica's, 43.6 uA at `tt_27` | 38.5, 34.3 and 44.4 uA at `tt_27`, `ss_125` and `ff_m40` in the engine's operating point of the same run, 0.88 to 0.89 times twice the replica's current at each corner, with `VBL` 0.4 to 0.7 mV above `rsrc` |
 | start-up window, as a `Q1` current | zero state at about 0.002 uA, threshold 0.35, 0.22 and 0.51 uA, operating current 1.96, 2.34 and 1.69 uA at `tt_27`, `ss_125` and `ff_m40` | every power-up sample started |
 
 The zero-state current is the largest `Q1` current, in an open-loop sweep of the forced `amp_o`, at which the taps differ by less than the amplifier's 3-sigma offset. Below it the amplifier can rest with its offset. The rule refuses a threshold outside the window at any corner (`bandgap.check_startup`). The worst corner is `ff_m40`, where the operating current is 3.3 times the threshold.

@@ -1,17 +1,19 @@
 # CI time budget
 
-CI must end within 60 minutes on a 2-core machine. The times below come from one run of `.ci/run` on a clean clone of commit 0802539, with the shared folder beside it, pinned to two cores with `taskset -c 0,1` and with an empty `HOME`. The sign-off runs first, because the prediction tests read its Monte Carlo and its bench runs.
+CI must end within 60 minutes on a 2-core machine. The times below come from one run of `.ci/run` on a clean clone of commit 83f9865, with the shared folder beside it, pinned to two cores with `taskset -c 0,1` and with an empty `HOME`. The sign-off runs first, because the prediction tests read its Monte Carlo and its bench runs.
 
 | Step | Time | Notes |
 |---|---|---|
 | `apt` | not run | every system package was already installed |
-| `make all` | 1233 s | venv and packages, tables, sizes, render, layout of both planned blocks, our layout check, views, `signoff run signoff/readpath.toml` and the coupling check |
-| of which `signoff run` | about 1071 s | drc 12 s, lvs 1 s, pex 2 s, spec 447 s, faults 609 s (four planted faults), the other checks under 1 s each |
-| of which everything before the sign-off | about 162 s | by difference; `make tables` printed 10.0 s and the slice's engine 21.3 s |
-| `make test` | 151 s | pytest only (458 passed, 2 listed misses), since the tables, sizes and sign-off report were up to date |
-| Whole `.ci/run` | 1384 s (23.1 min) | |
+| `make all` | 3076 s | venv and packages, tables, sizes, render, layout of both planned blocks, our layout check, views, `signoff run signoff/readpath.toml` and the coupling check |
+| of which `signoff run` | about 2875 s | drc 19 s, lvs 1 s, pex 3 s, spec 2102 s, faults 731 s (four planted faults), the other checks under 1 s each |
+| of which everything before the sign-off | about 200 s | by difference; `make tables` printed 15.0 s and the slice's engine 30.7 s |
+| `make test` | 162 s | pytest only (471 passed, 4 listed misses), since the tables, sizes and sign-off report were up to date |
+| Whole `.ci/run` | 3238 s (54.0 min) | |
 
-The spec step runs the slice's benches at three corners on the extracted slice, the offset bench over 40 mismatch samples at `tt_27`, and the reference block's benches on its schematic (`tempco` with 40 mismatch samples at `tt_27`, `settle`, `loop`, and `clamp_block` with eight extracted slices on the block). The fault step rebuilds the project in a copy for each planted fault, and `mirror_ref_half_width` runs the offset row alone over its 40 samples again, which is most of that step.
+The spec step runs the slice's benches at three corners on the extracted slice, the offset bench over 40 mismatch samples at `tt_27` and `offset_fresh` over 80 more, and the reference block's benches on its schematic (`tempco` with 40 mismatch samples at `tt_27`, `settle`, `loop`, `clamp_block` and `clamp_repeat` with eight extracted slices on the block). In this run, from the times of the run folders, the 40 offset samples took about 6.5 minutes on the two cores, the three `clamp_repeat` runs (24 reads each) ended 11, 12 and 18 minutes into the spec step, and the 80 `offset_fresh` samples took about 16 minutes at its end. The fault step rebuilds the project in a copy for each planted fault, and `mirror_ref_half_width` runs the offset row alone over its 40 samples again, which is most of that step.
+
+At commit 0802539, before `clamp_repeat` and `offset_fresh`, the same run took 1384 s (spec 447 s, faults 609 s). The whole run now leaves 6 minutes under the limit, so a new bench must pay for its time elsewhere.
 
 ## What made the benches faster
 
@@ -41,14 +43,4 @@ The new bench lies within 0.021 uA of the old bench with 16 reads on every seed.
 
 ## Budget for the next blocks
 
-The reference block's layout and the array are not built yet, so their lines are estimated from runs of what exists, and are marked so.
-
-| Line | Time on 2 cores | How it was found |
-|---|---|---|
-| Whole `.ci/run` as measured above | 1384 s | measured |
-| Reference block: drc, lvs and pex | 60 s (estimated) | the slice takes 15 s for all three, and the block holds about three times its devices and its resistors and HBTs |
-| Reference block: `tempco` over 40 samples, `settle`, `loop` and `clamp_block` on the extracted block | 150 s (estimated) | on the schematic `tempco` takes 1.3 s per run and `clamp_block` 51.5 s per corner on one core; extraction is taken to double the block's share |
-| Array pattern bench, four patterns with every row read in turn, at three corners | 750 s (estimated) | `clamp_block` (eight extracted slices, two 5 ns reads) takes 51.5 s on one core, so 5.2 s per simulated ns; 32 reads of a 3 ns array cycle per corner, on two cores |
-| Sum | 2344 s (39.1 min) | under 45 minutes |
-
-The array's cycle is the one assumption that carries the estimate. With the 5 ns cycle of the slice benches the pattern bench alone would take about 1250 s, and the sum 47.4 minutes, so the array bench must read on a cycle of about 3 ns, or read fewer rows at the two extreme corners, to stay within the budget.
+The reference block's layout and the array are not built yet. At the 2-core time of the run above they do not fit: the estimates of commit 282d855 were about 60 s for the block's drc, lvs and pex, 150 s for its benches on the extracted block and 750 s for the array pattern bench on a 3 ns cycle, which would take the whole run to about 70 minutes. Before they are added, the benches must get faster or fewer: `clamp_block` repeats the first read of `clamp_repeat`, and the array bench can take over `clamp_repeat`'s back-to-back reads once it reads the block's lines.
