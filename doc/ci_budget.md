@@ -13,7 +13,7 @@ CI must end within 60 minutes on a 2-core machine. The times below come from one
 
 The spec step runs the slice's benches at three corners on the extracted slice, the offset bench over 40 mismatch samples at `tt_27` and `offset_fresh` over 80 more, and the reference block's benches on its schematic (`tempco` with 40 mismatch samples at `tt_27`, `settle`, `loop`, `clamp_block` and `clamp_repeat` with eight extracted slices on the block). In this run, from the times of the run folders, the 40 offset samples took about 6.5 minutes on the two cores, the three `clamp_repeat` runs (24 reads each) ended 11, 12 and 18 minutes into the spec step, and the 80 `offset_fresh` samples took about 16 minutes at its end. The fault step rebuilds the project in a copy for each planted fault, and `mirror_ref_half_width` runs the offset row alone over its 40 samples again, which is most of that step.
 
-At commit 0802539, before `clamp_repeat` and `offset_fresh`, the same run took 1384 s (spec 447 s, faults 609 s). The whole run now leaves 6 minutes under the limit, so a new bench must pay for its time elsewhere.
+A second run in the same way on commit 2e58b80, which changes only comments and notes, took 2254 s (37.6 min: spec 1363 s, faults 592 s, `make test` 133 s) with the same figures, while the machine's other cores were idle; during the first run they were running other simulations, so the first run is the one budgeted. At commit 0802539, before `clamp_repeat` and `offset_fresh`, the same run took 1384 s (spec 447 s, faults 609 s). The whole run now leaves 6 minutes under the limit, so a new bench must pay for its time elsewhere.
 
 ## What made the benches faster
 
