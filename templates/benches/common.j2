@@ -18,3 +18,18 @@ VEN en 0 pulse(0 {vdd} {{ at.en }}n {{ at.edge }}n {{ at.edge }}n {{ at.end - at
 VPRE pre 0 pulse({vdd} 0 {{ at.pre }}n {{ at.edge }}n {{ at.edge }}n {{ at.off - at.pre }}n {{ at.period }}n)
 VSAE sae 0 pulse(0 {vdd} {{ at.sae }}n {{ at.edge }}n {{ at.edge }}n {{ at.off - at.sae }}n {{ at.period }}n)
 {%- endmacro %}
+
+{%- macro columns(column, load_ff) -%}
+* Cell 0 of every column holds LRS and cell 1 HRS; the six others alternate and stay unselected.
+{%- for slice in range(column.columns) %}
+{%- for row in range(8) %}
+{%- set state = "lrs" if row % 2 == 0 else "hrs" %}
+XMN_ACCESS{{ slice }}_{{ row }} bl{{ slice }} wl{{ row }} cell{{ slice }}_{{ row }} 0 sg13_lv_nmos w={{ column.access_w }}u l={{ column.access_l }}u ng=1
+XR_CELL{{ slice }}_{{ row }} cell{{ slice }}_{{ row }} 0 0 rppd w={{ column.rppd_w }}u l={{ column[state ~ "_l"] }}u b=0
+{%- endfor %}
+CWIRE{{ slice }} bl{{ slice }} 0 {{ column.wire_ff }}f
+XDUT{{ slice }} bl{{ slice }} vbl vpref vclamp en pre sae out{{ slice }} outb{{ slice }} vdd vss csa_slice
+COUT{{ slice }} out{{ slice }} 0 {{ load_ff }}f
+COUTB{{ slice }} outb{{ slice }} 0 {{ load_ff }}f
+{%- endfor %}
+{%- endmacro %}
