@@ -105,7 +105,7 @@ Budgets
      - With the real copy area and all mismatch terms, mean plus 3 sigma reaches 3.9 uA.
      - medium
      - Real copy area, all four terms, stage and latch referred by 1/k, target sigma 0.9 uA.
-     - ``test_offset_prediction_against_the_signoff_monte_carlo`` in ``tests/test_montecarlo.py`` (1.15 uA predicted, 1.03 uA over the sign-off's 40 samples)
+     - ``test_offset_prediction_against_the_signoff_monte_carlo`` in ``tests/test_montecarlo.py`` (0.88 uA predicted, 0.93 uA over the sign-off's 40 samples)
    * - B4
      - About 1440 transients of offset Monte Carlo and array start-up cannot be shown to end within 60 minutes on 2 cores.
      - medium
@@ -245,12 +245,12 @@ The energy of the first slice forced a change to how the reference reaches the s
    * - D1
      - A 0.22 pJ read assumed a 1.45 ns window, but the slice needs 1.6 ns of settle alone. With the real window, k = 1/4 and a finger at ``I_REF``/8, the LRS read at ``ff_m40`` still comes to about 0.31 pJ before extraction.
      - high
-     - The read ends at ``SAE`` plus the engine's resolve time at ``ss_125`` (0.64 ns). ``EN`` and ``WL`` fall then, and the drain switches ``MP_DRAIN_X`` and ``MP_DRAIN_Y`` hold the copies off ``X`` and ``Y``. The engine predicts the energy per window. The row is still open: the settle of ``VPREF`` sets a 3.64 ns window, and the read costs 0.439 pJ at ``ff_m40`` on the schematic and 0.508 pJ extracted. A shorter settle, a lower cell pair and k = 1/4 were each tried and stay above 0.37 pJ on the schematic.
+     - The read ends at ``SAE`` plus the engine's resolve time at ``ss_125`` (0.61 ns). ``EN`` and ``WL`` fall then, and the drain switches ``MP_DRAIN_X`` and ``MP_DRAIN_Y`` hold the copies off ``X`` and ``Y``. The engine predicts the energy per window. The row is still open: the settle of ``VPREF`` sets a 3.75 ns window, and the read costs 0.534 pJ at ``ff_m40`` extracted. A shorter settle, a lower cell pair and k = 1/4 were each tried and stay above 0.37 pJ on the schematic.
      - ``energy`` bench against the engine's prediction at ``tt_27`` and ``ff_m40`` (``test_energy_against_a_supply_integration``); ``doc/energy_attempts.py``; the energy row stays in ``signoff/pending``
    * - D2
      - At k = 1/4 the transimpedance halves, so the latch's offset needs about 0.7 mV sigma or a much longer integration. Reducing k where the energy is over pushes the offset out of reach.
      - high
-     - k is fixed at 1/2, because no preamplifier divides the latch offset. The share, latch width and integration are chosen in one sweep in which the offset and the energy are both predicted, and k = 1/4 is shown to take the offset sigma from 1.15 to 2.10 uA.
+     - k is fixed at 1/2, because no preamplifier divides the latch offset. The share, latch width and integration are chosen in one sweep in which the offset and the energy are both predicted, and k = 1/4 is shown to take the offset sigma from 0.88 to 1.51 uA (``doc/energy_attempts.md``).
      - the engine's offset budget; one 40-sample Monte Carlo outside CI (sigma 0.80 uA schematic, 1.04 uA extracted, against 1.15 uA predicted); the test against the sign-off Monte Carlo comes with the offset row
    * - D3
      - At ``I_REF``/8 per finger ``VPREF`` is about eight times softer, and seven HRS neighbours lift it by about 0.1 V through the copies' gate-drain overlap while a slice near its trip is still regenerating.
@@ -305,7 +305,7 @@ Drawing the four mirror devices as one common-centroid group changed the slice. 
    * - G5
      - Thirteen units with two dummies lengthen the PMOS row, and the slice may not fit in 200 um2.
      - medium
-     - The engine models the group's islands in its area estimate and chose the share of 1/4 against a 197 um2 target. The row orders of the plan were searched for the smallest outline that also passes the coupling check and keeps the offset row (G7). The slice measures 198.23 um2.
+     - The engine models the group's islands in its area estimate and chose the share of 1/4 against a 197 um2 target. The row orders of the plan were searched for the smallest outline that also passes the coupling check and keeps the offset row (G7). The slice measures 198.62 um2.
      - ``slice_area`` row; the area comparison in ``test_tcl_draws_every_device_once`` (``tests/test_layout.py``)
    * - G6
      - The coupling check compared the cell diode's gate (``gcell``) onto ``X`` with ``VPREF`` onto ``Y``, as twins. ``VPREF`` is held during a read, so it puts no charge on ``Y``, and the comparison said nothing about the charge that ``gcell`` puts on ``X`` against ``Y``. In the group both gate lines run under both tracks, and a layout in which ``gcell`` loaded ``X`` 0.05 fF more than ``Y`` could pass.
@@ -315,13 +315,18 @@ Drawing the four mirror devices as one common-centroid group changed the slice. 
    * - G7
      - With the group drawn and every switching net within the coupling check's limits, the extracted offset still moved with the order of the NMOS row. The trip found with resistive cells at ``tt_27`` (``python -m akaread trip``) lay between -0.64 and +3.56 uA from ``I_REF`` over 14 orders that fit in 200 um2, against -0.15 uA on the schematic, and the first order kept gave a mean offset of +0.73 uA over the 40 samples, which took mean plus 3 sigma to 4.23 uA. Trial extractions with the capacitors of one net group left out showed the cause. The copy drains and the two gate lines are loaded unequally (``xdrn`` 15.1 fF against ``ydrn`` 12.2 fF, ``gcell`` 23 fF against ``VPREF`` 11 fF), and the nets that move while the read integrates (``PRE``, the copy drains) kick ``gcell`` and ``VPREF`` by different fractions of their swing. Without the capacitors on the copy drains the trip moved by -1.5 uA, and without those on ``gcell`` by +1.0 uA.
      - high
-     - The plan keeps a row order that passes the coupling check and keeps the offset row, chosen by drawing, extracting and running the offset bench. The sign-off gave a mean of +0.85 uA and a sigma of 1.03 uA, so mean plus 3 sigma was 3.92 uA against 4 uA, with little margin. Since the offset bench counts a read with neither output past half the supply as unresolved instead of HRS, it reports the middle of the unresolved band, and the same layout gives +0.77 uA, 1.03 uA and 3.87 uA. The coupling check prints the totals of the copy drains but does not judge them, because the offset bench judges what they do. Balancing the gate lines and the copy drains by construction is still open.
+     - The plan keeps a row order that passes the coupling check and keeps the offset row, chosen by drawing, extracting and running the offset bench. The sign-off gave a mean of +0.85 uA and a sigma of 1.03 uA, so mean plus 3 sigma was 3.92 uA against 4 uA, with little margin. Since the offset bench counts a read with neither output past half the supply as unresolved instead of HRS, it reports the middle of the unresolved band, and the same layout gives +0.77 uA, 1.03 uA and 3.87 uA. The coupling check prints the totals of the copy drains but does not judge them, because the offset bench judges what they do. The copy drains are balanced by the longer drain switch of ``Y`` (G9), and the gate lines are not balanced.
      - ``offset`` bench in the sign-off; ``akaread:offset_margin`` in ``signoff/pending``
    * - G8
      - Both copies next to ``MP_REF`` balance the copy drains and take the mean offset to -0.13 uA at ``tt_27``, but the slice grows to 227.66 um2.
      - medium
      - None fits 200 um2 over the row orders tried, so the group keeps its order.
-     - ``offset_fresh`` bench in the sign-off; ``akaread:offset_margin`` in ``signoff/pending``
+     - ``offset_fresh`` bench in the sign-off
+   * - G9
+     - Fresh samples reached 4.15 uA at ``ff_m40``: ``xdrn`` carries 3.8 fF more than ``ydrn``, and the latch dominates sigma.
+     - high
+     - ``MP_DRAIN_Y`` at L = 0.19 um, NMOS latch pair at 0.5 um, 0.4 ns integration.
+     - ``offset_fresh``
 
 Review of the reference block
 -----------------------------

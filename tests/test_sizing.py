@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from akaread import kit, ngspice, results, sim, sizes, tables
-from akaread.slice import benches, clamp, engine, latch, mirrors, spec, trip
+from akaread.slice import benches, clamp, engine, estimate, latch, mirrors, spec, trip
 
 CASES = Path(__file__).parent / "cases"
 # Every prediction must lie within this ratio of the simulation, which a factor of 2 breaks.
@@ -55,6 +55,43 @@ def test_delay_with_the_wiring_allowance_against_the_schematic_with_that_wiring(
     assert within(built["predictions"]["delay_ss_125"]["delay_ns"], lrs)
 
 
+def test_peak_at_sae_against_the_schematic_with_that_wiring(built, tmp_path):
+    # The peak rule adds the wiring allowance to the fast estimate; the second simulation draws the allowance
+    # as capacitors on X and Y and reads X when SAE is half way up in the LRS read of the delay bench.
+    device = sizes.load_sizes()
+    design = sizes.design_currents()
+    currents = built["currents_ua"]["ff_m40"]
+    timing = {"edge_ns": 0.05, "integrate_ns": built["timing"]["integrate_ns"], "load_ff": spec.LOAD * 1e15}
+    fast = estimate.estimate("ff_m40", tmp_path / "estimate", device, design | {
+        "i_lrs": currents["lrs"] * 1e-6, "i_ref": currents["ref"] * 1e-6}, timing)
+    wired = benches.render_cell().replace(".ends", f"C_WIRE_X X VSS {spec.WIRING_X}\nC_WIRE_Y Y VSS {spec.WIRING_X}\n"
+                                                  f"C_WIRE_XY X Y {spec.WIRING_XY}\n.ends")
+    netlist = tmp_path / "csa_slice.spice"
+    netlist.write_text(wired)
+    deck = benches.render_bench("delay", device, standalone=True, corner=sim.corner("ff_m40"), cell_netlist=netlist)
+    at = benches.bench_values(device)["at"]
+    probe = f"meas tran x_sae find v(xdut.x) at={at['sae'] + at['edge'] / 2}n\necho \"x_sae = $&x_sae\"\n"
+    deck = deck.replace(".endc", probe + ".endc", 1)
+    simulated = results.parse_figures(ngspice.run_deck(deck, tmp_path), ["x_sae"])["x_sae"][0]
+    assert within(latch.peak_at_sae(fast), simulated)
+
+
+def test_peak_at_sae_against_a_hand_calculation():
+    # Hand: 0.4 V x 20 / (20 + 10) = 0.2667 V, plus half of 40 mV x 30 / (30 + 10 + 2 x 5) = 12 mV.
+    fast = {"common_ff": 20.0, "differential_ff": 30.0, "common_mode_v": 0.4, "difference_mv": 40.0}
+    assert latch.peak_at_sae(fast, 10e-15, 5e-15) == pytest.approx(0.2787, abs=1e-4)
+    # Swapped: 0.4 V x 20 / 25 = 0.32 V, plus half of 40 mV x 30 / (30 + 5 + 2 x 10) = 10.9 mV. The wiring
+    # between X and Y counts twice and in the difference only, so the swap moves the peak.
+    assert latch.peak_at_sae(fast, 5e-15, 10e-15) == pytest.approx(0.3309, abs=1e-4)
+
+
+@pytest.mark.parametrize("node", ["common_ff", "differential_ff"])
+def test_peak_at_sae_of_a_garbled_estimate_fails(node):
+    fast = {"common_ff": 20.0, "differential_ff": 30.0, "common_mode_v": 0.4, "difference_mv": 40.0, node: 0.0}
+    with pytest.raises(spec.SizingError, match="must be positive"):
+        latch.peak_at_sae(fast)
+
+
 @pytest.mark.parametrize("corner_name", ["tt_27", "ff_m40"])
 def test_energy_against_a_supply_integration(built, tmp_path, corner_name):
     lrs, hrs = benches.run_bench("energy", corner_name, tmp_path, ["energy_pj"])["energy_pj"]
@@ -89,6 +126,26 @@ def test_read_switch_covers_the_shared_units(finger_units):
     behind = sum(device[name]["ng"] for name in ("MP_CELL", "MP_CELL_COPY", "MP_REF_COPY"))
     assert device["MP_READ"]["w"] / behind == pytest.approx(device["MP_REF_SW"]["w"] / device["MP_REF"]["ng"])
     assert device["MP_READ"]["w"] == pytest.approx(8 * spec.SWITCH["w"])
+
+
+def test_drain_switch_of_y_is_longer_and_as_wide():
+    device = mirrors.device_sizes(1, {"w": 10.0, "l": 0.25}, 2.0)
+    x, y = device["MP_DRAIN_X"], device["MP_DRAIN_Y"]
+    assert (x["w"], x["ng"]) == (y["w"], y["ng"])
+    assert x["l"] == spec.SWITCH["l"] and y["l"] == spec.DRAIN_Y_L > x["l"]
+
+
+def test_latch_pairs_take_their_own_lengths():
+    device = mirrors.device_sizes(1, {"w": 10.0, "l": 0.25}, 2.0)
+    assert device["MN_LAT_X"]["l"] == device["MN_LAT_Y"]["l"] == spec.LATCH_L["nmos"]
+    assert device["MP_LAT_X"]["l"] == device["MP_LAT_Y"]["l"] == spec.LATCH_L["pmos"]
+
+
+def test_latch_offset_against_a_hand_calculation():
+    # Hand: 5.6 mV um over sqrt(2 x 0.5 um2) is 5.6 mV, 3.1 mV um over sqrt(2 x 0.25 um2) is 4.38 mV;
+    # their root sum of squares over sqrt(2) is 5.03 mV.
+    fits = {"nmos": {"a_vt": 5.6e-3}, "pmos": {"a_vt": 3.1e-3}}
+    assert mirrors.latch_sigma_v("tt_27", 2.0, fits) == pytest.approx(5.03e-3, rel=2e-3)
 
 
 # SPECIFICATIONS THAT MUST FAIL

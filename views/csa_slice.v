@@ -17,7 +17,7 @@ module csa_slice (
 
     // The cell state is a current, set by hierarchical assignment (slice.cell_ua = 40.0), because a real
     // port would break the port order of the subcircuit.
-    parameter real SENSE_DELAY_NS = 0.497;  // SAE to OUT or OUTB at tt_27
+    parameter real SENSE_DELAY_NS = 0.474;  // SAE to OUT or OUTB at tt_27
     real cell_ua = 0.0;  // in-read cell current
     real ref_ua = 23.787;  // I_REF at tt_27
 

@@ -6,7 +6,7 @@ from akaread import BUILD, kit, tables
 from akaread.slice import column, estimate
 from akaread.slice.clamp import centre_reference, choose_clamp, follower_bitline, neighbour_lengths
 from akaread.slice.energy import energy, mirroring_window, switched_capacitance
-from akaread.slice.latch import latch_estimates, unresolved_band
+from akaread.slice.latch import latch_estimates, peak_at_sae, unresolved_band
 from akaread.slice.mirrors import (device_points, device_sizes, headroom, mirror_group, offset_budget, settle_time,
                                    slice_area)
 from akaread.slice.spec import (CELL_UNITS, FINGER_UNITS, INTEGRATIONS, LATCH_WIDTHS, LOAD, PEAK_AT_SAE, RAIL_OHM,
@@ -44,7 +44,7 @@ def size(spec=None, runs=RUNS):
     ss, ff, tt = locked["ss_125"], locked["ff_m40"], locked["tt_27"]
     design = {"i_lrs": currents["tt_27"]["lrs"], "i_hrs": currents["tt_27"]["hrs"], "i_ref": currents["tt_27"]["ref"]}
     latches = latch_estimates(clamp, currents, design, runs)
-    rising = {key: fast["common_mode_v"] + fast["difference_mv"] * 1e-3 / 2 for key, (_, fast) in latches.items()}
+    rising = {key: peak_at_sae(fast) for key, (_, fast) in latches.items()}
     candidates = []
     for finger_units in FINGER_UNITS:
         settle, taus = settle_time(ss, currents["ss_125"], finger_units, clamp, spec)

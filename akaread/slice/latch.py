@@ -23,6 +23,18 @@ def latch_estimates(clamp, currents, design, runs):
     return latches
 
 
+def peak_at_sae(fast, wiring=WIRING_X, between=WIRING_XY):
+    """Highest level of X or Y when SAE rises (V), from an estimate without wiring, with the wiring allowance
+    added: the common mode falls as the wiring adds to the common-mode capacitance, and the difference as the
+    wiring and twice the wiring between X and Y add to the differential one (estimate.node_capacitance)."""
+    common, differential = fast["common_ff"] * 1e-15, fast["differential_ff"] * 1e-15
+    if common <= 0 or differential <= 0:
+        raise SizingError(f"the estimate's node capacitances must be positive, got {common} and {differential} F")
+    level = fast["common_mode_v"] * common / (common + wiring)
+    difference = fast["difference_mv"] * 1e-3 * differential / (differential + wiring + 2 * between)
+    return level + difference / 2
+
+
 # UNRESOLVED BAND
 def unresolved_band(slow, currents, hold_ns):
     """Widest band of cell currents (uA) around the trip that may still be unresolved when the outputs are read.

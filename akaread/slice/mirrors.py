@@ -1,9 +1,9 @@
 import math
 
 from akaread import tables
-from akaread.slice.spec import (CELL_UNITS, CLAMP_L, COLUMN_SLICES, COPY_RATIO, DRAIN_PER_UM, GAIN_PER_MV, LATCH_L,
-                                NMOS_FINGER, RAIL_OHM, SETTLE_EXTRA, SWITCH, SWITCH_FINGER, TAIL_RATIO, TAU_FIT, UNIT,
-                                WIRE_BL, WIRING_GCELL, WIRING_VPREF, SizingError, fingers_for, greatest)
+from akaread.slice.spec import (CELL_UNITS, CLAMP_L, COLUMN_SLICES, COPY_RATIO, DRAIN_PER_UM, DRAIN_Y_L, GAIN_PER_MV,
+                                LATCH_L, NMOS_FINGER, RAIL_OHM, SETTLE_EXTRA, SWITCH, SWITCH_FINGER, TAIL_RATIO, TAU_FIT,
+                                UNIT, WIRE_BL, WIRING_GCELL, WIRING_VPREF, SizingError, fingers_for, greatest)
 from akaread.tables import relative_sigma, switch_resistance
 
 
@@ -48,7 +48,8 @@ def device_sizes(finger_units, clamp, latch_w):
         "MP_DUMMY_L": mirror(1),
         "MP_DUMMY_R": mirror(1),
         "MP_DRAIN_X": switch(copy_units),
-        "MP_DRAIN_Y": switch(copy_units),
+        # The Y side's drain switch is longer, to balance the copy drains' wiring (DRAIN_Y_L).
+        "MP_DRAIN_Y": dict(switch(copy_units), l=DRAIN_Y_L),
         "MN_CLAMP": {"w": clamp["w"], "l": clamp["l"], "ng": clamp_fingers},
         # The bitline switch carries the cell current, so it is drawn in NMOS fingers as wide as the read switch's.
         "MN_BL_SW": {"w": CELL_UNITS * SWITCH["w"], "l": SWITCH["l"], "ng": fingers_for(CELL_UNITS * SWITCH["w"], NMOS_FINGER)},
@@ -60,11 +61,11 @@ def device_sizes(finger_units, clamp, latch_w):
         "MN_RST_X": plain(0.5),
         "MN_RST_Y": plain(0.5),
         "MN_EQ": plain(0.5),
-        "MN_LAT_X": plain(latch_w, LATCH_L, fingers_for(latch_w, NMOS_FINGER)),
-        "MN_LAT_Y": plain(latch_w, LATCH_L, fingers_for(latch_w, NMOS_FINGER)),
+        "MN_LAT_X": plain(latch_w, LATCH_L["nmos"], fingers_for(latch_w, NMOS_FINGER)),
+        "MN_LAT_Y": plain(latch_w, LATCH_L["nmos"], fingers_for(latch_w, NMOS_FINGER)),
         "MN_TAIL": plain(TAIL_RATIO * latch_w, 0.13, fingers_for(TAIL_RATIO * latch_w, NMOS_FINGER)),
-        "MP_LAT_X": plain(latch_w, LATCH_L),
-        "MP_LAT_Y": plain(latch_w, LATCH_L),
+        "MP_LAT_X": plain(latch_w, LATCH_L["pmos"]),
+        "MP_LAT_Y": plain(latch_w, LATCH_L["pmos"]),
         "MP_TAIL": plain(TAIL_RATIO * latch_w),
         "MP_SAE_INV": plain(2.0),
         "MN_SAE_INV": plain(1.0),
@@ -165,8 +166,9 @@ def mirror_group(device):
 
 # OFFSET
 def latch_sigma_v(corner, latch_w, fits):
-    """Input-referred voltage offset sigma of the cross-coupled pairs, weighted by their gm."""
-    sigma = {kind: fits[kind]["a_vt"] / math.sqrt(latch_w * LATCH_L) for kind in ("nmos", "pmos")}
+    """Voltage offset sigma of the cross-coupled pairs: the root sum of squares of the two pairs' threshold
+    offsets over sqrt(2), each pair counted alike and not weighted by its gm."""
+    sigma = {kind: fits[kind]["a_vt"] / math.sqrt(latch_w * LATCH_L[kind]) for kind in ("nmos", "pmos")}
     return math.hypot(sigma["nmos"], sigma["pmos"]) / math.sqrt(2)
 
 

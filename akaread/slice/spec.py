@@ -14,11 +14,20 @@ COPY_RATIO = 0.5  # k; no preamplifier divides the latch offset, so k stays at 1
 FINGER_UNITS = (1, 2, 4)  # fingers of the reference finger, so the share of I_REF is 1/4, 1/2 or 1
 SWITCH = {"w": 1.0, "l": 0.13}  # PMOS switch width per mirror finger of its leg
 SWITCH_FINGER = 2.0  # widest switch finger, as wide as the PMOS row draws
+# The copy drains' tracks face X and Y from either side, xdrn above the channel's top row and ydrn in the top row
+# with no track above it, so xdrn carries about 4 fF more wiring than ydrn. MP_DRAIN_Y is drawn longer than
+# MP_DRAIN_X, so that its gate loads Y and ydrn more and the Y side integrates and regenerates as the X side
+# does. The length was chosen by drawing, extracting and running the trip and offset benches (sizing note,
+# Offset).
+DRAIN_Y_L = 0.19
 CLAMP_L = 0.25
 CLAMP_WIDTHS = (5.0, 10.0, 20.0)
 LOOP_OFFSET = 0.0  # V; the benches' replica is a diode fed by a copied current, with no amplifier in its loop
 NMOS_FINGER = 1.0  # widest finger that the NMOS row draws (um)
-LATCH_L = 0.25
+# The NMOS pair's A_vt is 1.8 times the PMOS pair's (5.6 against 3.1 mV um in the kit's Pelgrom fit), and it
+# set most of the latch's share of the offset (sizing note, Offset), so it is drawn twice as long. The NMOS row
+# has room for it beside the tail.
+LATCH_L = {"nmos": 0.5, "pmos": 0.25}
 LATCH_WIDTHS = (1.0, 2.0, 3.0, 4.0)
 TAIL_RATIO = 2.0  # tail width over the width of one latch device
 INTEGRATIONS = (0.25, 0.3, 0.4, 0.5)  # ns
@@ -38,8 +47,8 @@ CROWBAR = 1.3  # switching energy over C V^2, for the short-circuit current of f
 CYCLE_NS = 5.0
 LOAD = 5e-15  # bench load on each output
 SLOW_COLD = "ss_m40"  # crossing that the headroom check adds to the locked corners
-# Highest level of X or Y when SAE rises, at ff_m40 with an LRS cell: below the first buffers' threshold, so
-# that both outputs stay low until the latch decides.
+# Highest level of X or Y when SAE rises, at ff_m40 with an LRS cell and the wiring allowance: below the first
+# buffers' threshold, so that both outputs stay low until the latch decides.
 PEAK_AT_SAE = 0.45  # V
 # Settle sweep of the extracted slice at ss_125, PRE moved from 2.06 ns to 3.4 ns after EN: the copied error
 # decayed with a time constant of about 0.58 ns against 0.71 ns modelled for VPREF with its wiring, and

@@ -21,7 +21,7 @@
 
 While `EN` is low, the source switch of `MP_CELL` (`MP_READ`, the read switch) is open and a transmission gate (`MP_TIE`, `MN_TIE`) ties the cell-side gate line (`gcell`) to `VPREF`. `MP_CELL` carries no current in this state, so the tie costs the reference nothing. `MN_BL_HOLD` holds the bitline at `VBL`, and `MN_BL_SW` disconnects the clamp's source from the bitline so that the clamp cannot draw current from the tie. `PRE` is high and holds the two integrating nodes `X` and `Y` at `VSS`, so both outputs are low.
 
-A read starts when `WL` and `EN` rise together. The read switch and the clamp's source switch close, the tie and the bitline hold open, and the cell current flows from `VDD` through `MP_READ`, `MP_CELL`, the clamp `MN_CLAMP` and `MN_BL_SW` into the bitline. Because `gcell` starts from the reference level, only the difference between cell and reference current has to settle. The copy `MP_CELL_COPY` feeds `X` and `MP_REF_COPY` feeds `Y`, each through an `EN`-gated drain switch (`MP_DRAIN_X`, `MP_DRAIN_Y`). Both copies share their source (`msrc`) with `MP_CELL`, behind the one read switch. When `PRE` falls, the two copied currents charge the matched nodes `X` and `Y`, and their difference integrates into a voltage difference. `SAE` then turns on both tails of the latch, which regenerates. `X` rises for an LRS cell and `Y` for an HRS cell, and exactly one output rises on every read. The read ends when the latch has resolved at `ss_125`, the engine's resolve time after `SAE` (0.64 ns). `EN` and `WL` then fall, so the cell, the read switch and both copies stop drawing current, and the drain switches hold the copies off `X` and `Y` while the latch keeps its state until `PRE` rises.
+A read starts when `WL` and `EN` rise together. The read switch and the clamp's source switch close, the tie and the bitline hold open, and the cell current flows from `VDD` through `MP_READ`, `MP_CELL`, the clamp `MN_CLAMP` and `MN_BL_SW` into the bitline. Because `gcell` starts from the reference level, only the difference between cell and reference current has to settle. The copy `MP_CELL_COPY` feeds `X` and `MP_REF_COPY` feeds `Y`, each through an `EN`-gated drain switch (`MP_DRAIN_X`, `MP_DRAIN_Y`). Both copies share their source (`msrc`) with `MP_CELL`, behind the one read switch. When `PRE` falls, the two copied currents charge the matched nodes `X` and `Y`, and their difference integrates into a voltage difference. `SAE` then turns on both tails of the latch, which regenerates. `X` rises for an LRS cell and `Y` for an HRS cell, and exactly one output rises on every read. The read ends when the latch has resolved at `ss_125`, the engine's resolve time after `SAE` (0.61 ns). `EN` and `WL` then fall, so the cell, the read switch and both copies stop drawing current, and the drain switches hold the copies off `X` and `Y` while the latch keeps its state until `PRE` rises.
 
 The wordline edge couples about 0.1 V onto the bitline through the selected access device, so at the start of a read the cell must first pull the bitline back down to the clamp level. Meanwhile `gcell` drifts away from the reference level because `MP_CELL` has no load, and the copy switches kick both gate lines as they close. `PRE` therefore falls once the copied difference has settled to 0.5 uA at `ss_125`, 2.75 ns after `EN` in the present sizing. The sizing note (Settle) gives the model and the sweep it was fitted to.
 
@@ -46,21 +46,21 @@ The `neighbours` bench puts eight slices on one `VPREF` line, with eight referen
 
 | Corner | Reads | `VPREF` at `PRE`, HRS and LRS neighbours | Swing after `SAE`, HRS and LRS neighbours |
 |---|---|---|---|
-| `tt_27` | both | 0.6430, 0.6422 V | 61.0, 9.1 mV |
-| `ss_125` | both | 0.6436, 0.6427 V | 62.7, 7.3 mV |
-| `ff_m40` | both | 0.6710, 0.6701 V | 60.6, 11.2 mV |
+| `tt_27` | both | 0.6435, 0.6424 V | 48.9, 7.6 mV |
+| `ss_125` | both | 0.6462, 0.6443 V | 45.5, 5.9 mV |
+| `ff_m40` | both | 0.6691, 0.6683 V | 50.0, 9.8 mV |
 
-With seven HRS neighbours `VPREF` swings by about 60 mV after `SAE`, as their `Y` nodes rise. The drain switches keep that from reaching `Y` through the copies' overlap until the read ends, and slice 0 has decided by then.
+These are one run at each corner of `python -m akaread sim neighbours` on the schematic with the sizes of this note. With seven HRS neighbours `VPREF` swings by about 50 mV after `SAE`, as their `Y` nodes rise. The drain switches keep that from reaching `Y` through the copies' overlap until the read ends, and slice 0 has decided by then.
 
 ## Sizes
 
 The engine's rules are in the sizing note. In short:
 
 - `MP_CELL` 8/0.5 um in four fingers, the copies 4/0.5 um (k = 1/2), and the reference finger 2/0.5 um, one quarter of `I_REF` in every slice.
-- The read switch 8/0.13 um for the eight units behind it, the finger's source switch and the drain switches 1 um per unit at L = 0.13 um.
+- The read switch 8/0.13 um for the eight units behind it, the finger's source switch and the drain switches 1 um per unit at L = 0.13 um, except `MP_DRAIN_Y` at L = 0.19 um, which balances the copy drains' wiring (see Offset and layout).
 - Two dummy fingers of 2/0.5 um, one at each end of the mirror group.
 - `MN_CLAMP` 10/0.25 um in 10 fingers of 1 um, as the layout draws it. The clamp replica of the benches takes the same sizes.
-- Latch pairs 2/0.25 um, tails 4/0.13 um. The integration window is 0.25 ns.
+- Latch pairs 2/0.5 um (NMOS) and 2/0.25 um (PMOS), tails 4/0.13 um. The integration window is 0.4 ns.
 - Buffers 1/1 um (NMOS/PMOS widths) then 1/2 um, into 5 fF.
 
 ## Delay
@@ -69,19 +69,19 @@ The engine's rules are in the sizing note. In short:
 
 | Corner | LRS (OUT) | HRS (OUTB) | Bitline, LRS and HRS |
 |---|---|---|---|
-| `tt_27` | 0.219 ns | 0.237 ns | 0.1703, 0.2224 V |
-| `ss_125` | 0.278 ns | 0.293 ns | 0.1676, 0.2272 V |
-| `ff_m40` | 0.171 ns | 0.189 ns | 0.1735, 0.2209 V |
+| `tt_27` | 0.213 ns | 0.237 ns | 0.1704, 0.2224 V |
+| `ss_125` | 0.277 ns | 0.301 ns | 0.1676, 0.2272 V |
+| `ff_m40` | 0.158 ns | 0.185 ns | 0.1735, 0.2209 V |
 
-After Magic's RC extraction, `signoff run signoff/readpath.toml` on the layout of 198.23 um2 gives (`build/signoff/readpath/spec/values.csv` of the `make all` run that preceded the commit of the mirror group), with the `clamp` bench's least and greatest bitline of each state:
+After Magic's RC extraction, `signoff run signoff/readpath.toml` on the layout of 198.62 um2 gives (`build/signoff/readpath/spec/values.csv` of the `make all` run that preceded the commit of the balanced copy drains and the 0.4 ns integration), with the `clamp` bench's least and greatest bitline of each state:
 
 | Corner | LRS (OUT) | HRS (OUTB) | Bitline, LRS and HRS |
 |---|---|---|---|
-| `tt_27` | 0.448 ns | 0.443 ns | 0.1656 to 0.1738, 0.2179 to 0.2246 V |
-| `ss_125` | 0.564 ns | 0.550 ns | 0.1629 to 0.1694, 0.2226 to 0.2293 V |
-| `ff_m40` | 0.347 ns | 0.349 ns | 0.1688 to 0.1768, 0.2166 to 0.2232 V |
+| `tt_27` | 0.479 ns | 0.493 ns | 0.1656 to 0.1723, 0.2180 to 0.2243 V |
+| `ss_125` | 0.608 ns | 0.616 ns | 0.1629 to 0.1682, 0.2227 to 0.2291 V |
+| `ff_m40` | 0.366 ns | 0.383 ns | 0.1688 to 0.1761, 0.2167 to 0.2227 V |
 
-`X` and `Y` carry about 24.5 fF each, 8.4 fF of it between them, which counts twice against the latch's differential swing. This is why the extracted slice is about twice as slow as the schematic.
+`X` and `Y` carry about 27 fF each of extracted wiring, 10.6 fF of it between them, which counts twice against the latch's differential swing. This is why the extracted slice is about twice as slow as the schematic.
 
 ### Crossings
 
@@ -89,14 +89,14 @@ After Magic's RC extraction, `signoff run signoff/readpath.toml` on the layout o
 
 | Crossing | LRS delay | HRS delay | Bitline, LRS and HRS | Neighbours bench |
 |---|---|---|---|---|
-| `ss_m40` | 0.279 ns | 0.290 ns | 0.1683, 0.2134 V | reads both cells |
-| `ff_125` | 0.179 ns | 0.202 ns | 0.1742, 0.2364 V | reads both cells |
-| `ss_125_bcs` | 0.259 ns | 0.273 ns | 0.1642, 0.2260 V | reads both cells |
-| `ff_m40_wcs` | 0.185 ns | 0.201 ns | 0.1761, 0.2214 V | reads both cells |
-| `sf_27` | 0.224 ns | 0.239 ns | 0.1701, 0.2220 V | reads both cells |
-| `fs_27` | 0.215 ns | 0.234 ns | 0.1707, 0.2227 V | reads both cells |
+| `ss_m40` | 0.272 ns | 0.287 ns | 0.1683, 0.2134 V | reads both cells |
+| `ff_125` | 0.169 ns | 0.206 ns | 0.1743, 0.2364 V | reads both cells |
+| `ss_125_bcs` | 0.246 ns | 0.271 ns | 0.1643, 0.2259 V | reads both cells |
+| `ff_m40_wcs` | 0.181 ns | 0.203 ns | 0.1761, 0.2213 V | reads both cells |
+| `sf_27` | 0.219 ns | 0.239 ns | 0.1701, 0.2219 V | reads both cells |
+| `fs_27` | 0.207 ns | 0.235 ns | 0.1707, 0.2226 V | reads both cells |
 
-The bitline comes within 4.2 mV of the clamp's lower limit at `ss_125_bcs` and within 3.6 mV of its upper limit at `ff_125`, before mismatch. These crossings are not in the sign-off.
+The bitline comes within 4.3 mV of the clamp's lower limit at `ss_125_bcs` and within 3.6 mV of its upper limit at `ff_125`, before mismatch. These figures are one run each of the `delay` and `neighbours` benches and of the trip bench's reads on the schematic with the sizes of this note. These crossings are not in the sign-off.
 
 ### Hand estimate
 
@@ -109,7 +109,7 @@ The bitline comes within 4.2 mV of the clamp's lower limit at `ss_125_bcs` and w
 
 Note that PSP reports `cgg` without the overlaps, so the gate capacitance is `cgg + cgsol + cgdol` (an AC check of a 2/0.25 um NMOS gave 4.9 fF, against 2.5 fF of `cgg` alone). The overlaps of the cross-coupled pair count twice against a differential swing and not at all in common mode.
 
-At `tt_27` the estimate gives C_X = 22 fF, tau = 67 ps and 0.208 ns in all, against 0.219 ns simulated on the schematic. `tests/test_delay.py` holds the two within a factor of 1.4 on every run, which a factor of 2 in either direction breaks. The sizing engine adds the extracted wiring of `X` and `Y` to the same estimate (see the sizing note, Delay).
+At `tt_27` the estimate gives C_X = 26 fF, tau = 74 ps and 0.195 ns in all, against 0.213 ns simulated on the schematic (`python -m akaread.slice.estimate` and `python -m akaread sim delay`, one run each on the sizes of this note). `tests/test_delay.py` holds the two within a factor of 1.4 on every run, which a factor of 2 in either direction breaks. The sizing engine adds the extracted wiring of `X` and `Y` to the same estimate (see the sizing note, Delay).
 
 ## Benches
 
@@ -124,23 +124,23 @@ Every bench is a Jinja2 template in `templates/benches/`, rendered with the engi
 | `kickback` | two slices on their own columns, one strobed by `SAE` and one with `SAE` held low | `kick_mv`, the largest bitline difference from `SAE` to the end of each read |
 | `margin` | the column's LRS and HRS cells read once, then the cell length stepped in 9 runs | `margin_ua`, each state's in-read current from its own edge found with resistive cells, and `band_ua` |
 
-A read counts as LRS only when `OUT` is above half the supply and `OUTB` below it at the sampling time (`SAE` plus 1 ns), as HRS only in the opposite case, and as unresolved otherwise, as `akaread.slice.trip` counts it. The offset and margin benches therefore bisect two brackets, one on the least current that reads LRS and one on the greatest that reads HRS, each step halving the wider one. An unresolved read closes both brackets from the inside. The offset bench first reads 3 uA below and above `I_REF`, and where either read lands on the wrong side it steps twice as far out, within 0 to 3·I_REF, so a trip near `I_REF` is bracketed in two reads and the one of the planted halved reference copy, near I_REF/2, in a few more. A bench that finds no LRS or no HRS read in its 12 reads prints `range_edge = 1`. The trip is the mean of the two edges and `band_ua` their distance. `tests/test_benches.py` runs both benches on stand-in slices from `tests/cases/` whose outputs follow the stepped current or length alone, with a band where neither or both outputs rise, and requires the band's edges to be found. The `unresolved_band` goal holds the band under 3.0 uA, the engine's bound (`unresolved_band` in the sizing output): the estimate resolves an LRS read at `ss_125` in its delay, and a smaller difference needs tau ln(nominal over difference) more, so by the sampling time every difference above 14.4 uA · exp(-(1 - 0.635) ns / 164 ps), 1.55 uA, has resolved on either side.
+A read counts as LRS only when `OUT` is above half the supply and `OUTB` below it at the sampling time (`SAE` plus 1 ns), as HRS only in the opposite case, and as unresolved otherwise, as `akaread.slice.trip` counts it. The offset and margin benches therefore bisect two brackets, one on the least current that reads LRS and one on the greatest that reads HRS, each step halving the wider one. An unresolved read closes both brackets from the inside. The offset bench first reads 3 uA below and above `I_REF`, and where either read lands on the wrong side it steps twice as far out, within 0 to 3·I_REF, so a trip near `I_REF` is bracketed in two reads and the one of the planted halved reference copy, near I_REF/2, in a few more. A bench that finds no LRS or no HRS read in its 12 reads prints `range_edge = 1`. The trip is the mean of the two edges and `band_ua` their distance. `tests/test_benches.py` runs both benches on stand-in slices from `tests/cases/` whose outputs follow the stepped current or length alone, with a band where neither or both outputs rise, and requires the band's edges to be found. The `unresolved_band` goal holds the band under 3.0 uA. The engine's bound (`unresolved_band` in the sizing output) was 3.09 uA when the goal was set and is 3.39 uA with the longer NMOS latch pair, and the goal was kept: the estimate resolves an LRS read at `ss_125` in its delay, and a smaller difference needs tau ln(nominal over difference) more, so by the sampling time every difference above 14.4 uA · exp(-(1 - 0.605) ns / 185 ps), 1.70 uA, has resolved on either side.
 
 The margin is our own figure, because the offset bench's current source does not see how the clamp moves a resistive cell's current. It is printed as a stretch row and held to the offset limit of 4 uA by a `[[goal]]`. The `offset` bench's planted fault, `tests/faults/mirror_ref_half_width.patch`, halves the units of the reference copy in the sizing rule, so the netlist and the layout follow, and the offset row catches it.
 
-In the sign-off of commit d1dbbc6 (`make all`, `build/signoff/readpath/spec/values.csv`), the extracted slice gave:
+In the sign-off of the `make all` run that preceded the commit of the balanced copy drains and the 0.4 ns integration (`build/signoff/readpath/spec/values.csv`), the extracted slice gave:
 
 | Row | `tt_27` | `ss_125` | `ff_m40` | Limit |
 |---|---|---|---|---|
-| Sensing delay, LRS and HRS | 0.448, 0.443 ns | 0.564, 0.550 ns | 0.347, 0.349 ns | 1 ns |
-| Energy per read, LRS and HRS | 0.473, 0.361 pJ | 0.441, 0.346 pJ | 0.514, 0.381 pJ | 0.3 pJ, open |
-| Bitline, LRS | 0.1656 to 0.1738 V | 0.1629 to 0.1694 V | 0.1688 to 0.1768 V | 0.16 to 0.24 V |
-| Bitline, HRS | 0.2179 to 0.2246 V | 0.2226 to 0.2293 V | 0.2166 to 0.2232 V | 0.16 to 0.24 V |
-| Kickback, LRS and HRS | 3.91, 2.20 mV | 2.09, 2.23 mV | 4.06, 2.20 mV | 20 mV |
-| Read margin, LRS and HRS | 9.34, 10.84 uA | 7.56, 9.10 uA | 11.32, 12.34 uA | 4 uA (goal) |
-| Unresolved band of the margin bench | 0.35 uA (1 read) | 0.89 uA (3 reads) | none | |
+| Sensing delay, LRS and HRS | 0.479, 0.493 ns | 0.608, 0.616 ns | 0.366, 0.383 ns | 1 ns |
+| Energy per read, LRS and HRS | 0.491, 0.377 pJ | 0.459, 0.361 pJ | 0.534, 0.399 pJ | 0.3 pJ, open |
+| Bitline, LRS | 0.1656 to 0.1723 V | 0.1629 to 0.1682 V | 0.1688 to 0.1761 V | 0.16 to 0.24 V |
+| Bitline, HRS | 0.2180 to 0.2243 V | 0.2227 to 0.2291 V | 0.2167 to 0.2227 V | 0.16 to 0.24 V |
+| Kickback, LRS and HRS | 2.41, 1.71 mV | 0.93, 1.75 mV | 3.26, 1.72 mV | 20 mV |
+| Read margin, LRS and HRS | 9.81, 9.94 uA | 7.29, 7.70 uA | 12.02, 11.52 uA | 4 uA (goal) |
+| Unresolved band of the margin bench | 0.85 uA (3 reads) | 2.63 uA (4 reads) | 0.20 uA (2 reads) | |
 
-Over the 40 samples the offset had a mean of +0.76 uA and a sigma of 1.03 uA, so mean and 3 sigma span -2.32 to +3.84 uA against 4 uA. Every sample had at least one unresolved read, and the band was 0.09 to 0.21 uA wide. The `offset_fresh` row runs the same bench on 80 samples past the sign-off's seeds (seeds 1001 to 1080), which gave a mean of +0.67 uA, a sigma of 0.95 uA and a span of -2.18 to +3.51 uA, so the offset row does not rest on one seed block. The sign-off runs the samples at `tt_27` only. Forty samples past the sign-off's seeds at each extreme corner (`signoff sim signoff/readpath.toml offset_fresh --corner ss_125,ff_m40 --samples 40`, one run on this layout) gave a mean of +0.95 uA and a sigma of 0.81 uA at `ss_125`, with bands of 0.75 to 1.13 uA, and +0.70 uA and 1.15 uA at `ff_m40`, where mean plus 3 sigma reaches 4.15 uA, over the limit (`akaread:offset_corners` in `signoff/pending`). The engine predicted a sigma of 1.15 uA, and `tests/test_montecarlo.py` holds the prediction against these samples on every run. The mean comes from the layout (see Offset and layout below).
+Over the 40 samples the offset had a mean of -0.03 uA and a sigma of 0.93 uA, so mean and 3 sigma span -2.82 to +2.76 uA against 4 uA. Every sample had at least one unresolved read. The `offset_fresh` row runs the same bench on 80 samples past the sign-off's seeds (seeds 1001 to 1080), which gave a mean of 0.00 uA, a sigma of 0.86 uA and a span of -2.58 to +2.58 uA, with bands of 0.66 to 0.89 uA, so the offset row does not rest on one seed block. The sign-off runs the samples at `tt_27` only. The same bench on the signed netlist at each extreme corner, 80 samples with the same seeds (`akaread.slice.fresh` run by a script of ours outside CI, once), gave a mean of -0.16 uA and a sigma of 1.03 uA at `ff_m40`, a span of -3.25 to +2.94 uA, and +0.20 uA and 0.70 uA at `ss_125`, -1.89 to +2.29 uA (`akaread:offset_corners` in `signoff/pending`). The engine predicted a sigma of 0.88 uA, and `tests/test_montecarlo.py` holds the prediction against the sign-off's samples on every run. The sizing note (Offset) gives the parts of the spread and the changes that lowered it, and the mean comes from the layout (see Offset and layout below).
 
 The bitline's least level in an LRS read at `ss_125` is 0.1629 V, 2.9 mV inside the row, as `SAE` pulls it down while the latch regenerates. Mismatch of the clamp and its replica (3 sigma of 10.5 mV) is not in that figure, and it can take the bitline out of the row (see the sizing note, Clamp).
 
@@ -180,7 +180,7 @@ Figures of the slice, from `python -m akaread check` in the `make all` run that 
 
 Each check is held in `tests/test_layout_rules.py` and `tests/test_centroid.py` against a hand measurement on small layouts that the tests write (an N+ area 12 by 13 um from its tie, a Metal1 line 0.08 um past its space, a half-covered `rppd` body, a group with its centroids 1 um off), besides the cases just inside and just past each limit.
 
-- The slice measures 198.23 um2 (bounding box, from `signoff`), against 200 um2.
+- The slice measures 198.62 um2 (bounding box, from `signoff`), against 200 um2.
 - Each gate stays 330 nm from its ring, because Magic trims or grows pSD by 30 nm at a ring and the rules need 300 nm of pSD around a gate.
 - The ptap ring's implant reaches 30 nm beyond the bounding box, so slices placed side by side must overlap by 30 nm for their ring sides to merge.
 - `tests/faults/latch_outputs_shorted.patch` makes the generator draw a Metal3 bar from the `X` track to the `Y` track, and LVS catches it. `tests/faults/mirror_dummy_deleted.patch` makes the generator leave out the left dummy of every group, and our check catches it. Both are `[[fault]]` entries of the sign-off configuration and run on every sign-off.
@@ -207,7 +207,7 @@ Every block with a plan in `specs/layout/` is drawn by `python -m akaread layout
 The latch decides on a few tens of millivolts between `X` and `Y`, so every net that moves during a read must load `X` and `Y` alike, and each must see its own twin of every other net. The first layout had equal totals (12.8 and 13.1 fF) but `SAE`, `saeb` and `PRE` coupled several times more onto `X` than onto `Y`, and its extracted trip lay 5 uA below `I_REF` (design review, E1). The generator now places and routes the two nets as follows.
 
 - `X` and `Y` take adjacent track rows on one common span, clear above the Metal1 of the PMOS row, so that both see the same device strips below them.
-- The copy drains take the rows beside the centre, `xdrn` below `Y` and `ydrn` above `X`, lengthened over the whole span. Each is held by its drain switch and moves only with its own side, and they shield `X` and `Y` from every track further out. Every other twin pair goes below, in the lowest free rows, and every other net at least two rows away.
+- The copy drains take the rows beside the centre, `xdrn` below `X` and `ydrn` above `Y`, lengthened over the whole span. Each is held by its drain switch and moves only with its own side, and they shield `X` and `Y` from every track further out. Every other twin pair goes below, in the lowest free rows, and every other net at least two rows away.
 - Every column of a switching net near the centre runs through both the `X` and the `Y` track, and a twin's column runs on to its twin's track, so that a wire which crosses one centre net crosses the other too. The columns of `X` and `Y` themselves run through both facing rows. Twin pairs with columns away from the centre keep them all below it.
 - The centre tracks run 0.6 um past the outermost buffer column on each side, so that the buffer wires of both latch halves cross them alike.
 - Two twins whose gate wires would leave one from a supply strip and the other through a neighbour's gate bar both leave from a supply strip (the `PRE` wires of `MN_RST_X` and `MN_RST_Y`), and a tail between two twins takes its gate wire from both middle supply strips (`MN_TAIL`). The tail weighs 100 times as much as any other device when the NMOS row is aligned to the PMOS row, so that the two latch halves mirror about close axes (0.36 um apart with `MN_TAIL` at 4 um).
@@ -215,26 +215,26 @@ The latch decides on a few tens of millivolts between `X` and `Y`, so every net 
 
 `python -m akaread coupling` reads the netlist that `signoff run` extracts and prints, for every net, its coupling onto `X` and the coupling of its twin onto `Y`. A net without a twin, or whose twin is held during a read, is compared with itself. This is how the cell diode's gate (`gcell`) is judged, because its twin `VPREF` puts no charge on `Y` (design review, G6). The check fails where a switching net differs by more than 10% of the larger value or 0.05 fF, whichever is larger. Supplies and bias lines (`VDD`, `VSS`, `VCLAMP`, `VBL`, `VPREF`, and `refsrc`, the source of the always-on reference finger) are printed and not judged. It also sums every capacitance on `X` and on `Y` and fails where the two totals are more than 5% apart, because their difference shows as offset. `make` runs it after the sign-off.
 
-In the `make all` run that preceded the commit of the mirror group, the totals were 24.64 fF on `X` and 24.37 fF on `Y` (1.1% apart). The largest difference of a switching net was 0.036 fF (`OUT` onto `X` against `OUTB` onto `Y`), and `gcell` loaded `X` and `Y` with 0.238 and 0.224 fF. The copy drains, which join `X` and `Y` through the drain switches while the read lasts, carried 15.96 fF (`xdrn`) and 12.18 fF (`ydrn`). The check prints these and does not judge them.
+In the `make all` run that preceded the commit of the balanced copy drains and the 0.4 ns integration, the totals were 27.21 fF on `X` and 26.78 fF on `Y` (1.6% apart). The switching net nearest its limit was `OUT` onto `X` against `OUTB` onto `Y` (0.026 fF apart, limit 0.05 fF), and `gcell` loaded `X` and `Y` with 0.240 and 0.222 fF. The copy drains, which join `X` and `Y` through the drain switches while the read lasts, carried 16.16 fF (`xdrn`) and 12.07 fF (`ydrn`). The check prints these and does not judge them; the longer drain switch of `Y` balances them (see Offset and layout).
 
 ### Offset and layout
 
-Passing the coupling check does not make the offset small. The gate lines and the copy drains are loaded unequally by the group and its wiring, and the nets that move while the read integrates kick `gcell` and `VPREF` by different fractions of their swing. Over 14 row orders that fit in 200 um2 and were extracted, the trip found with resistive cells at `tt_27` lay between -0.64 and +3.56 uA from `I_REF`, against -0.15 uA on the schematic (design review, G7). We kept the order whose sign-off offset stays within its row. Its trip lies 0.40 uA above `I_REF` at `tt_27` and 0.32 uA above at `ss_125` (one run of `python -m akaread trip` on the netlist of the run above), and the offset bench gives a mean of +0.76 uA on the sign-off's samples and +0.67 uA on the 80 of `offset_fresh`. A group order that balances the copy drains moves the mean to -0.13 uA at `tt_27` and -0.50 uA at `ff_m40` but does not fit 200 um2 (design review, G8), and balancing the gate lines and the copy drains within the area is still open.
+Passing the coupling check does not make the offset small. The gate lines and the copy drains are loaded unequally by the group and its wiring, and the nets that move while the read integrates kick `gcell` and `VPREF` by different fractions of their swing. Over 14 row orders that fit in 200 um2 and were extracted, the trip found with resistive cells at `tt_27` lay between -0.64 and +3.56 uA from `I_REF`, against -0.15 uA on the schematic (design review, G7). We kept the order whose sign-off offset stays within its row. The copy drains' wiring still differs by 4.1 fF, and `MP_DRAIN_Y`, drawn at L = 0.19 um against 0.13 um for `MP_DRAIN_X`, balances it (sizing note, Offset). The extracted trip lies 0.20 uA below `I_REF` at `tt_27` and 0.19 uA below at `ss_125`, within 0.05 uA of the schematic's (see the table below), and the offset bench's mean is -0.03 uA on the sign-off's samples and 0.00 uA on the 80 of `offset_fresh`. A group order that balances the copy drains by itself moved the mean to -0.13 uA at `tt_27` and -0.50 uA at `ff_m40` but does not fit 200 um2 (design review, G8). The gate lines are not balanced; on the trip bench they are the smaller term.
 
 ## Trip and bitline after extraction
 
 `python -m akaread trip` steps the `rppd` length of one read cell by bisection (two ends and nine steps, bounded by count) on the schematic and on the extracted netlist that `signoff run` writes, at `tt_27` and `ss_125`, with the bench column, timing and reference stand-in of the `delay` bench (`templates/benches/trip.sp.j2`). A read counts as LRS when only `OUT` is above half the supply when the outputs are read (`SAE` plus 1 ns), as HRS when only `OUTB` is, and as unresolved otherwise. The script finds the least in-read cell current that still reads LRS and the greatest that still reads HRS, and reports the trip as their mean. The in-read current is the cell current averaged from `PRE` falling to `SAE` rising.
 
-With the engine's sizes and the mirror group (one run of `python -m akaread trip` on the extracted netlist of the run above):
+With the engine's sizes, the mirror group and the balanced copy drains (one run of `python -m akaread trip` on the extracted netlist of the run above):
 
 | Corner | Netlist | HRS edge | LRS edge | Trip | I_REF | Trip less the schematic's |
 |---|---|---|---|---|---|---|
-| `tt_27` | schematic | 23.64 uA | 23.64 uA | 23.64 uA | 23.79 uA | |
-| `tt_27` | extracted | 24.10 uA | 24.27 uA | 24.19 uA | 23.79 uA | +0.55 uA |
-| `ss_125` | schematic | 21.04 uA | 21.04 uA | 21.04 uA | 21.26 uA | |
-| `ss_125` | extracted | 21.10 uA | 22.07 uA | 21.58 uA | 21.26 uA | +0.54 uA |
+| `tt_27` | schematic | 23.60 uA | 23.64 uA | 23.62 uA | 23.79 uA | |
+| `tt_27` | extracted | 23.20 uA | 23.97 uA | 23.59 uA | 23.79 uA | -0.03 uA |
+| `ss_125` | schematic | 21.00 uA | 21.04 uA | 21.02 uA | 21.26 uA | |
+| `ss_125` | extracted | 19.71 uA | 22.42 uA | 21.07 uA | 21.26 uA | +0.05 uA |
 
-The same script on the first layout (its commit checked out beside the repaired one) gave an extracted trip of 21.08 uA at `tt_27` and 19.30 uA at `ss_125`, 4.9 and 4.2 uA below the schematic's. After the repair of `X` and `Y`, with the hand sizes, the extracted slice left reads within a band 2.6 uA wide at `tt_27` and 7.9 uA wide at `ss_125` unresolved when `EN` fell, because the latch starts from a common mode near 0.1 V, where only its PMOS half works, and the wiring of `X` and `Y` slows that phase. With the engine's sizes, timing and the mirror group, the band between the two edges is 0.17 uA wide at `tt_27` and 0.97 uA at `ss_125`.
+The same script on the first layout (its commit checked out beside the repaired one) gave an extracted trip of 21.08 uA at `tt_27` and 19.30 uA at `ss_125`, 4.9 and 4.2 uA below the schematic's. After the repair of `X` and `Y`, with the hand sizes, the extracted slice left reads within a band 2.6 uA wide at `tt_27` and 7.9 uA wide at `ss_125` unresolved when `EN` fell, because the latch starts from a common mode near 0.1 V, where only its PMOS half works, and the wiring of `X` and `Y` slows that phase. With the engine's sizes, timing and the mirror group, the band between the two edges is 0.77 uA wide at `tt_27` and 2.71 uA at `ss_125`. It was 0.17 and 0.97 uA with the NMOS latch pair at 0.25 um, which regenerates faster; the `unresolved_band` goal holds the band of the offset bench under 3.0 uA.
 
 The LRS bitline of the first layout sat 10 to 13 mV below the schematic's after extraction, at 0.158 V at `ss_125`, under the clamp row's 0.16 V. The cause was the clamp's finger width. The layout draws `MN_CLAMP` in 12 fingers of 0.83 um, while the schematic and the bench's clamp replica had 4 fingers of 2.5 um, and the narrow fingers need a larger gate-source voltage at the same current. Replica and clamp therefore no longer matched after extraction. With the clamp drawn as its replica, in fingers of one width, the extracted bitline follows the schematic's within 1.8 mV (see Delay for the present figures). The `clamp` bench now judges the row (see Benches), and the sizing note (Clamp) shows that with 3 sigma of mismatch the follower can leave the row at `ss_125`.
 

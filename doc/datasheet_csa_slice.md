@@ -37,17 +37,17 @@ Every figure is from the benches that `signoff run signoff/readpath.toml` runs o
 
 | Row | Limit | `tt_27` | `ss_125` | `ff_m40` |
 |---|---|---|---|---|
-| `sense_delay` | at most 1 ns | 0.4433 to 0.4468 ns | 0.5496 to 0.564 ns | 0.3457 to 0.3476 ns |
-| `offset_3sigma` | -4 to 4 uA | -2.316 to 3.838 uA | tt_27 only | tt_27 only |
-| `energy_per_read` | at most 0.3 pJ | 0.3613 to 0.4729 pJ | 0.3472 to 0.442 pJ | 0.3817 to 0.5138 pJ |
-| `bitline_clamp` | 0.16 to 0.24 V | 0.1656 to 0.2246 V | 0.1628 to 0.2293 V | 0.1688 to 0.2232 V |
-| `kickback` | at most 20 mV | 2.198 to 3.912 mV | 2.082 to 2.223 mV | 2.166 to 4.06 mV |
-| `slice_area` | at most 200 um2 | 198.2 um2 |  |  |
+| `sense_delay` | at most 1 ns | 0.4791 to 0.4929 ns | 0.6082 to 0.6164 ns | 0.366 to 0.3829 ns |
+| `offset_3sigma` | -4 to 4 uA | -2.817 to 2.756 uA | tt_27 only | tt_27 only |
+| `energy_per_read` | at most 0.3 pJ | 0.377 to 0.4914 pJ | 0.3608 to 0.4588 pJ | 0.3994 to 0.5342 pJ |
+| `bitline_clamp` | 0.16 to 0.24 V | 0.1656 to 0.2243 V | 0.1629 to 0.2291 V | 0.1688 to 0.2227 V |
+| `kickback` | at most 20 mV | 1.707 to 2.41 mV | 0.9332 to 1.752 mV | 1.718 to 3.265 mV |
+| `slice_area` | at most 200 um2 | 198.6 um2 |  |  |
 | `read_pattern` | at most 0 | not measured | not measured | not measured |
 | `read_access` (stretch) | at most 3 ns | not measured | not measured | not measured |
 
-The offset over 40 mismatch samples at `tt_27` has a mean of +0.76 uA and a sigma of
-1.03 uA. The energy row is open (see the pending list of the sign-off).
+The offset over 40 mismatch samples at `tt_27` has a mean of -0.03 uA and a sigma of
+0.93 uA. The energy row is open (see the pending list of the sign-off).
 
 ![Offset histogram](figures/datasheet_offset.png)
 
@@ -55,7 +55,7 @@ The offset over 40 mismatch samples at `tt_27` has a mean of +0.76 uA and a sigm
 
 The Liberty files `views/csa_slice_<corner>.lib` give `SAE` to `OUT` and `OUTB` over the `SAE` slew and
 the output load, characterised on the extracted netlist. At `tt_27` with a 40 ps `SAE` edge, `OUT` rises
-439 ps after `SAE` into 2 fF and 468 ps into
+471 ps after `SAE` into 2 fF and 502 ps into
 15 fF.
 
 ![Delay against load](figures/datasheet_delay_load.png)

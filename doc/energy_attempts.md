@@ -2,7 +2,7 @@
 
 | Variant | Energy at ff_m40, LRS and HRS (pJ) | Delay at ss_125, LRS (ns) | Offset at tt_27, ss_125, ff_m40 (uA) | Offset sigma, engine's budget (uA) |
 |---|---|---|---|---|
-| the engine's slice | 0.439, 0.305 | 0.278 | -0.08, +0.04, -0.13 | 1.15 |
-| PRE 2.06 ns after EN instead of the engine's settle | 0.380, 0.276 | 0.280 | +0.09, +0.49, -0.08 | 1.15 |
-| cells at 34 and 6 uA, I_REF centred again | 0.374, 0.237 | 0.290 | +0.01, +0.22, -0.05 | 1.10 |
-| k = 1/4 | 0.375, 0.254 | 0.335 | -0.08, -0.05, -0.09 | 2.10 |
+| the engine's slice | 0.445, 0.304 | 0.277 | -0.16, -0.19, -0.19 | 0.88 |
+| PRE 2.06 ns after EN instead of the engine's settle | 0.386, 0.273 | 0.276 | -0.23, -0.16, -0.24 | 0.88 |
+| cells at 34 and 6 uA, I_REF centred again | 0.376, 0.238 | 0.296 | -0.08, -0.04, -0.09 | 0.82 |
+| k = 1/4 | 0.389, 0.264 | 0.372 | +0.64, +0.57, +0.62 | 1.51 |

@@ -13,15 +13,15 @@ The targets sit inside the locked limits, to leave room for extraction and for t
 | Copies (k) | half of `MP_CELL`, never below 1/2, because no preamplifier divides the latch offset | 4/0.5 each |
 | Reference finger per slice | 1, 2 or 4 units, so 1/4, 1/2 or all of `I_REF` | 1 unit (1/4) |
 | Read switch | 1 um of PMOS per unit behind it (`MP_CELL` and both copies share its drain), L = 0.13 um, fingers up to 2 um | 8/0.13 |
-| Finger's switch, drain switches | 1 um of PMOS per unit of their leg, L = 0.13 um | |
+| Finger's switch, drain switches | 1 um of PMOS per unit of their leg, L = 0.13 um, and L = 0.23 um for `MP_DRAIN_Y` (see Offset) | 1/0.13; 2/0.13 and 2/0.23 |
 | Dummies | one unit at each end of the mirror group, every terminal on `VDD` | 2 × 2/0.5 |
 | `MN_CLAMP` | 5, 10 or 20 um at L = 0.25 um, fingers of 1 um (see Clamp) | 10 um |
-| Latch | both pairs 1, 2, 3 or 4 um at L = 0.25 um, tails twice as wide | 2 um |
-| Integration | 0.25 to 0.5 ns | 0.25 ns |
+| Latch | both pairs 1, 2, 3 or 4 um, the NMOS pair at L = 0.5 um and the PMOS pair at L = 0.25 um (see Offset), tails twice as wide | 2 um |
+| Integration | 0.25 to 0.5 ns | 0.4 ns |
 | Settle (`EN` to `PRE` falling) | the slower gate line settles to 0.5 uA at `ss_125` | 2.75 ns |
-| Resolve (`SAE` to the end of the read) | the LRS sensing delay at `ss_125` with the wiring allowance | 0.64 ns |
+| Resolve (`SAE` to the end of the read) | the LRS sensing delay at `ss_125` with the wiring allowance | 0.61 ns |
 
-For every share, latch width and integration the engine predicts area, offset, delay and energy. It drops every candidate above the 197 um2 area target (the estimate that stands for a signed-off outline under the 200 um2 row, with the mirror group drawn as the plan arranges it), and every one that lifts `X` or `Y` above 0.45 V before `SAE` at `ff_m40`, because the first buffers must stay low until the latch decides. It then narrows the rest by offset, area and delay in turn, each to its target where some candidate meets it and else to within 10% of the best one inside the limit. Energy decides last. Of the 27 candidates, only the one-unit finger with a 2 um latch fits the area, so the offset, delay and energy of the others did not decide.
+For every share, latch width and integration the engine predicts area, offset, delay and energy. It drops every candidate above the 197 um2 area target (the estimate that stands for a signed-off outline under the 200 um2 row, with the mirror group drawn as the plan arranges it), and every one that lifts `X` or `Y` above 0.45 V before `SAE` at `ff_m40`, because the first buffers must stay low until the latch decides. That level is the estimate's at `ff_m40` with the wiring allowance of the Delay section added to its node capacitances (`akaread.slice.latch.peak_at_sae`), since the drawn slice always carries its wiring. It then narrows the rest by offset, area and delay in turn, each to its target where some candidate meets it and else to within 10% of the best one inside the limit. Energy decides last. Of the 48 candidates, only the one-unit finger with a 1 or 2 um latch fits the area. The 0.4 and 0.5 ns integrations of both latches meet the 0.9 uA offset target, the 2 um latch alone comes within 10% of the best delay, and energy takes 0.4 ns over 0.5 ns.
 
 ## Design point
 
@@ -51,12 +51,16 @@ The input-referred offset sigma is the sum, as independent terms, of the cell pa
 |---|---|
 | Cell pair | 0.45 uA |
 | Reference pair | 0.41 uA |
-| Latch (6.4 mV through 6.5 mV/uA) | 0.97 uA |
-| Total | 1.15 uA |
+| Latch (5.0 mV through 7.9 mV/uA) | 0.64 uA |
+| Total | 0.88 uA |
 
 The systematic mean is budgeted apart, as the settle error left when `PRE` falls (0.5 uA) plus the rail term. `VPREF` follows the average of the eight slices' local supplies, so with every slice reading LRS at 1 ohm per slice pitch, the slice nearest the supply feed sits 1.37 mV above that average and the farthest 0.82 mV below it. At 0.25 uA/mV this moves their trips by -0.34 and +0.20 uA, against -0.34 and +0.18 uA that a one-off simulation of the hand-sized column gave. The mean can therefore reach 0.84 uA, over our 0.5 uA target.
 
-The sign-off runs the offset bench on the extracted slice over 40 mismatch samples at `tt_27`. In the run that closed the benches they gave a mean of -0.28 uA and a sigma of 0.98 uA, and `tests/test_montecarlo.py` holds the prediction of 1.15 uA against them. A separate 40-sample run of ours, with seeds 1 to 40, gave a sigma of 0.80 uA on the schematic and 1.04 uA on the extracted netlist. The prediction misses our 0.9 uA target and stays inside the row's 1.33 uA.
+Most of the spread is the latch's. With the kit's mismatch left on one group of devices at a time (the model's instance switch `mm_ok` set to 0 on the others), 40 samples of the extracted slice at `tt_27`, with a 0.25 ns integration and both latch pairs at 0.25 um, gave 0.62 uA for the mirror devices, 0.85 uA for the latch pairs (0.65 uA for the NMOS pair alone and 0.40 uA for the PMOS pair), 0.10 uA for the other devices of the slice and 0.03 uA for the bench's own devices. At `ff_m40` the mirror devices gave 0.78 uA and the latch pairs 0.99 uA. The NMOS pair's A_vt is 1.8 times the PMOS pair's, so it is drawn at L = 0.5 um, and the NMOS row had room for it beside the tail without a wider outline. The 0.4 ns integration, which the peak rule admits once the wiring is counted, lets the copies charge `X` and `Y` for longer before the latch's offset counts. On one set of 40 draws at `ff_m40` the sigma fell from 1.36 uA to 1.22 uA with either change alone and to 1.09 uA with both; on 80 draws at `tt_27` the integration alone took it from 0.89 to 0.80 uA. These were our own runs outside CI, on slices drawn and extracted with each change and with their devices put in one order, so that each seed drew the same mismatch in every variant.
+
+The layout adds a systematic term that neither budget holds. The copy drains' tracks face `X` and `Y` from either side, `xdrn` next to the channel's top row and `ydrn` in the top row with no track above it, so `xdrn` carries 3.8 fF more wiring (15.96 against 12.18 fF), and with equal drain switches the extracted trip (resistive cells, `akaread.slice.trip`) lay 0.40, 0.34 and 0.45 uA above `I_REF` at `tt_27`, `ss_125` and `ff_m40`. On that bench 1 fF added to `ydrn` moved the trip by -0.23 uA at `tt_27` and -0.26 uA at `ff_m40`, and 1 fF added to `Y` by -1.5 and -1.7 uA, since `Y` also loads the latch while it regenerates. 12 fF added to `VPREF` moved it by -0.26 uA at `tt_27` and 12 fF added to `gcell` by +0.14 uA, so the unequal gate lines are the smaller term, and they are not balanced. `MP_DRAIN_Y` is therefore drawn longer than `MP_DRAIN_X` (0.13 um), so that its gate loads `Y` and `ydrn` more. With the 0.4 ns integration and the longer NMOS pair, lengths of 0.19 and 0.21 um put the extracted trip at -0.20 and -0.29 uA at `tt_27`, -0.19 and -0.27 uA at `ss_125` and -0.23 and -0.33 uA at `ff_m40`. The offset bench's mean lay 0.1 to 0.3 uA above the trip at `tt_27` and `ff_m40` and about 0.5 uA above it at `ss_125` in these runs, so 0.19 um puts the mean near zero at `ff_m40`, where the spread is widest. These are one run each of the trip bench on layouts drawn and extracted with each length (`signoff extract`).
+
+The sign-off runs the offset bench on the extracted slice over 40 mismatch samples at `tt_27`. In the `make all` run that preceded the commit of the balanced copy drains and the 0.4 ns integration they gave a mean of -0.03 uA and a sigma of 0.93 uA, and `tests/test_montecarlo.py` holds the prediction of 0.88 uA against them. The prediction meets our 0.9 uA target and the samples come close to it; both stay inside the row's 1.33 uA. The sense amplifier slice note (Benches) gives the 80 samples of `offset_fresh` and our runs at the extreme corners.
 
 ## Settle
 
@@ -71,7 +75,7 @@ With the fit the engine sets 2.75 ns, and the nominal offset bench gives +0.04 u
 
 ## Delay
 
-The LRS delay at `ss_125` is estimated with the extracted wiring of `X` (13.8 fF to other nets, 7.4 fF to `Y`) as in the sense amplifier slice note (Delay). The engine predicts 0.635 ns, and the extracted slice gives 0.552 ns. The regeneration time constant is 164 ps, against a 60 ps target. A wider latch regenerates faster, but at 3 um the slice is estimated at 190 um2, so the target is missed while the delay row holds with a wide margin. The resolve time is the same estimate, so the read ends at `SAE` plus 0.64 ns.
+The LRS delay at `ss_125` is estimated with the extracted wiring of `X` (13.8 fF to other nets, 7.4 fF to `Y`) as in the sense amplifier slice note (Delay). The engine predicts 0.605 ns, and the extracted slice gives 0.608 ns for the LRS read in the sign-off of the `make all` run that preceded the commit of the balanced copy drains and the 0.4 ns integration. The regeneration time constant is 185 ps, against a 60 ps target, and the NMOS pair at 0.5 um regenerates more slowly than it did at 0.25 um (164 ps). A wider latch regenerates faster, but at 3 um the slice is estimated at 206 um2, so the target is missed while the delay row holds with a wide margin. The resolve time is the same estimate, so the read ends at `SAE` plus 0.61 ns.
 
 ## Energy
 
@@ -79,27 +83,27 @@ The energy of one read is the supply charge of four parts. The cell carries its 
 
 | State | Cell | Copies | Finger | Switching | Total |
 |---|---|---|---|---|---|
-| LRS | 0.169 pJ | 0.142 pJ | 0.040 pJ | 0.119 pJ | 0.470 pJ |
-| HRS | 0.065 pJ | 0.090 pJ | 0.040 pJ | 0.119 pJ | 0.314 pJ |
+| LRS | 0.175 pJ | 0.147 pJ | 0.040 pJ | 0.130 pJ | 0.492 pJ |
+| HRS | 0.067 pJ | 0.093 pJ | 0.040 pJ | 0.130 pJ | 0.330 pJ |
 
-The `energy` bench integrates the slice supply over one cycle from the rise of `EN`. In the run that closed the sizing engine, before the mirror group, it gave the first two columns, in pJ for LRS and HRS. The last column is the sign-off of the `make all` run that preceded the commit of the mirror group, in which the copies share the read switch. The schematic was not run again with the group.
+The `energy` bench integrates the slice supply over one cycle from the rise of `EN`. In the run that closed the sizing engine, before the mirror group, it gave the first two columns, in pJ for LRS and HRS. The third column is the sign-off of the `make all` run that preceded the commit of the mirror group, in which the copies share the read switch, and the last that of the run that preceded the commit of the 0.4 ns integration and the 0.5 um NMOS latch pair. The schematic was not run again with the group.
 
-| Corner | Schematic | Extracted | Extracted, mirror group |
-|---|---|---|---|
-| `tt_27` | 0.401, 0.282 | 0.471, 0.349 | 0.473, 0.361 |
-| `ss_125` | 0.367, 0.266 | 0.441, 0.334 | 0.441, 0.346 |
-| `ff_m40` | 0.439, 0.305 | 0.508, 0.370 | 0.514, 0.381 |
+| Corner | Schematic | Extracted | Extracted, mirror group | Extracted, 0.4 ns integration |
+|---|---|---|---|---|
+| `tt_27` | 0.401, 0.282 | 0.471, 0.349 | 0.473, 0.361 | 0.491, 0.377 |
+| `ss_125` | 0.367, 0.266 | 0.441, 0.334 | 0.441, 0.346 | 0.459, 0.361 |
+| `ff_m40` | 0.439, 0.305 | 0.508, 0.370 | 0.514, 0.381 | 0.534, 0.399 |
 
-The energy row is 0.3 pJ and our target 0.24 pJ. The read window is 3.64 ns, and at `ff_m40` the LRS cell and its copies alone draw about 72 uA through it, which is 0.31 pJ before anything switches. Because the window is set by the settle of `VPREF`, the energy can only come down with a faster gate line, a shorter window that leaves a larger settle error, or smaller currents. `doc/energy_attempts.py` rebuilds three variants of the engine's slice, runs them on the schematic and writes the results, with the sensing delay, to `doc/energy_attempts.md`:
+The energy row is 0.3 pJ and our target 0.24 pJ. The read window is 3.75 ns, and at `ff_m40` the LRS cell and its copies alone draw about 72 uA through it, which is 0.32 pJ before anything switches. Because the window is set by the settle of `VPREF`, the energy can only come down with a faster gate line, a shorter window that leaves a larger settle error, or smaller currents. `doc/energy_attempts.py` rebuilds three variants of the engine's slice, runs them on the schematic and writes the results, with the sensing delay, to `doc/energy_attempts.md`:
 
 | Variant | Energy at `ff_m40` (pJ) | Offset at `tt_27`, `ss_125`, `ff_m40` | Offset sigma, engine's budget |
 |---|---|---|---|
-| The engine's slice | 0.439, 0.305 | -0.08, +0.04, -0.13 uA | 1.15 uA |
-| `PRE` 2.06 ns after `EN` | 0.380, 0.276 | +0.09, +0.49, -0.08 uA | 1.15 uA |
-| Cells at 34 and 6 uA, `I_REF` centred again | 0.374, 0.237 | +0.01, +0.22, -0.05 uA | 1.10 uA |
-| k = 1/4 | 0.375, 0.254 | -0.08, -0.05, -0.09 uA | 2.10 uA |
+| The engine's slice | 0.445, 0.304 | -0.16, -0.19, -0.19 uA | 0.88 uA |
+| `PRE` 2.06 ns after `EN` | 0.386, 0.273 | -0.23, -0.16, -0.24 uA | 0.88 uA |
+| Cells at 34 and 6 uA, `I_REF` centred again | 0.376, 0.238 | -0.08, -0.04, -0.09 uA | 0.82 uA |
+| k = 1/4 | 0.389, 0.264 | +0.64, +0.57, +0.62 uA | 1.51 uA |
 
-Extraction adds about 0.07 pJ, so none of them reaches 0.3 pJ on the extracted slice, and k = 1/4 breaks the offset row (3 sigma of 6.3 uA against 4 uA). Before the engine, one-off variants of the hand-sized slice (finger shares of 1/8 to 1, cascoded and plain drain switches, settles of 0.8 to 2.0 ns, lower cell pairs) reached 0.23 pJ on the schematic only with offsets of several uA at `ss_125`. The lowest that kept the nominal offset within 1 uA at all three corners took 0.28 pJ, about 0.35 pJ once extraction is added. The row stays open at 0.514 pJ with the plan's architecture and the mirror group. It needs a reference line that settles several times faster, or copies that are not switched at every read, and either changes the slice's topology.
+Extraction adds about 0.09 pJ (0.445 pJ on the schematic against 0.534 pJ extracted for the engine's slice), so none of them reaches 0.3 pJ on the extracted slice, and k = 1/4 breaks the offset row (the engine's 3 sigma of 4.5 uA against 4 uA). Before the engine, one-off variants of the hand-sized slice (finger shares of 1/8 to 1, cascoded and plain drain switches, settles of 0.8 to 2.0 ns, lower cell pairs) reached 0.23 pJ on the schematic only with offsets of several uA at `ss_125`. The lowest that kept the nominal offset within 1 uA at all three corners took 0.28 pJ, about 0.35 pJ once extraction is added. The row stays open at 0.534 pJ with the plan's architecture and the mirror group. It needs a reference line that settles several times faster, or copies that are not switched at every read, and either changes the slice's topology.
 
 ## Mirroring window and headroom
 
@@ -126,7 +130,8 @@ The engine takes the mirror group from the slice's placement plan (`specs/layout
 | gm, VDSAT of `MN_CLAMP` at `I_LRS` | from the table | DC operating point | same |
 | Bitline of both states at `tt_27` | 0.1703, 0.2224 V | trip bench at `SAE` | `test_bitline_of_both_states_against_the_trip_bench` |
 | Clamp levels at `ss_125` | stack operating point | follower model of the table | `test_clamp_levels_against_the_follower_model` |
-| LRS delay at `ss_125` with the wiring | 0.635 ns | schematic with the allowance as capacitors | `test_delay_with_the_wiring_allowance_against_the_schematic_with_that_wiring` |
-| Energy at `tt_27` and `ff_m40` | 0.425 and 0.470 pJ (LRS) | `energy` bench | `test_energy_against_a_supply_integration` |
+| LRS delay at `ss_125` with the wiring | 0.605 ns | schematic with the allowance as capacitors | `test_delay_with_the_wiring_allowance_against_the_schematic_with_that_wiring` |
+| `X` when `SAE` rises at `ff_m40` with the wiring | 0.247 V | schematic with the allowance as capacitors, 0.292 V | `test_peak_at_sae_against_the_schematic_with_that_wiring` |
+| Energy at `tt_27` and `ff_m40` | 0.445 and 0.492 pJ (LRS) | `energy` bench | `test_energy_against_a_supply_integration` |
 
-The offset sigma (1.15 uA) is held against the 40 samples of the last sign-off run, read from its run folders (`test_offset_prediction_against_the_signoff_monte_carlo`, 0.98 uA).
+The offset sigma (0.88 uA) is held against the 40 samples of the last sign-off run, read from its run folders (`test_offset_prediction_against_the_signoff_monte_carlo`, 0.93 uA in the run above).
