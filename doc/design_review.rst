@@ -323,7 +323,7 @@ Drawing the four mirror devices as one common-centroid group changed the slice. 
      - None fits 200 um2 over the row orders tried, so the group keeps its order.
      - ``offset_fresh`` bench in the sign-off
    * - G9
-     - Fresh samples reached 4.15 uA at ``ff_m40``: ``xdrn`` carries 3.8 fF more than ``ydrn``, and the latch dominates sigma.
+     - Fresh samples reached 4.15 uA at ``ff_m40``: ``xdrn`` carries about 4 fF more than ``ydrn``, and the latch dominates sigma.
      - high
      - ``MP_DRAIN_Y`` at L = 0.19 um, NMOS latch pair at 0.5 um, 0.4 ns integration.
      - ``offset_fresh``

@@ -234,7 +234,7 @@ With the engine's sizes, the mirror group and the balanced copy drains (one run 
 | `ss_125` | schematic | 21.00 uA | 21.04 uA | 21.02 uA | 21.26 uA | |
 | `ss_125` | extracted | 19.71 uA | 22.42 uA | 21.07 uA | 21.26 uA | +0.05 uA |
 
-The same script on the first layout (its commit checked out beside the repaired one) gave an extracted trip of 21.08 uA at `tt_27` and 19.30 uA at `ss_125`, 4.9 and 4.2 uA below the schematic's. After the repair of `X` and `Y`, with the hand sizes, the extracted slice left reads within a band 2.6 uA wide at `tt_27` and 7.9 uA wide at `ss_125` unresolved when `EN` fell, because the latch starts from a common mode near 0.1 V, where only its PMOS half works, and the wiring of `X` and `Y` slows that phase. With the engine's sizes, timing and the mirror group, the band between the two edges is 0.77 uA wide at `tt_27` and 2.71 uA at `ss_125`. It was 0.17 and 0.97 uA with the NMOS latch pair at 0.25 um, which regenerates faster; the `unresolved_band` goal holds the band of the offset bench under 3.0 uA.
+The same script on the first layout (its commit checked out beside the repaired one) gave an extracted trip of 21.08 uA at `tt_27` and 19.30 uA at `ss_125`, 4.9 and 4.2 uA below the schematic's. After the repair of `X` and `Y`, with the hand sizes, the extracted slice left reads within a band 2.6 uA wide at `tt_27` and 7.9 uA wide at `ss_125` unresolved when `EN` fell, because the latch starts from a common mode near 0.1 V, where only its PMOS half works, and the wiring of `X` and `Y` slows that phase. With the engine's sizes, timing and the mirror group, the band between the two edges is 0.77 uA wide at `tt_27` and 2.71 uA at `ss_125`. It was 0.17 and 0.97 uA with the NMOS latch pair at 0.25 um, which regenerates faster, and the 0.25 ns integration; the `unresolved_band` goal holds the band of the offset bench under 3.0 uA.
 
 The LRS bitline of the first layout sat 10 to 13 mV below the schematic's after extraction, at 0.158 V at `ss_125`, under the clamp row's 0.16 V. The cause was the clamp's finger width. The layout draws `MN_CLAMP` in 12 fingers of 0.83 um, while the schematic and the bench's clamp replica had 4 fingers of 2.5 um, and the narrow fingers need a larger gate-source voltage at the same current. Replica and clamp therefore no longer matched after extraction. With the clamp drawn as its replica, in fingers of one width, the extracted bitline follows the schematic's within 1.8 mV (see Delay for the present figures). The `clamp` bench now judges the row (see Benches), and the sizing note (Clamp) shows that with 3 sigma of mismatch the follower can leave the row at `ss_125`.
 

@@ -13,7 +13,7 @@ The targets sit inside the locked limits, to leave room for extraction and for t
 | Copies (k) | half of `MP_CELL`, never below 1/2, because no preamplifier divides the latch offset | 4/0.5 each |
 | Reference finger per slice | 1, 2 or 4 units, so 1/4, 1/2 or all of `I_REF` | 1 unit (1/4) |
 | Read switch | 1 um of PMOS per unit behind it (`MP_CELL` and both copies share its drain), L = 0.13 um, fingers up to 2 um | 8/0.13 |
-| Finger's switch, drain switches | 1 um of PMOS per unit of their leg, L = 0.13 um, and L = 0.23 um for `MP_DRAIN_Y` (see Offset) | 1/0.13; 2/0.13 and 2/0.23 |
+| Finger's switch, drain switches | 1 um of PMOS per unit of their leg, L = 0.13 um, and L = 0.19 um for `MP_DRAIN_Y` (see Offset) | 1/0.13; 2/0.13 and 2/0.19 |
 | Dummies | one unit at each end of the mirror group, every terminal on `VDD` | 2 × 2/0.5 |
 | `MN_CLAMP` | 5, 10 or 20 um at L = 0.25 um, fingers of 1 um (see Clamp) | 10 um |
 | Latch | both pairs 1, 2, 3 or 4 um, the NMOS pair at L = 0.5 um and the PMOS pair at L = 0.25 um (see Offset), tails twice as wide | 2 um |
@@ -58,7 +58,7 @@ The systematic mean is budgeted apart, as the settle error left when `PRE` falls
 
 Most of the spread is the latch's. With the kit's mismatch left on one group of devices at a time (the model's instance switch `mm_ok` set to 0 on the others), 40 samples of the extracted slice at `tt_27`, with a 0.25 ns integration and both latch pairs at 0.25 um, gave 0.62 uA for the mirror devices, 0.85 uA for the latch pairs (0.65 uA for the NMOS pair alone and 0.40 uA for the PMOS pair), 0.10 uA for the other devices of the slice and 0.03 uA for the bench's own devices. At `ff_m40` the mirror devices gave 0.78 uA and the latch pairs 0.99 uA. The NMOS pair's A_vt is 1.8 times the PMOS pair's, so it is drawn at L = 0.5 um, and the NMOS row had room for it beside the tail without a wider outline. The 0.4 ns integration, which the peak rule admits once the wiring is counted, lets the copies charge `X` and `Y` for longer before the latch's offset counts. On one set of 40 draws at `ff_m40` the sigma fell from 1.36 uA to 1.22 uA with either change alone and to 1.09 uA with both; on 80 draws at `tt_27` the integration alone took it from 0.89 to 0.80 uA. These were our own runs outside CI, on slices drawn and extracted with each change and with their devices put in one order, so that each seed drew the same mismatch in every variant.
 
-The layout adds a systematic term that neither budget holds. The copy drains' tracks face `X` and `Y` from either side, `xdrn` next to the channel's top row and `ydrn` in the top row with no track above it, so `xdrn` carries 3.8 fF more wiring (15.96 against 12.18 fF), and with equal drain switches the extracted trip (resistive cells, `akaread.slice.trip`) lay 0.40, 0.34 and 0.45 uA above `I_REF` at `tt_27`, `ss_125` and `ff_m40`. On that bench 1 fF added to `ydrn` moved the trip by -0.23 uA at `tt_27` and -0.26 uA at `ff_m40`, and 1 fF added to `Y` by -1.5 and -1.7 uA, since `Y` also loads the latch while it regenerates. 12 fF added to `VPREF` moved it by -0.26 uA at `tt_27` and 12 fF added to `gcell` by +0.14 uA, so the unequal gate lines are the smaller term, and they are not balanced. `MP_DRAIN_Y` is therefore drawn longer than `MP_DRAIN_X` (0.13 um), so that its gate loads `Y` and `ydrn` more. With the 0.4 ns integration and the longer NMOS pair, lengths of 0.19 and 0.21 um put the extracted trip at -0.20 and -0.29 uA at `tt_27`, -0.19 and -0.27 uA at `ss_125` and -0.23 and -0.33 uA at `ff_m40`. The offset bench's mean lay 0.1 to 0.3 uA above the trip at `tt_27` and `ff_m40` and about 0.5 uA above it at `ss_125` in these runs, so 0.19 um puts the mean near zero at `ff_m40`, where the spread is widest. These are one run each of the trip bench on layouts drawn and extracted with each length (`signoff extract`).
+The layout adds a systematic term that neither budget holds. The copy drains' tracks face `X` and `Y` from either side, `xdrn` next to the channel's top row and `ydrn` in the top row with no track above it, so `xdrn` carries about 4 fF more wiring (15.96 against 12.18 fF with equal drain switches, 16.16 against 12.07 fF now), and with equal drain switches the extracted trip (resistive cells, `akaread.slice.trip`) lay 0.40, 0.34 and 0.45 uA above `I_REF` at `tt_27`, `ss_125` and `ff_m40`. On that bench 1 fF added to `ydrn` moved the trip by -0.23 uA at `tt_27` and -0.26 uA at `ff_m40`, and 1 fF added to `Y` by -1.5 and -1.7 uA, since `Y` also loads the latch while it regenerates. 12 fF added to `VPREF` moved it by -0.26 uA at `tt_27` and 12 fF added to `gcell` by +0.14 uA, so the unequal gate lines are the smaller term, and they are not balanced. `MP_DRAIN_Y` is therefore drawn longer than `MP_DRAIN_X` (0.13 um), so that its gate loads `Y` and `ydrn` more. With the 0.4 ns integration and the longer NMOS pair, lengths of 0.19 and 0.21 um put the extracted trip at -0.20 and -0.29 uA at `tt_27`, -0.19 and -0.27 uA at `ss_125` and -0.23 and -0.33 uA at `ff_m40`. The offset bench's mean lay 0.1 to 0.3 uA above the trip at `tt_27` and `ff_m40` and about 0.5 uA above it at `ss_125` in these runs, so 0.19 um puts the mean near zero at `ff_m40`, where the spread is widest. These are one run each of the trip bench on layouts drawn and extracted with each length (`signoff extract`).
 
 The sign-off runs the offset bench on the extracted slice over 40 mismatch samples at `tt_27`. In the `make all` run that preceded the commit of the balanced copy drains and the 0.4 ns integration they gave a mean of -0.03 uA and a sigma of 0.93 uA, and `tests/test_montecarlo.py` holds the prediction of 0.88 uA against them. The prediction meets our 0.9 uA target and the samples come close to it; both stay inside the row's 1.33 uA. The sense amplifier slice note (Benches) gives the 80 samples of `offset_fresh` and our runs at the extreme corners.
 
