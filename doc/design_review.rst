@@ -250,7 +250,7 @@ The energy of the first slice forced a change to how the reference reaches the s
    * - D2
      - At k = 1/4 the transimpedance halves, so the latch's offset needs about 0.7 mV sigma or a much longer integration. Reducing k where the energy is over pushes the offset out of reach.
      - high
-     - k is fixed at 1/2, because no preamplifier divides the latch offset. The share, latch width and integration are chosen in one sweep in which the offset and the energy are both predicted, and k = 1/4 is shown to take the offset sigma from 0.88 to 1.51 uA (``doc/energy_attempts.md``).
+     - k is fixed at 1/2, because no preamplifier divides the latch offset. The share, latch width and integration are chosen in one sweep in which the offset and the energy are both predicted, and k = 1/4 is shown to take the offset sigma from 0.88 to 1.51 uA (sizing note, Energy).
      - the engine's offset budget; one 40-sample Monte Carlo outside CI (sigma 0.80 uA schematic, 1.04 uA extracted, against 1.15 uA predicted); the test against the sign-off Monte Carlo comes with the offset row
    * - D3
      - At ``I_REF``/8 per finger ``VPREF`` is about eight times softer, and seven HRS neighbours lift it by about 0.1 V through the copies' gate-drain overlap while a slice near its trip is still regenerating.
