@@ -21,6 +21,16 @@ def within(predicted, simulated, ratio=RATIO):
 
 
 # PREDICTIONS AGAINST FRESH SIMULATIONS
+def wired_cell(folder):
+    """The schematic slice with the engine's wiring allowance drawn as capacitors on X and Y."""
+    wired = benches.render_cell().replace(".ends", f"C_WIRE_X X VSS {spec.WIRING_X}\nC_WIRE_Y Y VSS {spec.WIRING_X}\n"
+                                                  f"C_WIRE_XY X Y {spec.WIRING_XY}\n.ends")
+    assert wired.count("C_WIRE_") == 3
+    netlist = folder / "csa_slice.spice"
+    netlist.write_text(wired)
+    return netlist
+
+
 @pytest.mark.parametrize("name, kind", [("MP_CELL", "pmos"), ("MN_CLAMP", "nmos")])
 def test_gm_and_vdsat_against_the_operating_point(built, tmp_path, name, kind):
     point = built["predictions"]["operating_points"][name]
@@ -45,12 +55,8 @@ def test_bitline_of_both_states_against_the_trip_bench(built, tmp_path):
 def test_delay_with_the_wiring_allowance_against_the_schematic_with_that_wiring(built, tmp_path):
     # The engine's delay stands for the extracted slice; the second simulation draws the same allowance
     # as capacitors on X and Y of the schematic.
-    wired = benches.render_cell().replace(".ends", f"C_WIRE_X X VSS {spec.WIRING_X}\nC_WIRE_Y Y VSS {spec.WIRING_X}\n"
-                                                  f"C_WIRE_XY X Y {spec.WIRING_XY}\n.ends")
-    assert wired.count("C_WIRE_") == 3
-    netlist = tmp_path / "csa_slice.spice"
-    netlist.write_text(wired)
-    deck = benches.render_bench("delay", sizes.load_sizes(), standalone=True, corner=sim.corner("ss_125"), cell_netlist=netlist)
+    deck = benches.render_bench("delay", sizes.load_sizes(), standalone=True, corner=sim.corner("ss_125"),
+                                cell_netlist=wired_cell(tmp_path))
     lrs, _ = results.parse_figures(ngspice.run_deck(deck, tmp_path), ["delay_ns"])["delay_ns"]
     assert within(built["predictions"]["delay_ss_125"]["delay_ns"], lrs)
 
@@ -64,11 +70,8 @@ def test_peak_at_sae_against_the_schematic_with_that_wiring(built, tmp_path):
     timing = {"edge_ns": 0.05, "integrate_ns": built["timing"]["integrate_ns"], "load_ff": spec.LOAD * 1e15}
     fast = estimate.estimate("ff_m40", tmp_path / "estimate", device, design | {
         "i_lrs": currents["lrs"] * 1e-6, "i_ref": currents["ref"] * 1e-6}, timing)
-    wired = benches.render_cell().replace(".ends", f"C_WIRE_X X VSS {spec.WIRING_X}\nC_WIRE_Y Y VSS {spec.WIRING_X}\n"
-                                                  f"C_WIRE_XY X Y {spec.WIRING_XY}\n.ends")
-    netlist = tmp_path / "csa_slice.spice"
-    netlist.write_text(wired)
-    deck = benches.render_bench("delay", device, standalone=True, corner=sim.corner("ff_m40"), cell_netlist=netlist)
+    deck = benches.render_bench("delay", device, standalone=True, corner=sim.corner("ff_m40"),
+                                cell_netlist=wired_cell(tmp_path))
     at = benches.bench_values(device)["at"]
     probe = f"meas tran x_sae find v(xdut.x) at={at['sae'] + at['edge'] / 2}n\necho \"x_sae = $&x_sae\"\n"
     deck = deck.replace(".endc", probe + ".endc", 1)
